@@ -1,3 +1,47 @@
-* lira_stack: placeholder, not yet designed
-.subckt lira_stack X S GR1 GR2 GR3 GG1 GG2 GG3 GND
+* lira_stack: tapered stack of three sg13_hv NMOS shunt switches from the RF node X to the stack's
+* bottom source S. Device k = 1 sits at X. Each device k has its gate resistor R_g,k = ag/k^xg from
+* its gate net GRk to its gate GGk (GGk is also brought out for the driver's switched bypass, which
+* drives the gate directly during each edge), and a drain-source resistor R_ds,k = ads/k^xds that sets
+* its DC share of VDDH in the off state. Bodies go to GND (substrate).
+*
+* Ports: X     RF node (off: at VDDH through the feed inductor; on: shorted to S)
+*        S     bottom source, grounded at DC in the core; the Kelvin point of the stack's low end
+*        GR1..GR3  gate nets, driven by lira_drv's hold stages
+*        GG1..GG3  device gates, driven directly by lira_drv's boost stages during each edge
+*        GND   substrate
+*
+* Sizes:
+*  N = 3: the least N that keeps every device's DC share of VDDH = 3.6 V under 3.0 V with device 1
+*   taking almost none (bulk puts 85-90% of the RF across device 1, so more devices barely divide the
+*   swing; each extra device costs C_X at equal Ron).
+*  W = 3600u, L = 0.45u (hv minimum): Ron*W = 1.42 kohm*um per device at tt and Vgs 3.3 V, so
+*   3 x 0.39 ohm = 1.2 ohm for the stack, under the 1.3 ohm budget at tt.
+*  Each device is 180 units of w = 20u, ng = 2 (10 um fingers), each unit in its own substrate-tie
+*   ring: the kit's model sets a unit's bulk resistance to 0.002*ng/w (the ring is the only body
+*   contact), so one 360-finger device would put 200 ohm of body resistance behind 1 pF of drain
+*   junction (1.1 kohm of off-state shunt at X, measured), while 180 ringed units give 14 kohm for
+*   device 1 with its gate branch. 10 um fingers keep the poly gate resistance per unit small.
+*  R_g: riding gates. omega*R_g*C_g(off) = a must be at least 15 (C_g off about 3.5 pF, so
+*   R_g >= 0.7 kohm); ag = 6k, xg = 1 gives 6k, 3k, 2k (a = 130, 66, 44). The gate of device 1
+*   rides with about half of that device's swing, so its branch costs R_g1/0.57^2 = 18 kohm of
+*   shunt at X; the lower gates see a few percent of the RF and cost almost nothing. With ag = 3k
+*   the whole stack's off-state shunt at X was 8.1 kohm, with 6k 10.3 kohm (tt, ads = 30k).
+*  R_ds: xds = -1 tapers the DC share as 1:2:3 from X, so device 1 holds the least DC
+*   (its riding gate needs Vgs and Vgd balanced, best with its Vds near 0); ads = 30k gives
+*   30k, 60k, 90k (sum 180 kohm, budget at least 30 kohm) and 40 kohm of shunt at X from R_ds,1
+*   (ads = 10k gave 5.8 kohm for the whole stack, 30k 8.1 kohm, with ag = 3k).
+*  rppd: 262 ohm/sq measured at tt (2u x 20u = 2.62 kohm); w = 1u for R_ds (DC only), w = 2u for R_g.
+.subckt lira_stack X S GR1 GR2 GR3 GG1 GG2 GG3 GND ag=6k xg=1 ads=30k xds=-1
+.param rsq=262
+XM1 X  GG1 N1 GND sg13_hv_nmos w=20u l=0.45u ng=2 m=180
+XM2 N1 GG2 N2 GND sg13_hv_nmos w=20u l=0.45u ng=2 m=180
+XM3 N2 GG3 S  GND sg13_hv_nmos w=20u l=0.45u ng=2 m=180
+* gate resistors, R_g,k = ag/k^xg
+XRG1 GR1 GG1 GND rppd w=2u l={2u*ag/pwr(1,xg)/rsq} b=0
+XRG2 GR2 GG2 GND rppd w=2u l={2u*ag/pwr(2,xg)/rsq} b=0
+XRG3 GR3 GG3 GND rppd w=2u l={2u*ag/pwr(3,xg)/rsq} b=0
+* drain-source resistors, R_ds,k = ads/k^xds
+XRD1 X  N1 GND rppd w=1u l={1u*ads/pwr(1,xds)/rsq} b=0
+XRD2 N1 N2 GND rppd w=1u l={1u*ads/pwr(2,xds)/rsq} b=0
+XRD3 N2 S  GND rppd w=1u l={1u*ads/pwr(3,xds)/rsq} b=0
 .ends lira_stack

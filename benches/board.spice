@@ -1,0 +1,46 @@
+* board.spice: the off-core lumped parts around LIRA, on the bench's side (never in ip/).
+* Every inductor has Q = 30 at 1 GHz (series R = 2*pi*1e9*L/30); capacitors are lossless chip parts.
+*
+* board_hybrid: two-winding quadrature hybrid. Windings P1-P2 and P3-P4 of L = 3.95 nH each,
+* coupled with k = 0.95, and 1.55 pF between them at each end (P1-P4, P2-P3). Solved at 1 GHz for
+* a matched 3 dB quadrature split (P1 input, P2 direct, P3 coupled, P4 isolated); with ideal open
+* and short terminations it loses 0.14 dB off and 0.33 dB on at 1 GHz and keeps the two states
+* within 1.6 deg of 180 from 0.9 to 1.1 GHz (nodal solution at Q 30). The lumped branch-line
+* hybrid first planned lost 2.1 dB off and missed 180 deg by 51 deg at 0.9 GHz with the same
+* ideal terminations (second review of the plan, case 1; docs/design-review.md).
+.subckt board_hybrid P1 P2 P3 P4
+L1 P1 h1 3.95n
+R1 h1 P2 0.827
+L2 P3 h2 3.95n
+R2 h2 P4 0.827
+K12 L1 L2 0.95
+C14 P1 P4 1.55p
+C23 P2 P3 1.55p
+.ends board_hybrid
+
+* board_ind: an inductor with Q 30 at 1 GHz
+.subckt board_ind A B l=1n
+L1 A m {l}
+R1 m B {2*3.14159265*1e9*l/30}
+.ends board_ind
+
+* board: hybrid, bond wires, feed inductors, supply and ground bonds.
+*  RFIN, RFOUT      hybrid input and isolated ports (the bench adds the 50 ohm source and load)
+*  RFA, RFB         IP pads at the end of the RF bond wires Lb (lb, Q 30)
+*  LA, LB / BA, BB  feed inductor Lf (lf, Q 30) from the hot pad L to the bias pad B
+*  VDDH_S, VDDL_S   board supplies (the bench's sources); VDDH, VDDL, GND the IP's pins
+*  Lb: 1.6 nH, 0.6 of Z0^2*C_X with C_X about 1.05 pF (stack) + 0.05 pF (tap): between 0.5 and 1
+*   of Z0^2*C_X so that the bias loop (Lf through Cc into 50 ohm) is damped near 0.7.
+*  Lf: resonates the off node at 1 GHz: C_X + tap + Cc's share + pad, about 1.25 pF: 20 nH.
+*  VDDH bond: four wires of 1 nH in parallel (0.25 nH); VDDL one 1 nH wire; GND: the stack ground
+*   and common ground down-bonds, 0.1 nH (second review of the plan, case 2).
+.subckt board RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL GND lb=1.6n lf=20n
+Xh RFIN HA HB RFOUT board_hybrid
+Xba HA RFA board_ind l={lb}
+Xbb HB RFB board_ind l={lb}
+Xfa LA BA board_ind l={lf}
+Xfb LB BB board_ind l={lf}
+Xvh VDDH_S VDDH board_ind l=0.25n
+Xvl VDDL_S VDDL board_ind l=1n
+Xgnd GND 0 board_ind l=0.1n
+.ends board

@@ -1,0 +1,57 @@
+* lira_core: LIRA without its logic. Two stacks (A on the hybrid's direct port, B on the coupled
+* port), their gate drivers, bias networks and four-wire taps, the coupling capacitors Cc, and one
+* lira_ls per control line (ON_A, ON_B, HIZ, TAP_A, TAP_B). Control ports are VDDL-level.
+* Not a signoff cell: benches .include it; its leaf blocks are the listed cells.
+*
+* Ports: RFA RFB     RF pads, to the hybrid's direct and coupled ports through the bond wires
+*        LA LB       RF nodes XA, XB, to the hot ends of the feed inductors
+*        BA BB       bias outputs, to the cold ends of the feed inductors (Cb inside lira_bias)
+*        ON_A ON_B HIZ TAP_A TAP_B   control (VDDL level)
+*        FORCE SENSEP SENSEN         four-wire test access
+*        VDDH VDDL GND
+.subckt lira_core RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL GND
+
+* ---- level shifters, one per control line
+XLonA ON_A onA onAb VDDL VDDH GND lira_ls
+XLonB ON_B onB onBb VDDL VDDH GND lira_ls
+XLhiz HIZ hiz hizb VDDL VDDH GND lira_ls
+XLtpA TAP_A tpA tpAb VDDL VDDH GND lira_ls
+XLtpB TAP_B tpB tpBb VDDL VDDH GND lira_ls
+
+* ---- side A
+* Cc: series-resonates with the 1.6 nH bond at 1 GHz in the on state (1/(omega^2*1.6n) = 15.8 pF):
+* 12 units of 30u x 30u (1.355 pF each at tt) = 16.3 pF
+XCcA RFA LA cap_cmim w=30u l=30u m=12
+XstA LA GND grA1 grA2 grA3 ggA1 ggA2 ggA3 GND lira_stack
+XdrA onA onAb grA1 grA2 grA3 ggA1 ggA2 ggA3 VDDH GND lira_drv
+XbiA onA onAb hiz hizb tpA tpAb BA VDDH GND lira_bias
+XtpA LA GND FORCE SENSEP SENSEN tpA tpAb VDDH GND lira_tap
+
+* ---- side B, as side A
+XCcB RFB LB cap_cmim w=30u l=30u m=12
+XstB LB GND grB1 grB2 grB3 ggB1 ggB2 ggB3 GND lira_stack
+XdrB onB onBb grB1 grB2 grB3 ggB1 ggB2 ggB3 VDDH GND lira_drv
+XbiB onB onBb hiz hizb tpB tpBb BB VDDH GND lira_bias
+XtpB LB GND FORCE SENSEP SENSEN tpB tpBb VDDH GND lira_tap
+
+* ---- on-chip VDDH decoupling: each off-edge charges both Cb (2 x 50 pF) and Cc by VDDH in
+* about 0.5 ns; through the 0.25 nH supply bond alone that droops VDDH by volts (second review,
+* case 2). 1 nF of cap_cmim (740 units of 30u x 30u, 0.67 mm2) keeps the droop from 0.4 nC
+* near 0.4 V; its size is checked by the modulate bench's lowest VDDH.
+XCdh VDDH GND cap_cmim w=30u l=30u m=740
+* VDDL: 20 pF for the level shifters' input stages
+XCdl VDDL GND cap_cmim w=30u l=30u m=15
+
+* ---- estimated wire loads
+* pads RFA, RFB, LA, LB, BA, BB: 80 um x 80 um top metal over substrate, about 0.02 fF/um2
+cw_pRFA RFA GND 0.13p
+cw_pRFB RFB GND 0.13p
+cw_pLA LA GND 0.13p
+cw_pLB LB GND 0.13p
+cw_pBA BA GND 0.13p
+cw_pBB BB GND 0.13p
+* X straps from the stack's column to Cc and the pad: about 300 um of 20 um wide Metal5, 0.01 fF/um2
+* plus fringe
+cw_xA LA GND 0.08p
+cw_xB LB GND 0.08p
+.ends lira_core
