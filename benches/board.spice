@@ -28,13 +28,16 @@ R1 m B {2*3.14159265*1e9*l/30}
 *  RFIN, RFOUT      hybrid input and isolated ports (the bench adds the 50 ohm source and load)
 *  RFA, RFB         IP pads at the end of the RF bond wires Lb (lb, Q 30)
 *  LA, LB / BA, BB  feed inductor Lf (lf, Q 30) from the hot pad L to the bias pad B
-*  VDDH_S, VDDL_S   board supplies (the bench's sources); VDDH, VDDL, GND the IP's pins
-*  Lb: 1.6 nH, 0.6 of Z0^2*C_X with C_X about 1.05 pF (stack) + 0.05 pF (tap): between 0.5 and 1
-*   of Z0^2*C_X so that the bias loop (Lf through Cc into 50 ohm) is damped near 0.7.
-*  Lf: resonates the off node at 1 GHz: C_X + tap + Cc's share + pad, about 1.25 pF: 20 nH.
-*  VDDH bond: four wires of 1 nH in parallel (0.25 nH); VDDL one 1 nH wire; GND: the stack ground
+*  VDDH_S, VDDL_S   board supplies (the bench's sources); VDDH, VDDL, VSS the IP's pins
+*  Lb: 2.8 nH, 0.8 of Z0^2*C_X (C_X with the tank's share is about 1.4 pF, 3.5 nH at 1): matches the
+*   on state's phase slope to the off tank's. Set with Lf and Cc by the sparam run at tt (phase
+*   error against 180 deg over 0.9-1.1 GHz): Lb 1.6n, Lf 20n, Cc 16.3p: 20.9 deg; 2.5n, 18n, 10.8p:
+*   12.1 deg; 3.0n, 17n, 9.5p: 5.8 deg; 2.8n, 17n, 10.8p: 4.7 deg (taken); 3.2n, 17n, 9.5p: 3.7 deg
+*   (closer to Z0^2*C_X, where the bias loop's damping falls towards 0.5).
+*  Lf: 17 nH resonates the off node at 1 GHz (C_X + tap + pad + the bond and Cc branch).
+*  VDDH bond: four wires of 1 nH in parallel (0.25 nH); VDDL one 1 nH wire; VSS: the stack ground
 *   and common ground down-bonds, 0.1 nH (second review of the plan, case 2).
-.subckt board RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL GND lb=1.6n lf=20n
+.subckt board RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS lb=2.8n lf=19n
 Xh RFIN HA HB RFOUT board_hybrid
 Xba HA RFA board_ind l={lb}
 Xbb HB RFB board_ind l={lb}
@@ -42,5 +45,5 @@ Xfa LA BA board_ind l={lf}
 Xfb LB BB board_ind l={lf}
 Xvh VDDH_S VDDH board_ind l=0.25n
 Xvl VDDL_S VDDL board_ind l=1n
-Xgnd GND 0 board_ind l=0.1n
+Xgnd VSS 0 board_ind l=0.1n
 .ends board

@@ -8,50 +8,52 @@
 *        BA BB       bias outputs, to the cold ends of the feed inductors (Cb inside lira_bias)
 *        ON_A ON_B HIZ TAP_A TAP_B   control (VDDL level)
 *        FORCE SENSEP SENSEN         four-wire test access
-*        VDDH VDDL GND
-.subckt lira_core RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL GND
+*        VDDH VDDL VSS   supplies; VSS is the IP's ground and substrate pin, GND in the pin list
+*                        (ngspice reads any node named GND as its global ground, so no cell
+*                        names a port GND)
+.subckt lira_core RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS
 
 * ---- level shifters, one per control line
-XLonA ON_A onA onAb VDDL VDDH GND lira_ls
-XLonB ON_B onB onBb VDDL VDDH GND lira_ls
-XLhiz HIZ hiz hizb VDDL VDDH GND lira_ls
-XLtpA TAP_A tpA tpAb VDDL VDDH GND lira_ls
-XLtpB TAP_B tpB tpBb VDDL VDDH GND lira_ls
+XLonA ON_A onA onAb VDDL VDDH VSS lira_ls
+XLonB ON_B onB onBb VDDL VDDH VSS lira_ls
+XLhiz HIZ hiz hizb VDDL VDDH VSS lira_ls
+XLtpA TAP_A tpA tpAb VDDL VDDH VSS lira_ls
+XLtpB TAP_B tpB tpBb VDDL VDDH VSS lira_ls
 
 * ---- side A
-* Cc: series-resonates with the 1.6 nH bond at 1 GHz in the on state (1/(omega^2*1.6n) = 15.8 pF):
-* 12 units of 30u x 30u (1.355 pF each at tt) = 16.3 pF
-XCcA RFA LA cap_cmim w=30u l=30u m=12
-XstA LA GND grA1 grA2 grA3 ggA1 ggA2 ggA3 GND lira_stack
-XdrA onA onAb grA1 grA2 grA3 ggA1 ggA2 ggA3 VDDH GND lira_drv
-XbiA onA onAb hiz hizb tpA tpAb BA VDDH GND lira_bias
-XtpA LA GND FORCE SENSEP SENSEN tpA tpAb VDDH GND lira_tap
+* Cc: series-resonates with the 2.8 nH bond (and the stack's ground path) near 1 GHz in the on state:
+* 8 units of 30u x 30u (1.355 pF each at tt) = 10.8 pF, set with Lb by the sparam run
+XCcA RFA LA cap_cmim w=30u l=30u m=8
+XstA LA VSS grA1 grA2 grA3 ggA1 ggA2 ggA3 VSS lira_stack
+XdrA onA onAb grA1 grA2 grA3 ggA1 ggA2 ggA3 VDDH VSS lira_drv
+XbiA onA onAb hiz hizb tpA tpAb BA VDDH VSS lira_bias
+XtpA LA VSS FORCE SENSEP SENSEN tpA tpAb VDDH VSS lira_tap
 
 * ---- side B, as side A
-XCcB RFB LB cap_cmim w=30u l=30u m=12
-XstB LB GND grB1 grB2 grB3 ggB1 ggB2 ggB3 GND lira_stack
-XdrB onB onBb grB1 grB2 grB3 ggB1 ggB2 ggB3 VDDH GND lira_drv
-XbiB onB onBb hiz hizb tpB tpBb BB VDDH GND lira_bias
-XtpB LB GND FORCE SENSEP SENSEN tpB tpBb VDDH GND lira_tap
+XCcB RFB LB cap_cmim w=30u l=30u m=8
+XstB LB VSS grB1 grB2 grB3 ggB1 ggB2 ggB3 VSS lira_stack
+XdrB onB onBb grB1 grB2 grB3 ggB1 ggB2 ggB3 VDDH VSS lira_drv
+XbiB onB onBb hiz hizb tpB tpBb BB VDDH VSS lira_bias
+XtpB LB VSS FORCE SENSEP SENSEN tpB tpBb VDDH VSS lira_tap
 
 * ---- on-chip VDDH decoupling: each off-edge charges both Cb (2 x 50 pF) and Cc by VDDH in
 * about 0.5 ns; through the 0.25 nH supply bond alone that droops VDDH by volts (second review,
 * case 2). 1 nF of cap_cmim (740 units of 30u x 30u, 0.67 mm2) keeps the droop from 0.4 nC
 * near 0.4 V; its size is checked by the modulate bench's lowest VDDH.
-XCdh VDDH GND cap_cmim w=30u l=30u m=740
+XCdh VDDH VSS cap_cmim w=30u l=30u m=740
 * VDDL: 20 pF for the level shifters' input stages
-XCdl VDDL GND cap_cmim w=30u l=30u m=15
+XCdl VDDL VSS cap_cmim w=30u l=30u m=15
 
 * ---- estimated wire loads
 * pads RFA, RFB, LA, LB, BA, BB: 80 um x 80 um top metal over substrate, about 0.02 fF/um2
-cw_pRFA RFA GND 0.13p
-cw_pRFB RFB GND 0.13p
-cw_pLA LA GND 0.13p
-cw_pLB LB GND 0.13p
-cw_pBA BA GND 0.13p
-cw_pBB BB GND 0.13p
+cw_pRFA RFA VSS 0.13p
+cw_pRFB RFB VSS 0.13p
+cw_pLA LA VSS 0.13p
+cw_pLB LB VSS 0.13p
+cw_pBA BA VSS 0.13p
+cw_pBB BB VSS 0.13p
 * X straps from the stack's column to Cc and the pad: about 300 um of 20 um wide Metal5, 0.01 fF/um2
 * plus fringe
-cw_xA LA GND 0.08p
-cw_xB LB GND 0.08p
+cw_xA LA VSS 0.08p
+cw_xB LB VSS 0.08p
 .ends lira_core

@@ -2,13 +2,13 @@
 * bottom source S. Device k = 1 sits at X. Each device k has its gate resistor R_g,k = ag/k^xg from
 * its gate net GRk to its gate GGk (GGk is also brought out for the driver's switched bypass, which
 * drives the gate directly during each edge), and a drain-source resistor R_ds,k = ads/k^xds that sets
-* its DC share of VDDH in the off state. Bodies go to GND (substrate).
+* its DC share of VDDH in the off state. Bodies go to VSS (substrate).
 *
 * Ports: X     RF node (off: at VDDH through the feed inductor; on: shorted to S)
 *        S     bottom source, grounded at DC in the core; the Kelvin point of the stack's low end
 *        GR1..GR3  gate nets, driven by lira_drv's hold stages
 *        GG1..GG3  device gates, driven directly by lira_drv's boost stages during each edge
-*        GND   substrate
+*        VSS   substrate
 *
 * Sizes:
 *  N = 3: the least N that keeps every device's DC share of VDDH = 3.6 V under 3.0 V with device 1
@@ -31,17 +31,17 @@
 *   30k, 60k, 90k (sum 180 kohm, budget at least 30 kohm) and 40 kohm of shunt at X from R_ds,1
 *   (ads = 10k gave 5.8 kohm for the whole stack, 30k 8.1 kohm, with ag = 3k).
 *  rppd: 262 ohm/sq measured at tt (2u x 20u = 2.62 kohm); w = 1u for R_ds (DC only), w = 2u for R_g.
-.subckt lira_stack X S GR1 GR2 GR3 GG1 GG2 GG3 GND ag=6k xg=1 ads=30k xds=-1
+.subckt lira_stack X S GR1 GR2 GR3 GG1 GG2 GG3 VSS ag=6k xg=1 ads=30k xds=-1
 .param rsq=262
-XM1 X  GG1 N1 GND sg13_hv_nmos w=20u l=0.45u ng=2 m=180
-XM2 N1 GG2 N2 GND sg13_hv_nmos w=20u l=0.45u ng=2 m=180
-XM3 N2 GG3 S  GND sg13_hv_nmos w=20u l=0.45u ng=2 m=180
+XM1 X  GG1 N1 VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=180
+XM2 N1 GG2 N2 VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=180
+XM3 N2 GG3 S  VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=180
 * gate resistors, R_g,k = ag/k^xg
-XRG1 GR1 GG1 GND rppd w=2u l={2u*ag/pwr(1,xg)/rsq} b=0
-XRG2 GR2 GG2 GND rppd w=2u l={2u*ag/pwr(2,xg)/rsq} b=0
-XRG3 GR3 GG3 GND rppd w=2u l={2u*ag/pwr(3,xg)/rsq} b=0
+XRG1 GR1 GG1 VSS rppd w=2u l={2u*ag/pwr(1,xg)/rsq} b=0
+XRG2 GR2 GG2 VSS rppd w=2u l={2u*ag/pwr(2,xg)/rsq} b=0
+XRG3 GR3 GG3 VSS rppd w=2u l={2u*ag/pwr(3,xg)/rsq} b=0
 * drain-source resistors, R_ds,k = ads/k^xds
-XRD1 X  N1 GND rppd w=1u l={1u*ads/pwr(1,xds)/rsq} b=0
-XRD2 N1 N2 GND rppd w=1u l={1u*ads/pwr(2,xds)/rsq} b=0
-XRD3 N2 S  GND rppd w=1u l={1u*ads/pwr(3,xds)/rsq} b=0
+XRD1 X  N1 VSS rppd w=1u l={1u*ads/pwr(1,xds)/rsq} b=0
+XRD2 N1 N2 VSS rppd w=1u l={1u*ads/pwr(2,xds)/rsq} b=0
+XRD3 N2 S  VSS rppd w=1u l={1u*ads/pwr(3,xds)/rsq} b=0
 .ends lira_stack

@@ -1,0 +1,79 @@
+LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run twice with the carrier inverted
+* ON_A = ON_B = CHIP, driven through 50 ohm with 0.1 ns edges at {rate} chips/s (default 100e6), code
+* 0001001101011110 (chip 1 = stacks on), first chip at t0 = 20 ns, stacks off before and after.
+* The carrier is 10 dBm available at RFIN (2 V open-circuit through 50 ohm), cos in run 1 and
+* inverted in run 2. tools/modulate.py takes the half-difference of the two runs (what follows the
+* carrier), projects it on the line between the two settled states, and prints edge_ns (worst
+* 10-90% over every edge), chip_errors (a chip's projection over its last 40% of the wrong sign or
+* under half the settled amplitude; every chip counts wrong if the settled amplitude is under
+* 0.25 V, a quarter of the 1 V incident), pulse_v (the carrier-independent part, design review O3).
+* The deck prints power_mw (VDDH and VDDL sources, averaged over the 16 chips of run 1), pad BA's
+* and BB's lowest and highest voltage, VDDH's lowest at the pin, and the off-level taps' mean shift.
+.include benches/board.spice
+.include ip/lira_core.spice
+.param rate=100e6 t0=20n cph=1
+.csparam tstop={t0+16/rate+5n}
+.csparam tb={t0+16/rate}
+.csparam ta={t0}
+Vrf src 0 SIN(0 {2*cph} 1e9)
+Rs src RFIN 50
+RL RFOUT 0 50
+Vdh VDDH_S 0 {vdd}
+Vdl VDDL_S 0 {vddl}
+Vchip chip 0 PWL(0 0 {t0+3/rate} 0 {t0+3/rate+0.1n} {vddl} {t0+4/rate} {vddl} {t0+4/rate+0.1n} 0
++ {t0+6/rate} 0 {t0+6/rate+0.1n} {vddl} {t0+8/rate} {vddl} {t0+8/rate+0.1n} 0 {t0+9/rate} 0
++ {t0+9/rate+0.1n} {vddl} {t0+10/rate} {vddl} {t0+10/rate+0.1n} 0 {t0+11/rate} 0
++ {t0+11/rate+0.1n} {vddl} {t0+15/rate} {vddl} {t0+15/rate+0.1n} 0)
+Rona chip ON_A 50
+Ronb chip ON_B 50
+Rhiz HIZ 0 50
+Rtpa TAP_A 0 50
+Rtpb TAP_B 0 50
+Rfo FORCE 0 10meg
+Rsp SENSEP 0 10meg
+Rsn SENSEN 0 10meg
+Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
+Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
+.save v(RFOUT) v(BA) v(BB) v(VSS) v(VDDH) v(VDDL) v(VDDH_S) v(VDDL_S) i(Vdh) i(Vdl) v(xc.xdra.t1) v(xc.xdra.t2)
+.control
+set wr_singlescale
+set wr_vecnames
+* ---- run 1: carrier cos
+alterparam cph=1
+reset
+tran 5p $&tstop 0 10p
+wrdata modulate_1.txt v(RFOUT)
+let p = -(v(VDDH_S)*i(Vdh) + v(VDDL_S)*i(Vdl))
+meas tran pavg avg p from=$&ta to=$&tb
+let pmw = pavg*1e3
+echo "power_mw = $&pmw"
+let vba = v(BA) - v(VSS)
+let vbb = v(BB) - v(VSS)
+let vdh = v(VDDH) - v(VSS)
+meas tran ba_lo min vba from=$&ta to=$&tstop
+meas tran ba_hi max vba from=$&ta to=$&tstop
+meas tran bb_lo min vbb from=$&ta to=$&tstop
+meas tran bb_hi max vbb from=$&ta to=$&tstop
+meas tran vddh_lo min vdh from=$&ta to=$&tstop
+let blo = min(ba_lo, bb_lo)
+let bhi = max(ba_hi, bb_hi)
+echo "b_min_v = $&blo"
+echo "b_max_v = $&bhi"
+echo "vddh_min_v = $&vddh_lo"
+let t1 = v(xc.xdra.t1) - v(VSS)
+let t2 = v(xc.xdra.t2) - v(VSS)
+meas tran t1_pre avg t1 from=5n to=$&ta
+meas tran t1_run avg t1 from=$&ta to=$&tb
+meas tran t2_pre avg t2 from=5n to=$&ta
+meas tran t2_run avg t2 from=$&ta to=$&tb
+let d1 = t1_run - t1_pre
+let d2 = t2_run - t2_pre
+echo "tap1_shift_v = $&d1"
+echo "tap2_shift_v = $&d2"
+* ---- run 2: carrier inverted
+alterparam cph=-1
+reset
+tran 5p $&tstop 0 10p
+wrdata modulate_2.txt v(RFOUT)
+.endc
+.end
