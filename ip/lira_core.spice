@@ -16,7 +16,7 @@
 * ---- level shifters, one per control line
 XLonA ON_A onA onAb VDDL VDDH VSS lira_ls
 XLonB ON_B onB onBb VDDL VDDH VSS lira_ls
-XLhiz HIZ hiz hizb VDDL VDDH VSS lira_ls
+XLhiz HIZ hizh hizhb VDDL VDDH VSS lira_ls
 XLtpA TAP_A tpA tpAb VDDL VDDH VSS lira_ls
 XLtpB TAP_B tpB tpBb VDDL VDDH VSS lira_ls
 
@@ -26,14 +26,14 @@ XLtpB TAP_B tpB tpBb VDDL VDDH VSS lira_ls
 XCcA RFA LA cap_cmim w=30u l=30u m=8
 XstA LA VSS grA1 grA2 grA3 ggA1 ggA2 ggA3 VSS lira_stack
 XdrA onA onAb grA1 grA2 grA3 ggA1 ggA2 ggA3 VDDH VSS lira_drv
-XbiA onA onAb hiz hizb tpA tpAb BA VDDH VSS lira_bias
+XbiA onA onAb hizh hizhb tpA tpAb BA VDDH VSS lira_bias
 XtpA LA VSS FORCE SENSEP SENSEN tpA tpAb VDDH VSS lira_tap
 
 * ---- side B, as side A
 XCcB RFB LB cap_cmim w=30u l=30u m=8
 XstB LB VSS grB1 grB2 grB3 ggB1 ggB2 ggB3 VSS lira_stack
 XdrB onB onBb grB1 grB2 grB3 ggB1 ggB2 ggB3 VDDH VSS lira_drv
-XbiB onB onBb hiz hizb tpB tpBb BB VDDH VSS lira_bias
+XbiB onB onBb hizh hizhb tpB tpBb BB VDDH VSS lira_bias
 XtpB LB VSS FORCE SENSEP SENSEN tpB tpBb VDDH VSS lira_tap
 
 * ---- on-chip VDDH decoupling: each off-edge charges both Cb (2 x 50 pF) and Cc by VDDH in
