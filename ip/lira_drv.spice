@@ -22,16 +22,22 @@
 *        GR1..GR3     gate nets (hold), to the stack's R_g ends
 *        GG1..GG3     device gates (boost), to the stack's gates
 *        VDDH VSS
-.subckt lira_drv IN INB GR1 GR2 GR3 GG1 GG2 GG3 VDDH VSS
+* Parameters: xds, the stack's R_ds taper exponent; mg, the off-level margin as a share of VDDH.
+.subckt lira_drv IN INB GR1 GR2 GR3 GG1 GG2 GG3 VDDH VSS xds=-1 mg=0.3
 
 * ---- off-level divider: 600 ohm in all (18 mW at 3.3 V) so that each tap's Thevenin resistance
-* (T1 150 ohm, T2 96 ohm) holds the average shift from the gate charge it takes back (13 pC and
-* 22 pC per off-edge) to about 0.1 V under continuous alternating chips, 50 M off-edges/s
-* (second review, case 3; blk_drv: 1.2 kohm gave 0.14 and 0.20 V).
-* Ra = 0.467*600 = 280 ohm, Rb = 0.333*600 = 200 ohm, Rc = 0.2*600 = 120 ohm; w = 8u rppd.
-XRA VDDH T1 VSS rppd w=8u l=8.55u b=0
-XRB T1 T2 VSS rppd w=8u l=6.1u b=0
-XRC T2 VSS VSS rppd w=8u l=3.66u b=0
+* (T1 150 ohm, T2 96 ohm at xds = -1) holds the average shift from the gate charge it takes back
+* (13 pC and 22 pC per off-edge) near 0.1 V under continuous alternating chips, 50 M off-edges/s
+* (second review, case 3; blk_drv: 1.2 kohm gave 0.14 and 0.20 V, 600 ohm 0.15 and 0.15 V).
+* The taps follow the stack's R_ds taper xds (shares s_k = k^-xds / sum): the sources of devices 1
+* and 2 sit at (1 - s1) and s3 of VDDH; less the margin mg: T1 = 1 - s1 - mg, T2 = s3 - mg
+* (xds = -1, mg = 0.3: T1 = 0.533, T2 = 0.2). Ra = (1 - T1)*Rt, Rb = (T1 - T2)*Rt, Rc = T2*Rt.
+.param rsq=262 rt=600
+.param ssum={1 + pwr(2, -xds) + pwr(3, -xds)}
+.param tp1={1 - 1/ssum - mg} tp2={max(pwr(3, -xds)/ssum - mg, 0.02)}
+XRA VDDH T1 VSS rppd w=8u l={8u*(1 - tp1)*rt/rsq} b=0
+XRB T1 T2 VSS rppd w=8u l={8u*(tp1 - tp2)*rt/rsq} b=0
+XRC T2 VSS VSS rppd w=8u l={8u*tp2*rt/rsq} b=0
 * tap bypass: 2 x 27 pF at each tap holds the per-edge step (13 pC into T1) near 0.25 V before the
 * divider recovers it; units of 30u x 30u
 XCT1a T1 VSS cap_cmim w=30u l=30u m=20

@@ -51,6 +51,8 @@ class Result:
         self.chip_means = None  # mean projection over each chip's last 40%
         self.wrong_chips = []  # indices of wrong chips
         self.edges = []  # (boundary index, "rise" or "fall", ns, complete)
+        self.time = None  # centre times of the one-period averages
+        self.projection = None  # the projection at those times (+1: 1-chips' state, -1: 0-chips')
 
 
 def parse_code(code):
@@ -158,6 +160,7 @@ def analyse(time1, v1, time2, v2, code, t_start, min_amp, rate=100e6, f0=1e9, pa
 
     mid = (c1 + c0) / 2
     projection = np.real((z - mid) * np.conj(c1 - c0)) / (abs(c1 - c0) ** 2 / 2)
+    result.time, result.projection = tq, projection
     result.chip_means = np.array([projection[w].mean() for w in windows])
     sign = np.array([1 if c else -1 for c in chips])
     result.wrong_chips = [k for k in range(count) if result.chip_means[k] * sign[k] < CHIP_MIN]
