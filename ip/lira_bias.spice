@@ -1,3 +1,113 @@
-* lira_bias: placeholder, not yet designed
+* lira_bias: tri-state hv inverter driving pad B (the cold end of the feed inductor Lf) for one stack.
+*   ON = 0: B = VDDH (stack off);  ON = 1: B = GND (stack on);
+*   HIZ = 1 and TAP = 1: B open (this stack is under test); HIZ alone never floats B.
+* Output stage: one hv PMOS to VDDH and one hv NMOS to GND with separate gates pg and ng, so the open
+* state is both off. The two gate drivers are interlocked (break before make): the NMOS gate may rise
+* only once pg is sensed high (PMOS off), the PMOS gate may fall only once ng is sensed low (NMOS off).
+* So the 8000u/2000u output pair does not conduct from VDDH through B to GND: at most 9 mA (PMOS,
+* while B falls) and 4 mA (NMOS, while B rises) against 0.5 to 0.9 A of edge current, at all five corners.
+* Cb (50 pF: 37 cap_cmim units of 30u x 30u in parallel, 1.5 mohm of series resistance) is inside.
+*
+* Sizes come from the budget at ss_hot (highest R_out): Re Z(B) at 1 GHz = R/(1+(w R C)^2) at most
+* 1 ohm with C = Cb plus the output devices' own 10 pF needs R_out at most about 1.2 ohm; R_out*Cb
+* (60 ps) and sqrt(Lf/Cb)/4 (3.7 ohm) then follow with margin. hv Ron*W at Vgs = VDDH: NMOS 1.4 kohm*um
+* at tt, 2.2 at ss_hot; PMOS 5.4 at tt, 8.6 at ss_hot.
+*
+* Logic (VDDH level): openb = NAND(HIZ, TAP)
+*   pn = NAND(ONB, openb, ngl), p1 = NOT pn, pg = NOT p1      (pg low: PMOS on)
+*   nn = NAND(ON, openb, pgh),  ng = nn after three inverters  (ng high: NMOS on)
+*   ngl = ng sensed low (below about 1.0 V), pgh = pg sensed high (above about 1.5 V at VDDH 3.3 V);
+*   the senses are plain inverters, fast in the direction that releases the other gate; the margin
+*   is the delay of the chain behind them (four stages, about 0.5 ns), by which time the sensed gate
+*   is at its rail: the output PMOS draws at most 9 mA while B falls, at every corner (run notes).
+* HIZB and TAPB are not needed. Each input used loads its level shifter with at most 0.25 pF.
+* Nodes: openb; pn, p1, pg (PMOS gate chain); nn, n1, n2, ng (NMOS gate chain); pgl, pgh, ngl (interlock
+* senses); s3, s4 (ng sense buffer); x1 to x5 inside NAND stacks.
 .subckt lira_bias ON ONB HIZ HIZB TAP TAPB B VDDH GND
+* --- openb = NAND(HIZ, TAP): drives two NAND3 inputs (about 50u of gate)
+xo1p openb HIZ VDDH VDDH sg13_hv_pmos w=6u l=0.45u ng=2
+xo2p openb TAP VDDH VDDH sg13_hv_pmos w=6u l=0.45u ng=2
+xo1n openb HIZ x1 GND sg13_hv_nmos w=6u l=0.45u ng=2
+xo2n x1 TAP GND GND sg13_hv_nmos w=6u l=0.45u ng=2
+* --- PMOS gate chain, fan-out about 5 a stage from the ONB input (about 0.25 pF) to pg (about 19 pF).
+*     pg rise (break, PMOS off) is the fast edge: pn up (wide PMOS), p1 down (wide NMOS), pg up
+*     (1200u PMOS, about 140 mA). pg fall (make) through the narrower halves, about 0.5 ns.
+xpa1p pn ONB VDDH VDDH sg13_hv_pmos w=40u l=0.45u ng=8   $ break
+xpa2p pn openb VDDH VDDH sg13_hv_pmos w=40u l=0.45u ng=8
+xpa3p pn ngl VDDH VDDH sg13_hv_pmos w=40u l=0.45u ng=8
+xpa1n pn ONB x2 GND sg13_hv_nmos w=60u l=0.45u ng=12     $ three in series: make
+xpa2n x2 openb x3 GND sg13_hv_nmos w=60u l=0.45u ng=12
+xpa3n x3 ngl GND GND sg13_hv_nmos w=60u l=0.45u ng=12
+xp1p p1 pn VDDH VDDH sg13_hv_pmos w=150u l=0.45u ng=30   $ make: into the 3.5 pF of xpg
+xp1n p1 pn GND GND sg13_hv_nmos w=160u l=0.45u ng=32     $ break: about 50 mA into the 3.5 pF of xpg
+xpgp pg p1 VDDH VDDH sg13_hv_pmos w=1200u l=0.45u ng=120 $ break: pg to 2.6 V in about 0.35 ns
+xpgn pg p1 GND GND sg13_hv_nmos w=300u l=0.45u ng=30     $ make: about 90 mA
+cw_pg pg GND 0.2p   $ pg spans the 8000u PMOS array: about 1 mm of metal at 0.2 fF/um
+* --- NMOS gate chain: nn = NAND(ON, openb, pgh), then three inverters n1, n2, ng (fan-out about 4).
+*     ng fall (break, NMOS off) is the fast edge: nn up, n1 down, n2 up, ng down (200u NMOS).
+xna1p nn ON VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=4    $ break
+xna2p nn openb VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=4
+xna3p nn pgh VDDH VDDH sg13_hv_pmos w=12u l=0.45u ng=4
+xna1n nn ON x4 GND sg13_hv_nmos w=20u l=0.45u ng=4       $ three in series: make
+xna2n x4 openb x5 GND sg13_hv_nmos w=20u l=0.45u ng=4
+xna3n x5 pgh GND GND sg13_hv_nmos w=20u l=0.45u ng=4
+xn1p n1 nn VDDH VDDH sg13_hv_pmos w=40u l=0.45u ng=8     $ make
+xn1n n1 nn GND GND sg13_hv_nmos w=40u l=0.45u ng=8       $ break
+xn2p n2 n1 VDDH VDDH sg13_hv_pmos w=100u l=0.45u ng=20   $ break
+xn2n n2 n1 GND GND sg13_hv_nmos w=80u l=0.45u ng=16      $ make
+xngp ng n2 VDDH VDDH sg13_hv_pmos w=200u l=0.45u ng=20   $ make: about 25 mA into about 5 pF
+xngn ng n2 GND GND sg13_hv_nmos w=200u l=0.45u ng=20     $ break: about 60 mA
+cw_ng ng GND 0.1p   $ ng spans the 2000u NMOS array: about 0.5 mm of metal at 0.2 fF/um
+* --- interlock senses, at the far ends of the gate nets, each buffered to drive its NAND3 input
+xs1p pgl pg VDDH VDDH sg13_hv_pmos w=6u l=0.45u ng=1     $ threshold about 1.5 V (1.3 to 1.6 V over corners)
+xs1n pgl pg GND GND sg13_hv_nmos w=3u l=0.45u ng=1      $ pgl falls fast: releases the NMOS make
+xs2p pgh pgl VDDH VDDH sg13_hv_pmos w=16u l=0.45u ng=2   $ drives 32u of NAND3 gate
+xs2n pgh pgl GND GND sg13_hv_nmos w=6u l=0.45u ng=1
+xs3p s3 ng VDDH VDDH sg13_hv_pmos w=2u l=0.45u ng=1      $ threshold about 1.05 V (1.0 to 1.16 V over corners)
+xs3n s3 ng GND GND sg13_hv_nmos w=6u l=0.45u ng=1
+xs4p s4 s3 VDDH VDDH sg13_hv_pmos w=6u l=0.45u ng=1
+xs4n s4 s3 GND GND sg13_hv_nmos w=6u l=0.45u ng=1
+xs5p ngl s4 VDDH VDDH sg13_hv_pmos w=24u l=0.45u ng=4   $ drives 100u of NAND3 gate
+xs5n ngl s4 GND GND sg13_hv_nmos w=12u l=0.45u ng=2
+* --- output stage
+xmpo B pg VDDH VDDH sg13_hv_pmos w=8000u l=0.45u ng=800  $ R_pu about 0.66 ohm at tt, 1.1 ohm at ss_hot
+xmno B ng GND GND sg13_hv_nmos w=2000u l=0.45u ng=200    $ R_pd about 0.70 ohm at tt, 1.1 ohm at ss_hot
+* --- Cb: 37 units in parallel, 50.1 pF at tt (1.355 pF each)
+xcb1 B GND cap_cmim w=30e-6 l=30e-6
+xcb2 B GND cap_cmim w=30e-6 l=30e-6
+xcb3 B GND cap_cmim w=30e-6 l=30e-6
+xcb4 B GND cap_cmim w=30e-6 l=30e-6
+xcb5 B GND cap_cmim w=30e-6 l=30e-6
+xcb6 B GND cap_cmim w=30e-6 l=30e-6
+xcb7 B GND cap_cmim w=30e-6 l=30e-6
+xcb8 B GND cap_cmim w=30e-6 l=30e-6
+xcb9 B GND cap_cmim w=30e-6 l=30e-6
+xcb10 B GND cap_cmim w=30e-6 l=30e-6
+xcb11 B GND cap_cmim w=30e-6 l=30e-6
+xcb12 B GND cap_cmim w=30e-6 l=30e-6
+xcb13 B GND cap_cmim w=30e-6 l=30e-6
+xcb14 B GND cap_cmim w=30e-6 l=30e-6
+xcb15 B GND cap_cmim w=30e-6 l=30e-6
+xcb16 B GND cap_cmim w=30e-6 l=30e-6
+xcb17 B GND cap_cmim w=30e-6 l=30e-6
+xcb18 B GND cap_cmim w=30e-6 l=30e-6
+xcb19 B GND cap_cmim w=30e-6 l=30e-6
+xcb20 B GND cap_cmim w=30e-6 l=30e-6
+xcb21 B GND cap_cmim w=30e-6 l=30e-6
+xcb22 B GND cap_cmim w=30e-6 l=30e-6
+xcb23 B GND cap_cmim w=30e-6 l=30e-6
+xcb24 B GND cap_cmim w=30e-6 l=30e-6
+xcb25 B GND cap_cmim w=30e-6 l=30e-6
+xcb26 B GND cap_cmim w=30e-6 l=30e-6
+xcb27 B GND cap_cmim w=30e-6 l=30e-6
+xcb28 B GND cap_cmim w=30e-6 l=30e-6
+xcb29 B GND cap_cmim w=30e-6 l=30e-6
+xcb30 B GND cap_cmim w=30e-6 l=30e-6
+xcb31 B GND cap_cmim w=30e-6 l=30e-6
+xcb32 B GND cap_cmim w=30e-6 l=30e-6
+xcb33 B GND cap_cmim w=30e-6 l=30e-6
+xcb34 B GND cap_cmim w=30e-6 l=30e-6
+xcb35 B GND cap_cmim w=30e-6 l=30e-6
+xcb36 B GND cap_cmim w=30e-6 l=30e-6
+xcb37 B GND cap_cmim w=30e-6 l=30e-6
 .ends lira_bias

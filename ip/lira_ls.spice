@@ -1,3 +1,69 @@
-* lira_ls: placeholder, not yet designed
+* lira_ls: level shifter VDDL -> VDDH for one control line of the LIRA core.
+* Cross-coupled hv PMOS pair over hv NMOS pull-downs, three-stage buffered complementary outputs
+* (each for up to 0.3 pF), and a VDDL-absent detector that holds OUT = 0, OUTB = VDDH while VDDL
+* is missing, whatever IN does, in either supply order. No static current but the detector's
+* keeper (about 1.5 uA from VDDH while VDDL is up).
+*
+*   IN -> xmn2 (through xmc2) pulls n2 low        IN high: n2 low, n1 high, OUT high
+*   IN -> inb (one lv inverter on VDDL) -> xmn1 pulls n1 low
+*   OUT  = three inverters from n2;  OUTB = three inverters from n1 (VDDH, hv)
+*
+* Why this shape (delay at most 1 ns into 0.3 pF at ss_cold, contention won at sf_cold):
+* - A latch node falls fast (NMOS) and rises slowly (the PMOS pair is kept weak so the VDDL-gated
+*   pull-downs win at sf_cold). IN drives xmn2 directly (no lv stage), inb drives xmn1 (one stage).
+* - Three output stages: from a light latch node to 0.3 pF (fan-out about 60) at fan-out about 4.
+*   Each chain is skewed towards its slow input edge (the PMOS-driven rise of its latch node):
+*   first stage strong NMOS (low threshold), second strong PMOS, third strong NMOS.
+* Safe state: with VDDL at 0 V, inb sits at 0 V (its inverter has no supply) and xmc2 is off
+*   (en low), so neither pull-down can act even with IN driven high; det is high and xmf pulls n1
+*   low: n2 high, OUT = 0, OUTB = VDDH. When VDDL comes up, det falls and en rises: the latch then
+*   follows the level of IN (no reset pulse needed).
+*
+* Nodes: inb inverted input (VDDL level); n1, n2 latch nodes; c2 xmn2's source; a1, a2 and b1, b2
+* buffer midpoints of OUT and OUTB; d1 raw detector node, s1 its replica load's source;
+* en (high when VDDL is up); det (high when VDDL is absent).
 .subckt lira_ls IN OUT OUTB VDDL VDDH GND
+* --- input inverter on VDDL, lv devices; its n-well on VDDL (an lv well cannot take VDDH)
+xi1p inb IN VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1    $ drives xmn1's 12u hv gate (about 30 fF) in about 70 ps at ss_cold
+xi1n inb IN GND GND sg13_lv_nmos w=1.5u l=0.13u ng=1
+* --- hv pull-downs, gate at VDDL level (about 25 uA/um at 1.08 V, ss_cold): width sets the fast edge
+xmn1 n1 inb GND GND sg13_hv_nmos w=12u l=0.45u ng=4
+xmn2 n2 IN c2 GND sg13_hv_nmos w=12u l=0.45u ng=4     $ same as xmn1: equal pull on both nodes
+xmc2 c2 en GND GND sg13_hv_nmos w=12u l=0.45u ng=4     $ cut device, Vgs = VDDH: about 120 ohm, under 10% of xmn2; at the bottom so c2 does not load n2
+* --- cross-coupled hv PMOS, 0.75u: 16:1 under the pull-downs; flips at sf_cold (PMOS 126 uA/um
+*     at 3.6 V against NMOS 39 uA/um at 1.08 V) while keeping the slow edge about 0.25 ns at ss_cold
+xmp1 n1 n2 VDDH VDDH sg13_hv_pmos w=0.75u l=0.45u ng=1
+xmp2 n2 n1 VDDH VDDH sg13_hv_pmos w=0.75u l=0.45u ng=1
+* --- OUT chain from n2; n2's slow edge is its rise (the OUT fall), so: a1 low threshold,
+*     a2 strong pull-up, OUT strong pull-down
+xa1p a1 n2 VDDH VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1   $ 2.2u of gate on n2, a light latch node
+xa1n a1 n2 GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xa2p a2 a1 VDDH VDDH sg13_hv_pmos w=8u l=0.45u ng=2     $ fan-out about 4.7 into xa3
+xa2n a2 a1 GND GND sg13_hv_nmos w=2.5u l=0.45u ng=1
+xa3p OUT a2 VDDH VDDH sg13_hv_pmos w=28u l=0.45u ng=8   $ 0.3 pF: about 0.15 ns 50% at ss_cold
+xa3n OUT a2 GND GND sg13_hv_nmos w=18u l=0.45u ng=8
+* --- OUTB chain from n1; n1's slow edge is its rise (the OUTB fall); skewed half as far
+xb1p b1 n1 VDDH VDDH sg13_hv_pmos w=1.35u l=0.45u ng=1
+xb1n b1 n1 GND GND sg13_hv_nmos w=0.85u l=0.45u ng=1
+xb2p b2 b1 VDDH VDDH sg13_hv_pmos w=7u l=0.45u ng=2
+xb2n b2 b1 GND GND sg13_hv_nmos w=2.75u l=0.45u ng=1
+xb3p OUTB b2 VDDH VDDH sg13_hv_pmos w=30u l=0.45u ng=8
+xb3n OUTB b2 GND GND sg13_hv_nmos w=17u l=0.45u ng=8
+* --- VDDL-absent detector with hysteresis. d1 is pulled up by a replica of the latch's contention:
+*     xd1s (1.2u, L 0.45u like xmp1/xmp2) through xd1e while en is low; xd1n (14.4u, gate VDDL) must
+*     beat it at a ratio of 12 against the latch's 16 (xmn1 12u over xmp1 0.75u), so the hold lets go
+*     only at a VDDL where the latch itself can flip: it lets go at 0.82 to 0.95 V (DC, over the five
+*     corners), 0.05 to 0.14 V above the latch's own minimum and at most 0.95 V at sf_cold, under the
+*     1.08 V minimum. Once en is high the replica load is off and only xd1w (0.3u/20u, about 1.5 uA)
+*     remains: no static current to speak of; the hold comes back if VDDL falls to 0.37 to 0.66 V.
+xd1n d1 VDDL GND GND sg13_hv_nmos w=14.4u l=0.45u ng=4  $ ratio 12 to xd1s; 4x area for matching
+xd1s d1 GND s1 VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1    $ replica of xmp1/xmp2 (same L); conducts only while VDDL ramps
+xd1e s1 en VDDH VDDH sg13_hv_pmos w=4u l=0.45u ng=1     $ switch: wide, so the replica sets the current
+xd1w d1 GND VDDH VDDH sg13_hv_pmos w=0.3u l=20u ng=1    $ weak keeper of d1 high once the replica is off
+xd2p en d1 VDDH VDDH sg13_hv_pmos w=1.2u l=0.45u ng=1   $ en drives xmc2 (12u), xd1e and xd3
+xd2n en d1 GND GND sg13_hv_nmos w=0.6u l=0.45u ng=1
+xd3p det en VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1
+xd3n det en GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1
+* --- hold: full-VDDH gate drive beats the 0.75u PMOS on n1 at any corner
+xmf n1 det GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 .ends lira_ls
