@@ -1,0 +1,94 @@
+# LIRA design notes
+
+Each design failure met while building LIRA: its symptom, cause, fix and the run that showed it.
+Figures are from the schematic at the typical corner (tt) unless a note says otherwise. Runs named
+"during design" were ngspice decks run once while sizing and are not committed; every committed
+bench named here can be rerun with `signoff sim signoff/lira.toml BENCH --corner tt`. The block
+helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
+
+## The lumped branch-line hybrid could not meet rows 1 and 2
+- Symptom: with ideal opens at the direct and coupled ports the planned four-pi branch-line hybrid
+  lost 2.26 dB at 0.9 GHz and 2.09 dB at 1 GHz; with ideal shorts 0.69 dB; the two states missed
+  180 deg by 51 deg at 0.9 and 1.1 GHz.
+- Cause: the lumped branch-line is narrow-band: its match and its 90 deg split hold at one
+  frequency only (S11 -12 dB at the band edges), and the reflections circulate.
+- Fix: a two-winding quadrature hybrid (two 3.95 nH windings, k = 0.95, 1.55 pF across each end,
+  Q 30): 0.14 dB off and 0.33 dB on at 1 GHz, within 1.6 deg of 180 over the band, still within
+  2.8 deg at k = 0.9 (benches/board.spice).
+- Run: nodal solution of both hybrids with ideal terminations at Q 30, during design (second review
+  of the plan, case 1).
+
+## A large device in one piece had a 1 kohm off-state shunt
+- Symptom: the first stack (3 x 3600 um, 360 fingers each) loaded X with 477 ohm in the off state;
+  one 3600 um device alone with its gate and source held gave 1.1 kohm.
+- Cause: the kit's hv MOS model gives each device a bulk resistance of 0.002*ng/w (the substrate
+  ring around a device is its only body contact), 200 ohm for 10 um fingers however many there are,
+  behind the drain junction's 1 pF; at 1 GHz that is a loss of 1 mS.
+- Fix: each stack device is 180 units of w = 20u, ng = 2, each in its own ring (m = 180); the stack's
+  shunt rose to 5.8 kohm, and with the final resistors to 11 kohm (blk_stack: stack_shunt_kohm).
+- Run: single-device and stack .ac decks during design; blk_stack now prints the figure.
+
+## Gate and drain-source resistors of the first cut cost 4 kohm of shunt
+- Symptom: with R_g = 3k/k and R_ds = 10k*k the stack's off-state shunt was 5.8 kohm, short of the
+  6 kohm the off-state budget leaves to stack and taps.
+- Cause: device 1's gate rides with about half its swing and its R_ds sees 85 to 95% of the RF.
+- Fix: ag = 6k and ads = 30k (180 kohm in all): 10.3 kohm, then 11.1 kohm with the real driver.
+- Run: stack .ac deck during design (5.8, 6.8, 8.1, 10.3, 11.5 kohm for ag/ads of 3k/10k, 6k/10k,
+  3k/30k, 6k/30k, 10k/30k).
+
+## ngspice reads a node named GND as its global ground
+- Symptom: the p1db bench could not evaluate v(GND); a check deck showed a subcircuit port named
+  GND tied to ground whatever the instance connected to it.
+- Cause: ngspice treats gnd (any case) as node 0 everywhere, so the 0.1 nH ground bond of the board
+  was shorted and the IP's ground could not bounce.
+- Fix: every cell names its ground port VSS; lira_core's header says VSS is the IP's GND pin.
+- Run: p1db during design; a three-line check deck.
+
+## The HIZ input and the HIZ level shifter's output were one node
+- Symptom: in the startup bench the HIZ output vector did not exist and the level shifter's
+  output could not be read.
+- Cause: SPICE names are case-insensitive: lira_core's port HIZ and its internal net hiz (the
+  level shifter's output) were the same node, shorting the shifter's input to its output.
+- Fix: the internal nets are hizh and hizhb.
+- Run: startup during design.
+
+## The driver's delayed copy of IN had the wrong sign
+- Symptom: modulate: rising (on) edges of 4.5 ns against falling edges of 1.0 ns.
+- Cause: the delay line had one inverter too many, so D was the delayed complement of IN: the
+  boost pull-ups stayed off through each on-edge, waited the whole delay, then stayed on.
+- Fix: D is taken after one inverter from the RC node; 1.29 ns, then 1.06 ns with faster boosts.
+- Run: modulate at tt with the block stand-ins of the first integration.
+
+## Single-finger wide devices switched in nanoseconds
+- Symptom: blk_drv: the gates rose in 1.7 ns 10-90% with 330 um boost PMOS; doubling them to 660 um
+  made it 3.4 ns.
+- Cause: with ng = 1 the kit's model puts a whole finger's poly resistance in the gate (19 kohm for
+  a 660 um finger), so the boost devices themselves turned on through an RC of tens of ns.
+- Fix: every device wider than 10 um is drawn in 10 um fingers; the gates then rose in 0.48 ns and
+  fell in 0.27 ns (blk_drv, gate_rise_ns, gate_fall_ns).
+- Run: blk_drv at tt.
+
+## Off-level taps rose under a long code
+- Symptom: blk_drv under continuous alternating chips (50 M off-edges/s): T1 and T2 rose by 0.14
+  and 0.20 V with a 1.2 kohm divider.
+- Cause: each off-edge returns a gate's charge (13 pC into T1, 22 pC into T2) into its tap, which
+  only a resistor takes away (second review of the plan, case 3).
+- Fix: 600 ohm divider (T1 150 ohm, T2 96 ohm Thevenin): 0.15 and 0.15 V after the faster boosts
+  added their own crossover charge; the off-level margin is 1.0 V at 3.3 V (0.3 of VDDH), so 0.15 V
+  leaves 0.85 V. Still over the 0.1 V aimed at: listed in docs/design-review.md.
+- Run: blk_drv at tt.
+
+## The first tuning missed 180 deg by 21 deg
+- Symptom: sparam: phase_err_deg 20.9 with Lb 1.6 nH, Lf 20 nH, Cc 16.3 pF.
+- Cause: the off tank resonated at 0.95 GHz and the on-state slope (set by Lb) was half the off
+  tank's (Lb was 0.45 of Z0^2*C_X).
+- Fix: Lb 2.8 nH (0.8 of Z0^2*C_X), Cc 10.8 pF, Lf retuned for the finished C_X (table in
+  benches/board.spice).
+- Run: sparam at tt, one run per setting.
+
+## A block bench without a bias network kicked X to 25 V
+- Symptom: blk_drv: X reached 25 V at each off-edge.
+- Cause: the bench fed X from VDDH through the 17 nH feed inductor with no bias network, so the on
+  stack carried 0.9 A of DC, which the inductor then dumped into the opening stack.
+- Fix: the block bench biases X through 1 kohm (the bias network belongs to the core benches).
+- Run: blk_drv during design.
