@@ -12,7 +12,7 @@ LIRA blk_stack: one stack with its driver and tap, off and on, small-signal at 1
 .csparam vddv={vdd}
 Vdh VDDH 0 {vdd}
 Vdl VDDL 0 {vddl}
-Vin chip 0 {chipv}
+Vin chip 0 {chipv*vddl}
 Rin chip IN 50
 XL IN on onb VDDL VDDH 0 lira_ls
 Xd on onb gr1d gr2d gr3d gg1d gg2d gg3d VDDH 0 lira_drv
@@ -35,7 +35,7 @@ Vtenb tenb0 0 {vdd}
 Rtenb tenb0 tenb 50
 * bias: off at VDDH through the choke; on, the stack holds X near 0 V and the choke's DC source
 * is set to 0 V by the run
-Vb xb 0 {vdd*(1 - chipv/vddl)}
+Vb xb 0 {vdd*(1 - chipv)}
 Lch xb xl 1
 Rch xl X 1k
 Vac xa 0 dc 0 ac 1
@@ -58,7 +58,7 @@ echo "gates_shunt_kohm = $&rg"
 echo "tap_shunt_kohm = $&rt"
 echo "cx_off_pf = $&cx"
 * ---- on
-alterparam chipv={vddl}
+alterparam chipv=1
 reset
 op
 echo "on: X $&v(X) gg1 $&v(gg1)"

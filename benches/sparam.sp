@@ -14,7 +14,7 @@ RL RFOUT 0 50
 Ibp 0 BA dc 0 ac 0
 Vdh VDDH_S 0 {vdd}
 Vdl VDDL_S 0 {vddl}
-Vctl ctl 0 {von}
+Vctl ctl 0 {von*vddl}
 Rona ctl ON_A 50
 Ronb ctl ON_B 50
 Rhiz HIZ 0 50
@@ -41,7 +41,7 @@ else
   echo "off state wrong: no data written"
 end
 * ---- on state
-alterparam von={vddl}
+alterparam von=1
 reset
 op
 echo "on state: ggA1 $&v(xc.ggA1) ggA2 $&v(xc.ggA2) ggA3 $&v(xc.ggA3) LA $&v(LA) BA $&v(BA)"

@@ -4,10 +4,10 @@ LIRA startup: the level shifters settle to the safe state, then to their inputs,
 * (VDDL from t = 0, VDDH from 200 ns), each with CHIP (ON_A = ON_B) commanded low and high. The
 * control inputs come from logic on VDDL, so they are at most VDDL (0 while VDDL is off), through
 * 50 ohm; HIZ, TAP_A, TAP_B are commanded low.
-* wrong_states: on a 10 ns grid from VDDH passing 2.5 V, the samples where a level shifter's output
+* wrong_states: on a 10 ns grid from the board's VDDH passing 2.5 V, the samples where a level shifter's output
 * (ON_A, ON_B, HIZ, TAP_A, TAP_B, read as above or below VDDH/2) differs from its expected state:
-* 0 (the safe state) while VDDL is below 0.5 V, the commanded state once VDDL has been above
-* 0.9*vddl for 20 ns; samples in between (VDDL ramping) are not judged, and their count is printed.
+* 0 (the safe state) while the board's VDDL is below 0.5 V, the commanded state once it has been
+* above 0.9*vddl for 20 ns; samples in between (VDDL ramping) are not judged, and their count is printed.
 .include benches/board.spice
 .include ip/lira_core.spice
 .param order=1 cmd=0
@@ -33,7 +33,7 @@ Rsp SENSEP 0 10meg
 Rsn SENSEN 0 10meg
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
 Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
-.save v(VDDH) v(VDDL) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
+.save v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
 .control
 set tot = 0
 set unj = 0
@@ -43,9 +43,10 @@ foreach o 1 2
     alterparam cmd=$c
     reset
     tran 10n $&tend 0 100p
-    linearize v(VDDH) v(VDDL) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
-    let vh = v(VDDH) - v(VSS)
-    let vl = v(VDDL) - v(VSS)
+    linearize v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
+    * supplies as the board delivers them (the pins bounce with the RF return on the ground bond)
+    let vh = v(VDDH_S)
+    let vl = v(VDDL_S)
     let h = vddv/2
     * judged window: VDDH above 2.5 V
     let live = vh ge 2.5

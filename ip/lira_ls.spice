@@ -66,4 +66,8 @@ xd3p det en VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u ng=1
 xd3n det en VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 * --- hold: full-VDDH gate drive beats the 0.75u PMOS on n1 at any corner
 xmf n1 det VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* --- and n2 pulled up while VDDL is absent (en low), so the OUT chain settles at OUT = 0 within a
+*     100 ns VDDH ramp: with the 0.75u latch PMOS alone, n2 rose so late that OUT followed VDDH up to
+*     2.6 V (startup at tt, VDDH first). Off (gate at VDDH) once VDDL is good.
+xmf2 n2 en VDDH VDDH sg13_hv_pmos w=2u l=0.45u ng=1
 .ends lira_ls
