@@ -8,13 +8,14 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * under half the settled amplitude; every chip counts wrong if the settled amplitude is under
 * 0.25 V, a quarter of the 1 V incident), pulse_v (the carrier-independent part, design review O3).
 * The deck prints power_mw (VDDH and VDDL sources, averaged over the 16 chips of run 1), pad BA's
-* and BB's lowest and highest voltage, VDDH's lowest at the pin, and the off-level taps' mean shift.
+* and BB's lowest and highest voltage, VDDH's lowest at the pin and its droop below {vdd}, and the off-level taps' mean shift.
 .include benches/board.spice
 .include ip/lira_core.spice
 .param rate=100e6 t0=20n cph=1
 .csparam tstop={t0+16/rate+5n}
 .csparam tb={t0+16/rate}
 .csparam ta={t0}
+.csparam vddv={vdd}
 Vrf src 0 SIN(0 {2*cph} 1e9)
 Rs src RFIN 50
 RL RFOUT 0 50
@@ -60,6 +61,8 @@ let bhi = max(ba_hi, bb_hi)
 echo "b_min_v = $&blo"
 echo "b_max_v = $&bhi"
 echo "vddh_min_v = $&vddh_lo"
+let droop = vddv - vddh_lo
+echo "vddh_droop_v = $&droop"
 let t1 = v(xc.xdra.t1) - v(VSS)
 let t2 = v(xc.xdra.t2) - v(VSS)
 meas tran t1_pre avg t1 from=5n to=$&ta

@@ -40,9 +40,10 @@ XtpB LB VSS FORCE SENSEP SENSEN tpB tpBb VDDH VSS lira_tap
 
 * ---- on-chip VDDH decoupling: each off-edge charges both Cb (2 x 50 pF) and Cc by VDDH in
 * about 0.5 ns; through the 0.25 nH supply bond alone that droops VDDH by volts (second review,
-* case 2). 1 nF of cap_cmim (740 units of 30u x 30u, 0.67 mm2) keeps the droop from 0.4 nC
-* near 0.4 V; its size is checked by the modulate bench's lowest VDDH.
-XCdh VDDH VSS cap_cmim w=30u l=30u m=740
+* case 2). 1 nF (740 units) left a droop of 0.42 V at tt (modulate, vddh_min_v 2.885 V); 1.3 nF of
+* cap_cmim (960 units of 30u x 30u, 0.87 mm2) aims at the 0.3 V the review asks (0.3006 V at tt: listed as unmet), checked by
+* the modulate bench's vddh_droop_v.
+XCdh VDDH VSS cap_cmim w=30u l=30u m=960
 * VDDL: 20 pF for the level shifters' input stages
 XCdl VDDL VSS cap_cmim w=30u l=30u m=15
 

@@ -30,6 +30,12 @@
 *   (its riding gate needs Vgs and Vgd balanced, best with its Vds near 0); ads = 30k gives
 *   30k, 60k, 90k (sum 180 kohm, budget at least 30 kohm) and 40 kohm of shunt at X from R_ds,1
 *   (ads = 10k gave 5.8 kohm for the whole stack, 30k 8.1 kohm, with ag = 3k).
+*  Taper sweep (make sweep-taper, docs/taper.md, schematic at tt): xg has no effect worth the name
+*   (0 against 1 moves P1dB by 0.003 dB); xds = 0, -1, -2 gives P1dB 20.1, 19.5, 18.5 dBm at
+*   VDDH 3.0 V against device 1's |Vgd| at 15 dBm of 3.74, 3.18, 2.83 V. xds = -1 stays for this
+*   first cut; xds = -2 would bring device 1 under the model cards' 3.0 V at 3.0 V, but its
+*   modulate run at xg = 1 stopped on a time step at the start of the inverted-carrier run, so it
+*   waits for a run at every corner.
 *  rppd: 262 ohm/sq measured at tt (2u x 20u = 2.62 kohm); w = 1u for R_ds (DC only), w = 2u for R_g.
 .subckt lira_stack X S GR1 GR2 GR3 GG1 GG2 GG3 VSS ag=6k xg=1 ads=30k xds=-1
 .param rsq=262

@@ -92,3 +92,31 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   stack carried 0.9 A of DC, which the inductor then dumped into the opening stack.
 - Fix: the block bench biases X through 1 kohm (the bias network belongs to the core benches).
 - Run: blk_drv during design.
+
+## The operating point lands or fails by chance on some mismatch draws
+- Symptom: sparam at tt with mismatch: 3 of 10 samples (3, 7, 8) stopped with 'Transient op failed,
+  timestep too small' after gmin and source stepping failed, every node NaN, in the off state (3, 7)
+  or the on state (8); the row phase_mc read 'not measured'. The ron bench's normal-mode operating
+  point failed the same way at ss_cold on nominal devices.
+- Cause: not found. Newton from zero on the whole core (five latched level shifters, the taps'
+  well switches, three 7 mm stacks whose on-conductance is about 10^15 times gmin) converges or
+  not by chance: simulator settings that rescued one draw broke another (pivrel 0.1 fixed sample
+  3's on state in a two-thread run and broke the nominal off state; KLU reported singular internal
+  nodes of the models at random). The rppd models warn of V(i1,c) above vmax during the failing
+  iterations, so Newton's excursions reach far outside the rails. The circuit at each solution
+  that was found is the expected one (the gates and X as commanded).
+- Fix (bench, not circuit): sparam and ron try each state's operating point up to four ways, each
+  judged by the static state, and print op_retries; each ac finds its operating point again with
+  the same settings and checks that it ran before anything is written. Draws that still fail stay
+  failed in the row.
+- Runs: signoff sim sparam at tt (run folders tt_sample_3, _7, _8), scratch reruns of those decks
+  with one option changed each.
+
+## The taper sweep's xds = -2, xg = 1 point stopped at the start of a run
+- Symptom: modulate: 'Timestep too small; time = 3.5e-14 ... trouble with node "rfin"' at the start
+  of the inverted-carrier run; every other point of the sweep ran.
+- Cause: not found; the same deck with method=gear ran to the end (figures within 0.01% of the
+  trapezoidal run at the design point, 8% longer).
+- Fix: none in the product; the point stays failed in docs/taper.md, and xds = -2 waits for runs
+  at every corner before it replaces xds = -1.
+- Run: make sweep-taper (tt), and the scratch rerun with method=gear.
