@@ -69,9 +69,12 @@ XMT2 GP1 X ENB WX sg13_hv_pmos w=1u l=0.45u ng=1
 XMDP MP MP X WX sg13_hv_pmos w=1u l=0.45u ng=1
 XMSP GP1 GN1F MP WX sg13_hv_pmos w=1u l=0.45u ng=1
 * WX junction to substrate: about 60 um2 of well at 0.07 fF/um2 and 32 um of edge at
-* 0.47 fF/um (the kit's deep-n-well junction figures), 19 fF, drawn as a kit n+ diode of the
-* same zero-bias capacitance (20 um2 at 0.94 fF/um2)
-XDW VSS WX dantenna w=4.5u l=4.5u
+* 0.47 fF/um (the kit's deep-n-well junction figures), 19 fF, an estimated load like the wires'.
+* It was drawn as the kit's dantenna diode of the same zero-bias capacitance; that model (made for
+* reverse bias, 0.7 us transit time, 220 kohm series resistance) stopped the operating point of
+* the whole core at several corners and mismatch draws (docs/design-notes.md), and its reverse
+* leakage (pA) is below anything the tap measures.
+cw_wx WX VSS 19f
 * GP1 on-state pull-down: MNC is a cascode (gate VDDH) so that MND never sees GP1 = X
 XNC GP1 VDDH PDM VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XND PDM EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -93,24 +93,21 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Fix: the block bench biases X through 1 kohm (the bias network belongs to the core benches).
 - Run: blk_drv during design.
 
-## The operating point lands or fails by chance on some mismatch draws
+## The operating point failed on some mismatch draws and corners
 - Symptom: sparam at tt with mismatch: 3 of 10 samples (3, 7, 8) stopped with 'Transient op failed,
   timestep too small' after gmin and source stepping failed, every node NaN, in the off state (3, 7)
-  or the on state (8); the row phase_mc read 'not measured'. The ron bench's normal-mode operating
-  point failed the same way at ss_cold on nominal devices.
-- Cause: not found. Newton from zero on the whole core (five latched level shifters, the taps'
-  well switches, three 7 mm stacks whose on-conductance is about 10^15 times gmin) converges or
-  not by chance: simulator settings that rescued one draw broke another (pivrel 0.1 fixed sample
-  3's on state in a two-thread run and broke the nominal off state; KLU reported singular internal
-  nodes of the models at random). The rppd models warn of V(i1,c) above vmax during the failing
-  iterations, so Newton's excursions reach far outside the rails. The circuit at each solution
-  that was found is the expected one (the gates and X as commanded).
-- Fix (bench, not circuit): sparam and ron try each state's operating point up to four ways, each
-  judged by the static state, and print op_retries; each ac finds its operating point again with
-  the same settings and checks that it ran before anything is written. Draws that still fail stay
-  failed in the row.
-- Runs: signoff sim sparam at tt (run folders tt_sample_3, _7, _8), scratch reruns of those decks
-  with one option changed each.
+  or the on state (8); the row phase_mc read 'not measured'. Then, in CI at commit 17ba094, ron at
+  tt (its first transient) and sparam at sf_cold (the on state) failed the same way.
+- Cause: the simulator named 'trouble with darea-instance d.xc.xtpa.xdw.d1' (and its dcorner part):
+  the kit's dantenna diode drawn as tap A's n-well junction. That model is made for reverse bias
+  (0.7 us transit time, 220 kohm series resistance). Simulator settings had rescued one draw and
+  broken another (pivrel 0.1, KLU), which is what a badly conditioned device does.
+- Fix: the well's junction is an estimated 19 fF load (cw_wx in lira_tap); ron at tt and sparam
+  at sf_cold then found their operating points at the first try. The benches also keep a fallback:
+  sparam and ron try each state's operating point up to four ways, each judged by the static
+  state, print op_retries, and check that each ac ran before anything is written.
+- Runs: signoff sim sparam at tt (folders tt_sample_3, _7, _8); CI at 17ba094; signoff sim ron at
+  tt and sparam at sf_cold on a scratch copy with cw_wx.
 
 ## The taper sweep's xds = -2, xg = 1 point stopped at the start of a run
 - Symptom: modulate: 'Timestep too small; time = 3.5e-14 ... trouble with node "rfin"' at the start

@@ -109,8 +109,8 @@ Each run takes about 7 s on one core.
     removed the old bias resistors (prefix XRB) also removed the divider's lower leg (XRBOT). Fix: the
     leg was restored and renamed XRDIV.
 11. **Kit device not accepted by signoff.** The n-well junction was first drawn with ddnwpsub. signoff
-    only accepts the kit's listed devices, so it is now a dantenna of the same zero-bias capacitance
-    (19 fF).
+    only accepts the kit's listed devices, so it was then a dantenna of the same zero-bias capacitance
+    (19 fF); see 13 for why it is now an estimated 19 fF load.
 12. **Dead band above A1 at ff_hot.** A scratch DC sweep over X >= 0 V gave 2.05 uA for X = 2.5 to
     3.16 V, with GN1F at X + 0.5 V and A1F dragged up to X. The bench missed it: its maximum sat at
     the -0.5 V point. MD only held GN1 to X + Vt, but while X is above A1, N1's source is A1. MA
@@ -120,3 +120,12 @@ Each run takes about 7 s on one core.
     After the fix the ff_hot sweep over X >= 0 V peaks at 0.029 uA. The bench now prints that figure
     as tap_leak_xpos_ua. Cost: tap_stress_xside_v went from 3.20 to 3.28 V at ff_hot, and C_X from
     0.031 to 0.032 pF.
+
+13. **The well diode stopped the whole core's operating point.** signoff run (CI at commit 17ba094):
+    ron at tt, sparam at sf_cold and its mismatch samples 3 and 7 gave no operating point, the
+    simulator naming 'trouble with darea-instance d.xc.xtpa.xdw.d1' (and dcorner), tap A's well
+    diode. The kit's dantenna model is made for reverse bias, with a 0.7 us transit time and
+    220 kohm of series resistance. Fix: WX's junction is an estimated 19 fF load (cw_wx); with it
+    ron at tt and sparam at sf_cold found their operating points at the first try (signoff sim,
+    scratch copy). The junction's reverse leakage (pA) is below anything the tap measures.
+
