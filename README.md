@@ -44,7 +44,67 @@ device at the RF node, which takes 88% of the RF swing.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), from one run: `signoff run
+signoff/lira.toml` in CI at commit 034b6c0 (`bash .ci/run` in a fresh clone; it ended SIGNOFF
+ERROR: some runs gave no value, each now on signoff/pending with its reason; see "Status").
+
+Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), with their margins:
+
+| row | bench | figure at tt | limit | margin |
+|---|---|---|---|---|
+| 1 insertion loss, stacks off | sparam | 0.519 dB | at most 2 dB | 1.48 dB |
+| 1 insertion loss, stacks on | sparam | 0.961 dB | at most 2 dB | 1.04 dB |
+| 2 phase error, 0.9 to 1.1 GHz | sparam | 4.81 deg | at most 10 deg | 5.2 deg |
+| 3 input P1dB, stacks off, VDDH 3.0 V | p1db | 19.44 dBm | at least 15 dBm (18 stretch) | 4.4 dB |
+| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.376 ns | at most 2.5 ns | 1.12 ns |
+| 5 driver, bias and level-shifter power | modulate | 114.0 mW | at most 120 mW | 6.0 mW |
+| 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.18 % (1.173 against 1.211 ohm) | at most 20 % | 16.8 % |
+| main function, chips wrong (tt) | modulate | 0 | 0 | met |
+| power-up, wrong states (tt) | startup | 0 | 0 | met |
+
+signoff's spec table of the same run (every corner; a row reads "not measured" when any of its
+runs gave no value):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Insertion loss at 1 GHz, stacks off | at most 2 |  | dB |  |  |  | not measured |
+| Insertion loss at 1 GHz, stacks on | at most 2 |  | dB |  |  |  | not measured |
+| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 |  | deg |  |  |  | not measured |
+| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 |  | deg |  |  |  | not measured |
+| Input P1dB, stacks off, gates held by the driver | at least 15 | 18.904 | dBm | ff_hot vdd=3.0 | 18.904 | 20.728 | met on the schematic |
+| Input P1dB, stacks off (stretch) | at least 18 | 18.904 | dBm | ff_hot vdd=3.0 | 18.904 | 20.728 | met on the schematic (stretch) |
+| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.866 | ns | ss_hot | 1.0304 | 1.866 | met on the schematic |
+| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 2.387 | ns | ss_hot rate=200000000.0 | 1.0069 | 2.387 | met on the schematic (stretch) |
+| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 114.02 | mW | tt | 114.02 | 114.02 | met on the schematic |
+| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 |  | % |  |  |  | not measured |
+| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 |  | % |  |  |  | not measured |
+| Chips demodulated wrong, whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Chips demodulated wrong, whole circuit, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs in the wrong state after power-up, both supply orders | at most 0 |  |  |  |  |  | not measured |
+| Outputs in the wrong state after power-up, with mismatch | at most 0 |  |  |  |  |  | not measured |
+| Model insertion loss against transistors, worse state | at most 0.3 |  | dB |  |  |  | not measured |
+| Adjacent-channel leakage of a 127-chip PN code, model | no limit |  | dB |  |  |  | not measured (stretch) |
+| Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
+| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Sequencer routed violations, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.33871 | V | sf_cold | 0.23858 | 0.33871 | missed on the schematic |
+| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.1567 | V | ff_hot | 0.14386 | 0.1567 | missed on the schematic |
+| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.15156 | V | ff_hot | 0.13942 | 0.15156 | missed on the schematic |
+| Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 |  | V |  |  |  | not measured |
+
+## Status
+
+Not signed off. In the CI run named above every row of the specification that has a bench was met
+wherever its runs gave a value, except VDDH's droop (0.339 V at sf_cold against the 0.3 V of the
+second review) and the off-level taps' rise (0.157 V at ff_hot against 0.1 V), both the project's
+own rows. Runs that gave no value: the sparam on state at ss_cold, ron at ss_cold (cut off at 30
+minutes) and at sf_cold, startup at ss_cold (cut off) and two of its eight mismatch samples, and
+four of sparam's ten mismatch samples: the whole core's operating point is badly conditioned
+(docs/design-notes.md). signoff/pending lists each of these, and every part not built yet (the
+model, the sequencer, layout). The CI run took 50 minutes for the specification's runs alone,
+against the 30 aimed at.
 
 ## What the project needs
 

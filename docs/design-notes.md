@@ -117,3 +117,15 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Fix: none in the product; the point stays failed in docs/taper.md, and xds = -2 waits for runs
   at every corner before it replaces xds = -1.
 - Run: make sweep-taper (tt), and the scratch rerun with method=gear.
+
+## After the well fix, the operating point still fails at some corners and draws
+- Symptom (CI at commit 034b6c0): the sparam on state at ss_cold held its operating point at the
+  second try (a transient from zero with the supplies ramped) but the ac after it did not run; ron
+  at sf_cold the same; ron and startup at ss_cold were cut off at 30 minutes; startup samples 5
+  and 6 stopped on a time step at 1.18 us (trouble with node RFIN); 4 of sparam's 10 mismatch
+  samples found no on-state operating point in four tries.
+- Cause: not found. The simulator now names node RFIN or BA, not a device: the board's coupled
+  hybrid windings and the on stacks form a loop of a few ohms with bond and feed inductors, and
+  the transient fallbacks stall in it.
+- Fix: none yet; each row that gave no value is on signoff/pending with this run.
+- Run: CI at commit 034b6c0 (`bash .ci/run` in a fresh clone).

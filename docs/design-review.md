@@ -3,34 +3,34 @@
 The plan's design review (LIRA design review of the plan: its three reviews, findings O1-O5, L1-L5,
 B1-B4) and the second review of the plan (the five cases filed with it), each with the test or run
 that shows where it stands, its figure, and that run. Every figure here is from the schematic (no
-layout is drawn yet), from `signoff run signoff/lira.toml` (the whole configuration, run RUN_ID) or
+layout is drawn yet), from `signoff run signoff/lira.toml` (the whole configuration, CI at commit 034b6c0) or
 from `signoff sim signoff/lira.toml BENCH --corner C` where a line says so.
 
 ## Findings of the plan's review
 
 | finding | where it stands | run and figure |
 |---|---|---|
-| O1 pad B is not an RF ground | closed at tt and every corner run: Cb 50.1 pF on chip in lira_bias, R_out 0.66/0.70 ohm (pull-up/down), Re Z(B) at most 1 ohm; Lf sized in the whole circuit against C_X, Cb and the pad (sparam tuning) | sparam: rezb_on_ohm RZB_ON, rezb_off_ohm RZB_OFF at tt; blk_bias: bias_rez_b_ohm 0.659 (tt), 0.928 (ss_hot), 0.785 (ff_hot) (docs/notes-lsbias.md) |
+| O1 pad B is not an RF ground | closed at tt and every corner run: Cb 50.1 pF on chip in lira_bias, R_out 0.66/0.70 ohm (pull-up/down), Re Z(B) at most 1 ohm; Lf sized in the whole circuit against C_X, Cb and the pad (sparam tuning) | sparam: rezb_on_ohm 0.743, rezb_off_ohm 0.675 at tt; blk_bias: bias_rez_b_ohm 0.659 (tt), 0.928 (ss_hot), 0.785 (ff_hot) (docs/notes-lsbias.md) |
 | O2 the gate branch loses most where it is placed | closed: every gate rides (omega*R_g*C_g(off) = 130, 66, 44) and the boost stage drives it only during edges; the gate branches' share of the off-state loss is printed | blk_stack at tt: gates_shunt_kohm 41.7 (as a shunt at X), stack_shunt_kohm 11.1 |
-| O3 each edge pushes Cc*VDDH through the hybrid | measured and removed from the edge: modulate runs twice with the carrier inverted; the carrier-independent pulse is printed on its own; tools/modulate.py has a known-answer test with a pulse added (tests/test_modulate.py). The pulse itself (3.0 V peak at RFOUT at tt) is not reduced: a PA input sees it | modulate: pulse_v PULSE_TT at tt, edge_ns EDGE_TT |
+| O3 each edge pushes Cc*VDDH through the hybrid | measured and removed from the edge: modulate runs twice with the carrier inverted; the carrier-independent pulse is printed on its own; tools/modulate.py has a known-answer test with a pulse added (tests/test_modulate.py). The pulse itself (3.0 V peak at RFOUT at tt) is not reduced: a PA input sees it | modulate: pulse_v 3.04 V at tt, edge_ns 1.376 ns |
 | O4 the test switches' PMOS have no workable body | closed in lira_tap: each stage-1 PMOS well follows max(VDDH, X) through tracker devices (not a large rppd: the kit's rppd adds 90 fF at X for 1 Mohm); the tap loads X in p1db and modulate | blk_tap: tap_leak_xpos_ua 0.0085 (tt), 0.029 (ff_hot) from X = 0 to VDDH + 3.6 V; tap_cx_off_pf 0.032 (docs/notes-tap.md) |
 | O5 the top device's gate oxide over its rating | improved, not closed: each gate has its own off level (T1 = 0.533 VDDH, T2 = 0.2 VDDH, 0) from lira_drv's divider; with bulk pinning device 1's gate (gate-to-substrate capacitance in accumulation) its |Vgd| still reaches 3.18 V at 15 dBm and 3.0 V, 3.40 V at 3.6 V, over the 3.3 V budget and the model cards' 3.0 V | p1db: stress15_vgd1_v 3.18 (tt, VDDH 3.0 V), 3.40 (tt, 3.6 V), 3.43 (ss_hot, 3.6 V) |
 | L1 the same at its limit (ff_hot, no RF; Vds of device 1) | as O5; device 1's DC share is 0.17 of VDDH, its Vds at 15 dBm 2.79 V (tt, 3.3 V) | p1db: dc_share1, stress15_vds1_v |
-| L2 pad B rings below ground | closed in the driven states: R_out under 1/4 of sqrt(Lf/Cb); the test-mode ordering of HIZ is the sequencer's (not built yet, on the pending list) | modulate: b_min_v BMIN_TT at tt; blk_bias: bias_b_min_v -0.187 (tt), -0.347 (ss_hot) |
-| L3 power-up leaves the level shifters random | closed: lira_ls holds OUT = 0 while VDDL is absent (a VDDL-absent detector, and n2 held high), both supply orders, 15 dBm applied, samples every 10 ns from VDDH passing 2.5 V | startup: wrong_states STARTUP_TT at tt; other corners and 8 mismatch samples in the run's table |
+| L2 pad B rings below ground | closed in the driven states: R_out under 1/4 of sqrt(Lf/Cb); the test-mode ordering of HIZ is the sequencer's (not built yet, on the pending list) | modulate: b_min_v -0.164 V at tt; blk_bias: bias_b_min_v -0.187 (tt), -0.347 (ss_hot) |
+| L3 power-up leaves the level shifters random | closed: lira_ls holds OUT = 0 while VDDL is absent (a VDDL-absent detector, and n2 held high), both supply orders, 15 dBm applied, samples every 10 ns from VDDH passing 2.5 V | startup: wrong_states 0 at tt; other corners and 8 mismatch samples in the run's table |
 | L4 the test PMOS conduct above VDDH | closed as O4 | blk_tap: tap_leak_xpos_ua as above; tap_stress_xside_v 3.23 (tt) |
 | L5 the level shifter's worst case outside the corners | closed: sf_cold is a corner of the locked limits; lira_ls sized there | blk_ls at sf_cold: ls_delay_rise_ns 0.638, ls_delay_fall_ns 0.653, ls_wrong_states 0 |
-| B1 the off-state shunt budget was spent twice | closed at tt: each part's shunt at X printed on its own | blk_stack at tt: stack_shunt_kohm 11.1, tap_shunt_kohm 78.4; sparam: il_off_db IL_OFF_TT at tt |
+| B1 the off-state shunt budget was spent twice | closed at tt: each part's shunt at X printed on its own | blk_stack at tt: stack_shunt_kohm 11.1, tap_shunt_kohm 78.4; sparam: il_off_db 0.519 dB at tt |
 | B2 stacking barely divides the swing in bulk | confirmed and designed for: device 1 takes 88% of the RF and 17% of the DC; the taper sweep records P1dB, edge and device 1's stress against x | p1db at tt: rf_share1 0.88, dc_share1 0.17; docs/taper.md |
 | B3 on-state IL fails at ss_hot | closed: Ron 1.16 ohm at tt; il_on at ss_hot within the row | sparam: il_on_db 1.26 at ss_hot; blk_stack: ron_dc_ohm 1.16 at tt |
-| B4 phase matching against bias settling | closed at the corners run: Lb 2.8 nH = 0.8 of Z0^2*C_X with Cc 10.8 pF and Lf 19 nH | sparam: phase_err_deg 4.8 (tt), 6.9 (ss_cold), 6.6 (ss_hot), 3.5 (sf_cold), 2.2 (ff_hot) |
+| B4 phase matching against bias settling | closed at the corners run: Lb 2.8 nH = 0.8 of Z0^2*C_X with Cc 10.8 pF and Lf 19 nH | sparam in CI at 034b6c0: phase_err_deg 4.81 (tt), 6.62 (ss_hot), 3.45 (sf_cold), 2.23 (ff_hot); ss_cold gave no value there (operating point, on the pending list) and 6.93 deg in CI at 17ba094 |
 
 ## Cases of the second review of the plan
 
 | case | held for the plan? | where it stands | run and figure |
 |---|---|---|---|
 | 1 the lumped branch-line hybrid cannot meet rows 1 and 2 | held: with ideal terminations it lost 2.09 dB off at 1 GHz and missed 180 deg by 51 deg at 0.9 GHz | fixed: a two-winding quadrature hybrid (3.95 nH windings, k 0.95, 1.55 pF at each end) in benches/board.spice | nodal solution during design (docs/design-notes.md); sparam: il_off_db, il_on_db, phase_err_deg met at every corner (table above) |
-| 2 the benches omit the VDDH bond | held | fixed in the benches, open on chip: board.spice has the VDDH (0.25 nH), VDDL (1 nH) and common ground (0.1 nH) bonds in every bench; lira_core has 1.3 nF of VDDH decoupling (cap_cmim, 0.87 mm2); the droop is the configuration's row review_droop (at most 0.3 V), unmet by a hair at tt and listed | modulate (signoff sim at tt and ss_hot): vddh_droop_v 0.3006 at tt, 0.239 at ss_hot; with 1 nF 0.42 at tt, 0.45 to 0.47 at the 3.6 V corners |
-| 3 gate off-levels ratchet upwards | held (measured: 0.14 and 0.20 V with a 1.2 kohm divider) | improved, still open: a 600 ohm divider keeps each tap's rise to 0.15 V under continuous alternating chips, against the 0.1 V asked; the off-level margin is 1.0 V at 3.3 V, so 0.85 V stays; p1db is not yet run from the shifted levels | blk_drv at tt (signoff sim): tap1_shift_v 0.150, tap2_shift_v 0.146; rows review_tap_shift and review_tap2_shift (at most 0.1 V), listed as unmet |
+| 2 the benches omit the VDDH bond | held | fixed in the benches, open on chip: board.spice has the VDDH (0.25 nH), VDDL (1 nH) and common ground (0.1 nH) bonds in every bench; lira_core has 1.3 nF of VDDH decoupling (cap_cmim, 0.87 mm2); the droop is the configuration's row review_droop (at most 0.3 V), unmet by a hair at tt and listed | modulate in CI at 034b6c0: vddh_droop_v 0.3006 (tt), 0.326 (ff_hot), 0.339 (sf_cold), 0.250 (ss_cold), 0.239 (ss_hot); with 1 nF 0.42 at tt (signoff sim) |
+| 3 gate off-levels ratchet upwards | held (measured: 0.14 and 0.20 V with a 1.2 kohm divider) | improved, still open: a 600 ohm divider keeps each tap's rise to 0.15 V under continuous alternating chips, against the 0.1 V asked; the off-level margin is 1.0 V at 3.3 V, so 0.85 V stays; p1db is not yet run from the shifted levels | blk_drv in CI at 034b6c0: tap1_shift_v 0.150 (tt), 0.157 (ff_hot), tap2_shift_v 0.146 (tt), 0.152 (ff_hot); rows review_tap_shift and review_tap2_shift (at most 0.1 V), listed as unmet |
 | 4 the sequencer has no clock for the 50 ns HIZ delay | held | not built yet: the rule is in the sequencer's pending row (CHIP as a test clock of at most 20 MHz; drop HIZ, change ON one period later, raise HIZ one period after that, at entry too; on exit drop HIZ before ON changes) | none yet |
-| 5 one shared HIZ line floats the stack that should stay biased | held | fixed: lira_bias opens only when HIZ and its own TAP are both high; the ron bench prints the other stack's X during each test; row review_other_x holds it at 2.7 V or more | ron at tt: other_x_min_a_v 3.299 |
+| 5 one shared HIZ line floats the stack that should stay biased | held | fixed: lira_bias opens only when HIZ and its own TAP are both high; the ron bench prints the other stack's X during each test; row review_other_x holds it at 2.7 V or more | ron in CI at 034b6c0: other_x_min_a_v 3.299 (tt), 2.999 (ss_hot), 3.599 (ff_hot); the runs at ss_cold and sf_cold gave no value (operating point, on the pending list) |
