@@ -45,8 +45,9 @@ device at the RF node, which takes 88% of the RF swing.
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from one run: `signoff run
-signoff/lira.toml` in CI at commit 034b6c0 (`bash .ci/run` in a fresh clone; it ended SIGNOFF
-ERROR: some runs gave no value, each now on signoff/pending with its reason; see "Status").
+signoff/lira.toml` in CI at commit 034b6c0 (`bash .ci/run` in a fresh clone, 66 minutes; it ended
+SIGNOFF FAIL: some runs gave no value and the planted fault could not be judged, each now on
+signoff/pending with its reason; see "Status").
 
 Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), with their margins:
 
@@ -102,9 +103,10 @@ second review) and the off-level taps' rise (0.157 V at ff_hot against 0.1 V), b
 own rows. Runs that gave no value: the sparam on state at ss_cold, ron at ss_cold (cut off at 30
 minutes) and at sf_cold, startup at ss_cold (cut off) and two of its eight mismatch samples, and
 four of sparam's ten mismatch samples: the whole core's operating point is badly conditioned
-(docs/design-notes.md). signoff/pending lists each of these, and every part not built yet (the
-model, the sequencer, layout). The CI run took 50 minutes for the specification's runs alone,
-against the 30 aimed at.
+(docs/design-notes.md). The planted fault (side B's Cc at 2 units) fails il_on at tt, but signoff
+cannot judge it while il_on gives no value at ss_cold. signoff/pending lists each of these, and
+every part not built yet (the model, the sequencer, layout). The CI run took 66 minutes on 8
+cores, against the 30 aimed at.
 
 ## What the project needs
 

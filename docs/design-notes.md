@@ -127,5 +127,11 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Cause: not found. The simulator now names node RFIN or BA, not a device: the board's coupled
   hybrid windings and the on stacks form a loop of a few ohms with bond and feed inductors, and
   the transient fallbacks stall in it.
-- Fix: none yet; each row that gave no value is on signoff/pending with this run.
+  Where an operating point held at a ramped try and the ac after it did not run, a likely cause
+  is in ngspice's own rule for the transient fallback (read in its notes on it, not yet tried
+  here): before an ac it runs the transient for a tenth of the period of the first frequency
+  (0.1 ns at 1 GHz) rather than the 1 us given, and 'optran 0 0 0' also skips the Newton
+  iteration that would start from the solution just found.
+- Fix: none yet; each row that gave no value is on signoff/pending with this run. Next to try:
+  the ramped tries as 'optran 1 0 0 ...', so that each ac's Newton starts from the held solution.
 - Run: CI at commit 034b6c0 (`bash .ci/run` in a fresh clone).
