@@ -10,7 +10,7 @@ from `signoff sim signoff/lira.toml BENCH --corner C` where a line says so.
 
 | finding | where it stands | run and figure |
 |---|---|---|
-| O1 pad B is not an RF ground | closed at tt and every corner run: Cb 50.1 pF on chip in lira_bias, R_out 0.66/0.70 ohm (pull-up/down), Re Z(B) at most 1 ohm; Lf sized in the whole circuit against C_X, Cb and the pad (sparam tuning) | sparam: rezb_on_ohm 0.743, rezb_off_ohm 0.675 at tt; blk_bias: bias_rez_b_ohm 0.659 (tt), 0.928 (ss_hot), 0.785 (ff_hot) (docs/notes-lsbias.md) |
+| O1 pad B is not an RF ground | closed at tt, sf_cold and ff_hot, open at the slow corners: Cb 50.1 pF on chip in lira_bias, R_out 0.66/0.70 ohm (pull-up/down), Re Z(B) aimed at 1 ohm or less; it reaches 1.10 ohm (off) at ss_cold and 1.28 ohm at ss_hot in the whole circuit, where the block bench gave 0.93 ohm; Lf sized in the whole circuit against C_X, Cb and the pad (sparam tuning) | sparam in CI at 034b6c0: rezb_on_ohm 0.743, rezb_off_ohm 0.675 at tt; 0.925/1.101 (ss_cold), 1.279/1.277 (ss_hot), 0.583/0.490 (sf_cold), 0.832/0.598 (ff_hot); blk_bias: bias_rez_b_ohm 0.659 (tt), 0.928 (ss_hot), 0.785 (ff_hot) (docs/notes-lsbias.md) |
 | O2 the gate branch loses most where it is placed | closed: every gate rides (omega*R_g*C_g(off) = 130, 66, 44) and the boost stage drives it only during edges; the gate branches' share of the off-state loss is printed | blk_stack at tt: gates_shunt_kohm 41.7 (as a shunt at X), stack_shunt_kohm 11.1 |
 | O3 each edge pushes Cc*VDDH through the hybrid | measured and removed from the edge: modulate runs twice with the carrier inverted; the carrier-independent pulse is printed on its own; tools/modulate.py has a known-answer test with a pulse added (tests/test_modulate.py). The pulse itself (3.0 V peak at RFOUT at tt) is not reduced: a PA input sees it | modulate: pulse_v 3.04 V at tt, edge_ns 1.376 ns |
 | O4 the test switches' PMOS have no workable body | closed in lira_tap: each stage-1 PMOS well follows max(VDDH, X) through tracker devices (not a large rppd: the kit's rppd adds 90 fF at X for 1 Mohm); the tap loads X in p1db and modulate | blk_tap: tap_leak_xpos_ua 0.0085 (tt), 0.029 (ff_hot) from X = 0 to VDDH + 3.6 V; tap_cx_off_pf 0.032 (docs/notes-tap.md) |
