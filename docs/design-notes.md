@@ -132,6 +132,9 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   here): before an ac it runs the transient for a tenth of the period of the first frequency
   (0.1 ns at 1 GHz) rather than the 1 us given, and 'optran 0 0 0' also skips the Newton
   iteration that would start from the solution just found.
-- Fix: none yet; each row that gave no value is on signoff/pending with this run. Next to try:
-  the ramped tries as 'optran 1 0 0 ...', so that each ac's Newton starts from the held solution.
+- Fix: none yet in the benches; each row that gave no value is on signoff/pending with this run.
+  Tried once since: CI's sparam deck at ss_cold with its ramped tries as 'optran 1 0 0 ...' (so
+  that each ac's Newton starts from the held solution) held the on state at the second try and
+  ran both ac analyses (rezb_on_ohm 0.925, the data files written; scratch run, 894 s). Not yet in
+  the benches or in CI.
 - Run: CI at commit 034b6c0 (`bash .ci/run` in a fresh clone).
