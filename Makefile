@@ -3,12 +3,14 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate test unit signoff sweep-taper pending clean
+.PHONY: help setup modulate test unit opstate opstate-update signoff sweep-taper pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
 	@echo "make test         unit tests of the measurement code, then signoff run on each configuration"
+	@echo "make opstate      the core's DC state at tt, written as nodesets (build/opstate/opstate.spice)"
+	@echo "make opstate-update  the same, copied to benches/opstate.spice (after a change in ip/)"
 	@echo "make sweep-taper  the stack's taper sweep at tt (P1dB, edge, stress against x), docs/taper.md"
 	@echo "make pending      print signoff/pending, the list of what is not met"
 
@@ -16,9 +18,25 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-numpy python3-pytest python3-matplotlib
 
+# The main job runs the circuit, prints its figures and plots the run whatever a row says (`make test`
+# is the gate): a missed row is printed by signoff sim and does not stop the plot; a run that gave no
+# data does. The plot takes a Python with NumPy and Matplotlib, found or installed by `make setup`.
+PLOTPY = $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy, matplotlib' 2>/dev/null && { echo $$p; break; }; done)
 modulate:
-	signoff sim signoff/lira.toml modulate --corner $(CORNER)
-	$(PY) tools/plot_modulate.py build/signoff/lira.sim.modulate/spec/modulate/$(CORNER) docs/modulate_$(CORNER).png
+	@py="$(PLOTPY)"; if [ -z "$$py" ]; then $(MAKE) setup && py=/usr/bin/python3; fi; \
+	signoff sim signoff/lira.toml modulate --corner $(CORNER) || \
+	  echo "make modulate: a row above is not met at $(CORNER) (make test is the gate); plotting the run"; \
+	$$py tools/plot_modulate.py build/signoff/lira.sim.modulate/spec/modulate/$(CORNER) docs/modulate_$(CORNER).png
+
+# Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
+# made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
+# file with the one made here, so `make test` makes it first.
+opstate:
+	signoff sim signoff/lira.toml opstate --corner tt --out build/opstate
+	$(PY) tools/opstate.py build/opstate/spec/opstate/tt --out build/opstate/opstate.spice
+
+opstate-update: opstate
+	cp build/opstate/opstate.spice benches/opstate.spice
 
 unit:
 	$(PY) -m pytest -q -p no:cacheprovider tests
@@ -28,7 +46,7 @@ signoff:
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
-test: unit signoff
+test: unit opstate signoff
 
 sweep-taper:
 	$(PY) tools/sweep_taper.py --corner tt --jobs 3 --out docs/taper.md

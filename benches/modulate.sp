@@ -11,6 +11,9 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * and BB's lowest and highest voltage, VDDH's lowest at the pin and its droop below {vdd}, and the off-level taps' mean shift.
 .include benches/board.spice
 .include ip/lira_core.spice
+* the operating point starts from the commanded state: stacks off
+.include benches/opstate.spice
+.param op_on=0
 .param rate=100e6 t0=20n cph=1
 .csparam tstop={t0+16/rate+5n}
 .csparam tb={t0+16/rate}

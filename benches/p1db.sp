@@ -6,6 +6,9 @@ LIRA p1db: input P1dB in the off state from a stepped-power transient, gates hel
 * of X's swing (design review O5, L1, B2), and pad BA's lowest voltage.
 .include benches/board.spice
 .include ip/lira_core.spice
+* the operating point starts from the commanded state: stacks off
+.include benches/opstate.spice
+.param op_on=0
 * open-circuit amplitude 2*sqrt(2*50*P) for P = floor(t/10 ns) dBm
 Brf src 0 V = 2*sqrt(0.1*pwr(10, floor(time/1e-8)/10))*sin(2*3.14159265358979*1e9*time)
 Rs src RFIN 50

@@ -9,7 +9,8 @@ LIRA ron: four-wire DC on-resistance in test mode against the real part of each 
 * gives Z at X and Gamma = (Z - 50)/(Z + 50) (tools/ron.py: Re Z and ron_err_a_pct, ron_err_b_pct).
 .include benches/board.spice
 .include ip/lira_core.spice
-.param side=1 ac_mode=0
+.include benches/opstate.spice
+.param side=1 ac_mode=0 op_on=0
 .csparam vddv={vdd}
 Vrf src 0 dc 0
 Rs src RFIN 50
@@ -40,7 +41,7 @@ Iaa 0 LA dc 0 ac 0
 Iab 0 LB dc 0 ac 0
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
 Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
-.save v(SENSEP) v(SENSEN) v(LA) v(LB) v(VSS) v(BA) v(BB) v(FORCE) v(xc.gga1) v(xc.ggb1) v(xc.xtpa.a1f)
+.save v(SENSEP) v(SENSEN) v(LA) v(LB) v(VSS) v(VDDH) v(BA) v(BB) v(FORCE) v(xc.gga1) v(xc.ggb1) v(xc.xtpa.a1f)
 + v(xc.xtpa.gn1f) v(xc.xtpb.a1f) v(xc.xtpb.gn1f) i(Vdh)
 .control
 set wr_singlescale
@@ -78,61 +79,25 @@ meas tran force_b_v avg vfo from=300n to=400n
 let xao = v(LA) - v(VSS)
 meas tran xa_min min xao from=100n to=400n
 echo "other_x_min_b_v = $&xa_min"
-* ---- normal mode, both on: Z at X of each stack from a 1 A AC probe. The operating point is tried
-* up to four ways, as in the sparam bench, each judged by the static state (op_retries counts the
-* failed tries); each ac finds it again with the same settings.
+* ---- normal mode, both on: Z at X of each stack from a 1 A AC probe. The operating point starts
+* from the commanded state (both on, benches/opstate.ctl); each ac solves it again from there.
 alterparam ac_mode=1
-set good = 0
-set retries = 0
-foreach try 1 2 3 4
-  if $good = 0
-    if $try = 2
-      optran 0 0 0 100p 1u 200n
-    end
-    if $try = 3
-      optran 0 0 0 20p 2u 500n
-    end
-    if $try = 4
-      optran 1 1 1 100n 10u 0
-      option pivrel=0.1
-    end
-    reset
-    op
-    echo "on state (try $try): LA $&v(LA) LB $&v(LB) ggA1 $&v(xc.gga1) ggB1 $&v(xc.ggb1)"
-    if (v(LA) lt 0.1) and (v(LB) lt 0.1) and (v(xc.gga1) gt 0.9*vddv) and (v(xc.ggb1) gt 0.9*vddv)
-      set good = 1
-    else
-      let r2 = $retries + 1
-      set retries = "$&r2"
-    end
-  end
-end
-echo "op_retries = $retries"
-if $good = 1
-  set acok = 0
+alterparam op_on=1
+set want = 1
+source benches/opstate.ctl
+if $op_good = 1
   alter Iaa ac = 1
   ac lin 1 1e9 1e9
-  if length(frequency) = 1
-    set acok = 1
-  end
   let gamma_a = (v(LA) - 50)/(v(LA) + 50)
   set pa = $curplot
   alter Iaa ac = 0
   alter Iab ac = 1
   ac lin 1 1e9 1e9
-  if length(frequency) = 1
-    let gamma_b = (v(LB) - 50)/(v(LB) + 50)
-    let gamma_a = {$pa}.gamma_a
-    if $acok = 1
-      wrdata ron_ac.txt gamma_a gamma_b
-    else
-      echo "ac did not run: no data written"
-    end
-  else
-    echo "ac did not run: no data written"
-  end
+  let gamma_b = (v(LB) - 50)/(v(LB) + 50)
+  let gamma_a = {$pa}.gamma_a
+  wrdata ron_ac.txt gamma_a gamma_b
 else
-  echo "on state wrong after four tries: no data written"
+  echo "on state not held: no data written"
 end
 .endc
 .end

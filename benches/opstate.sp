@@ -1,0 +1,44 @@
+LIRA opstate: the core's DC state in each commanded state, from which benches/opstate.spice is made
+* Run by `make opstate` at tt (signoff sim signoff/lira.toml opstate --corner tt); no row reads it.
+* It prints stack A's X in each state at the corner's supplies (x_state0_v, x_state1_v).
+* Normal mode (HIZ, TAP_A, TAP_B low), stacks off (op_on = 0) and on (op_on = 1), each at the
+* corner's supplies and again at VDDH 3.0 V, VDDL 1.32 V, so that tools/opstate.py can write each
+* node as a*VDDH + b*VDDL in each state. Every node voltage is written (wrdata all).
+.include benches/board.spice
+.include ip/lira_core.spice
+.param op_on=0 pt=0
+.param vdh={pt == 1 ? 3.0 : vdd} vdl={pt == 1 ? 1.32 : vddl}
+Vrf src 0 dc 0
+Rs src RFIN 50
+RL RFOUT 0 50
+Vdh VDDH_S 0 {vdh}
+Vdl VDDL_S 0 {vdl}
+Vctl ctl 0 {op_on*vdl}
+Rona ctl ON_A 50
+Ronb ctl ON_B 50
+Rhiz HIZ 0 50
+Rtpa TAP_A 0 50
+Rtpb TAP_B 0 50
+Rfo FORCE 0 10meg
+Rsp SENSEP 0 10meg
+Rsn SENSEN 0 10meg
+Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
+Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
+.control
+set wr_singlescale
+set wr_vecnames
+foreach st 0 1
+  alterparam op_on=$st
+  alterparam pt=0
+  reset
+  op
+  wrdata opstate_{$st}_a.txt all
+  let xa = v(la)
+  echo "x_state{$st}_v = $&xa"
+  alterparam pt=1
+  reset
+  op
+  wrdata opstate_{$st}_b.txt all
+end
+.endc
+.end

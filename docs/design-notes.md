@@ -138,3 +138,46 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   ran both ac analyses (rezb_on_ohm 0.925, the data files written; scratch run, 894 s). Not yet in
   the benches or in CI.
 - Run: CI at commit 034b6c0 (`bash .ci/run` in a fresh clone).
+
+## Newton from zero failed at the slow corners and under mismatch; operating points now start from the commanded state
+- Symptom: in every whole-circuit bench Newton from the simulator's zero start never converged (at
+  tt too: the operating point came from gmin stepping, 7 to 10 s each); at ss_cold, sf_cold and in
+  some mismatch draws gmin and source stepping failed as well and the transient fallback stopped
+  on a time step (trouble with node RFIN), or held and the .ac that followed, which solves its
+  operating point again, did not. Which corner or draw failed moved with any change of settings:
+  `.option rshunt=1e12` fixed ss_cold and broke sf_cold and mismatch sample 1; rshunt 1e10 left
+  ss_cold failing; 1 Gohm leaks on the tap's tracker nodes left sf_cold failing; removing both taps
+  let every case converge. Nodesets on the level shifters' latch nodes alone, or on the taps'
+  nodes alone, did not help.
+- Cause: the taps' tracker-held nodes (stage-1 gates GN1, the clamp nodes MD, the PMOS gate GP1 and
+  well WX) have no DC path but subthreshold and junction leakage in one state or the other (WX and
+  GP1 with the stack off, X at VDDH; GN1 and MD with the stack on, X at 0 V), femtoamperes at
+  -40 C; the kit's PSP devices, loaded as OSDI models, get no gmin across their junctions, so these
+  nodes leave the Jacobian nearly singular (ngspice named bs1-4, bf1-4 and P2S's gate node), and a
+  homotopy from zero lands or not by chance. The taps are not redesigned in this change.
+- Fix: every whole-circuit bench starts Newton from the commanded state. benches/opstate.spice
+  (made by tools/opstate.py from the opstate bench at tt, `make opstate`) gives a nodeset for every
+  node of lira_core, each as a multiple of VDDH and VDDL with the stacks off or on (param op_on); the
+  latch nodes are among them. sparam and ron find and check the state through one sourced control
+  file (benches/opstate.ctl), and each .ac solves its operating point again from the same nodesets.
+  The four-way retry loops are gone: a state that does not hold is an error, never a zero. signoff's
+  rebuilt check compares the committed nodesets with those `make opstate` makes from ip/.
+- Runs: op of the whole core in both states, 5 corners and 10 mismatch samples (scratch decks taken
+  from signoff's sparam runs): with the nodesets Newton converged directly in all 30, about 1 s each,
+  with no gmin or source stepping; signoff sim sparam at tt (10 samples, 11 s in all) and at the four
+  other corners, ron at all five corners: every run gave its figures.
+
+## The trapezoidal rule stopped transients in the hybrid's coupled windings
+- Symptom: startup mismatch sample 5 stopped at 1.176 us, as VDDL came up after VDDH ('Timestep too
+  small ... trouble with node "rfin"'); a taper-sweep point of modulate stopped the same way at its
+  start.
+- Cause: the hybrid's windings (k = 0.95) leave 0.2 nH of leakage inductance against pad and chip
+  capacitance; the trapezoidal rule does not damp that ringing and the step collapsed.
+- Fix: the startup bench integrates with gear (`.options method=gear trtol=40`: it judges logic
+  levels on a 10 ns grid). Not for every bench: modulate with gear and the nodesets above stopped at
+  its first steps (0.14 ps, trouble with node RFIN) where the trapezoidal rule ran, so sparam, ron,
+  p1db and modulate keep the simulator's default.
+- Run: the VDDH-first power-up of startup sample 5 at tt (a scratch copy of signoff's deck): stopped
+  at 1.176 us with the trapezoidal rule, ran to the end with gear (0 wrong states); signoff sim
+  modulate at tt with gear for every bench: both runs stopped at 0.14 ps; a scratch copy cut to 2 ns
+  ran with the trapezoidal rule and with gear without the nodesets.
