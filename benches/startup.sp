@@ -15,12 +15,14 @@ LIRA startup: the level shifters settle to the safe state, then to their inputs,
 .include benches/board.spice
 .include ip/lira_core.spice
 * method=gear: with the trapezoidal rule mismatch sample 5 stopped on a time step at 1.176 us, as
-* VDDL came up (trouble with node RFIN: the hybrid's coupled windings ring undamped); gear ran it.
-* The bench judges logic levels on a 10 ns grid; the carrier's waveform need only be as exact as it
-* disturbs them. trtol 40 (default 7) lets the time step grow with the truncation error allowed
-* (VDDH-first power-up to 0.5 us, mismatch sample 5: 111 s at 7, 43 s at 40, the same states and a
-* highest safe output of 5.4 against 4.9 mV). The operating point at t = 0 has every supply at 0 V.
-.options method=gear trtol=40
+* VDDL came up and the stacks turned on (trouble with node RFIN); gear ran it. The bench judges
+* logic levels on a 10 ns grid, so trtol 20 (default 7) lets the time step grow with the truncation
+* error allowed. VDDH-first power-up to 1.3 us, mismatch sample 2 at tt: trtol 40 stopped at
+* 1.175 us, trtol 7 and 20 ran (the same states; 302 s against 192 s with other runs beside it).
+* rshunt: 1 pA/V from every node to ground, the leakage path the taps' tracker-held gates and wells
+* lack (the kit's OSDI devices carry no gmin): at ss_cold the first 0.4 us took 80 s with it, over
+* 150 s without. The operating point at t = 0 has every supply at 0 V.
+.options method=gear trtol=20 rshunt=1e12
 .param order=1 cmd=0
 .param th_on={order == 1 ? 0 : 100n} tl_on={order == 1 ? 1.1u : 0}
 .param c0={order == 1 ? 1 : cmd} c1={order == 1 ? 0 : cmd}

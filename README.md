@@ -120,19 +120,27 @@ cores, against the 30 aimed at.
 ## Two commands
 
     make modulate    # the main job: the whole circuit puts the 16-chip code on the carrier at tt;
-                     # prints edge_ns, chip_errors, power_mw and writes docs/modulate_tt.png
-    make test        # the tests: unit tests of the measurement code, then signoff run on each
-                     # configuration in signoff/
+                     # prints edge_ns, chip_errors, power_mw and writes docs/modulate_tt.png,
+                     # whatever a row says (a missed row is printed, and the plot is still made)
+    make test        # the tests: unit tests of the measurement code, the benches' starting
+                     # state (make opstate), then signoff run on each configuration in signoff/
 
-`make help` lists the rest (`make sweep-taper`, the stack's taper sweep; `make pending`). One bench
-at one corner: `signoff sim signoff/lira.toml BENCH --corner tt`.
+`make help` lists the rest (`make sweep-taper`, the stack's taper sweep; `make opstate-update`, after
+a change in ip/; `make pending`). One bench at one corner: `signoff sim signoff/lira.toml BENCH
+--corner tt`.
+
+Every whole-circuit bench finds its operating point by one path: Newton starts from the commanded
+state, a nodeset for every node of lira_core (benches/opstate.spice, written by tools/opstate.py from
+the opstate bench at tt; signoff's rebuilt check compares it with the one `make opstate` makes from
+ip/). sparam and ron check the state through one sourced control file, benches/opstate.ctl.
 
 ## Files
 
 - ip/: one cell a file: lira_stack, lira_drv, lira_bias, lira_ls, lira_tap (the signoff cells) and
   lira_core, which wires them.
-- benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; blk_* block benches) and
-  board.spice, the off-core hybrid, bond wires, feed inductors and supply bonds.
+- benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; blk_* block benches; opstate),
+  board.spice, the off-core hybrid, bond wires, feed inductors and supply bonds, opstate.spice (the
+  generated nodesets) and opstate.ctl (the shared operating-point control).
 - tools/: the measurement code the benches' post steps run, with its tests in tests/.
 - signoff/: lira.limits.toml (locked copy), lira.toml, pending.
 - docs/: design-notes.md (each design failure met), design-review.md (the plan's review findings

@@ -173,11 +173,28 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   start.
 - Cause: the hybrid's windings (k = 0.95) leave 0.2 nH of leakage inductance against pad and chip
   capacitance; the trapezoidal rule does not damp that ringing and the step collapsed.
-- Fix: the startup bench integrates with gear (`.options method=gear trtol=40`: it judges logic
-  levels on a 10 ns grid). Not for every bench: modulate with gear and the nodesets above stopped at
+- Fix: the startup bench integrates with gear (`.options method=gear trtol=20 rshunt=1e12`; it
+  judges logic levels on a 10 ns grid, so trtol may be loose: 40 stopped mismatch sample 2 at
+  1.175 us where 7 and 20 ran; rshunt, the kit notes' stand-in for the leakage the taps' tracker
+  nodes lack, halved the run at ss_cold). Not for every bench: modulate with gear and the nodesets above stopped at
   its first steps (0.14 ps, trouble with node RFIN) where the trapezoidal rule ran, so sparam, ron,
   p1db and modulate keep the simulator's default.
 - Run: the VDDH-first power-up of startup sample 5 at tt (a scratch copy of signoff's deck): stopped
   at 1.176 us with the trapezoidal rule, ran to the end with gear (0 wrong states); signoff sim
   modulate at tt with gear for every bench: both runs stopped at 0.14 ps; a scratch copy cut to 2 ns
   ran with the trapezoidal rule and with gear without the nodesets.
+
+## Tracker holds in lira_tap: tried, not taken
+- Symptom: as above; the taps' tracker nodes float at DC, and in scratch runs the whole core with
+  both taps removed found every operating point from zero and ran the startup power-up that
+  stopped (mismatch sample 2, trtol 40) in half the time.
+- Tried: six small holding devices in lira_tap, one per node and state where it would float (a
+  helper's branch, not merged): blk_tap then ran without rshunt, but its real part at X at 1 GHz fell
+  from about 130 to 30 kohm, its off leakage reached 4.96 uA at sf_cold, the stage-1 stress 3.43 V at
+  ff_hot; the whole core from zero still failed one of 15 cases (mc3, stacks on), and the startup
+  case still stopped at 1.175 us.
+- Where it stands: the taps keep their tracker design; operating points start from the commanded
+  state (above), startup carries rshunt. A tap whose every node has a DC path by construction is
+  still to be designed (design review R1; signoff/pending, budget_tap_dc_path).
+- Runs: signoff sim blk_tap at tt, ss_cold, sf_cold, ff_hot on the helper's branch; scratch op and
+  startup decks.

@@ -34,3 +34,21 @@ from `signoff sim signoff/lira.toml BENCH --corner C` where a line says so.
 | 3 gate off-levels ratchet upwards | held (measured: 0.14 and 0.20 V with a 1.2 kohm divider) | improved, still open: a 600 ohm divider keeps each tap's rise to 0.15 V under continuous alternating chips, against the 0.1 V asked; the off-level margin is 1.0 V at 3.3 V, so 0.85 V stays; p1db is not yet run from the shifted levels | blk_drv in CI at 034b6c0: tap1_shift_v 0.150 (tt), 0.157 (ff_hot), tap2_shift_v 0.146 (tt), 0.152 (ff_hot); rows review_tap_shift and review_tap2_shift (at most 0.1 V), listed as unmet |
 | 4 the sequencer has no clock for the 50 ns HIZ delay | held | not built yet: the rule is in the sequencer's pending row (CHIP as a test clock of at most 20 MHz; drop HIZ, change ON one period later, raise HIZ one period after that, at entry too; on exit drop HIZ before ON changes) | none yet |
 | 5 one shared HIZ line floats the stack that should stay biased | held | fixed: lira_bias opens only when HIZ and its own TAP are both high; the ron bench prints the other stack's X during each test; row review_other_x holds it at 2.7 V or more | ron in CI at 034b6c0: other_x_min_a_v 3.299 (tt), 2.999 (ss_hot), 3.599 (ff_hot); the runs at ss_cold and sf_cold gave no value (operating point, on the pending list) |
+
+## Review of the first cut, and of the plan for the rest
+
+| finding | where it stands | run and figure |
+|---|---|---|
+| R1 operating points fail at the slow corners and under mismatch | closed for every bench and corner run: each whole-circuit bench starts Newton from the commanded state (a nodeset for every node of lira_core, benches/opstate.spice, made by `make opstate` and compared by signoff's rebuilt check); the retry loops are gone (one sourced control file, benches/opstate.ctl); a state that does not hold is an error. Open at its cause: the taps' tracker nodes still have no DC path but leakage (signoff/pending, budget_tap_dc_path); the startup bench carries rshunt 1e12 for them | scratch op decks, 5 corners and 10 samples, both states: direct Newton in all 30, about 1 s each (docs/design-notes.md); {CI}: every run of sparam (5 corners, 10 samples), ron, p1db, modulate and startup (5 corners, 8 samples) gave its figures |
+| R2 CI took 66 minutes | improved, not closed: sparam about 10 s and ron about 25 s a run (they were 15 to 30 minutes when an operating point needed its later tries); p1db about 3 and modulate about 3.5 minutes a run with seven others beside it; startup about 6 minutes at tt, more at the cold corners, over the 4 minutes a run may take (signoff/pending, budget_startup_time) | {CI} |
+| R3 the main job fails for a new user | closed: `make modulate` finds a Python with NumPy and Matplotlib (or installs Debian's), prints the figures and plots the run whatever a row says | `make modulate` on this commit: see the closing note of the issue |
+| R4 stress beyond the plan | open (issue LIRA 2): no stress row yet; the figures are unchanged | p1db at tt: stress15_vgd1_v 3.18 V (VDDH 3.0 V), 3.40 V (3.6 V) |
+| R5 static power in the off-level dividers | open (issue LIRA 2) | modulate: power_mw 114.0 at tt |
+| R6 the bias edge's costs | open (issue LIRA 2): no sweep yet | modulate: vddh_droop_v 0.3006 V, pulse_v 3.04 V at tt |
+| R7 row 6 fails at ss_cold | open, now measured at every corner: 22.7% at ss_cold (the stack alone shows no gap) | signoff sim ron, every corner: ron_err_a_pct 3.18 (tt), 22.7 (ss_cold), 11.2 (ss_hot), 1.78 (sf_cold), 1.32 (ff_hot) |
+| R8 the drawn stack can change its loss through the netlist | open (issue LIRA 2): no layout yet | none |
+| P1 a stress row on every device at 3.3 V can't pass | open with R4 (issue LIRA 2) | none |
+| P2 a stack drawn before its taper is settled is drawn twice | open (issue LIRA 2) | none |
+| P3 four minutes a run doesn't make 30 minutes of CI | see R2 | {CI} |
+| P4 the whole circuit with its logic depends on a flow output | open (issue LIRA 3): no sequencer yet | none |
+| P5 a model from the stack's block runs alone can't hold 0.3 dB | open (issue LIRA 3): no model yet | none |
