@@ -168,15 +168,21 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   other corners, ron at all five corners: every run gave its figures.
 
 ## The trapezoidal rule stopped transients in the hybrid's coupled windings
-- Symptom: startup mismatch sample 5 stopped at 1.176 us, as VDDL came up after VDDH ('Timestep too
-  small ... trouble with node "rfin"'); a taper-sweep point of modulate stopped the same way at its
-  start.
-- Cause: the hybrid's windings (k = 0.95) leave 0.2 nH of leakage inductance against pad and chip
-  capacitance; the trapezoidal rule does not damp that ringing and the step collapsed.
-- Fix: the startup bench integrates with gear (`.options method=gear trtol=20 rshunt=1e12`; it
-  judges logic levels on a 10 ns grid, so trtol may be loose: 40 stopped mismatch sample 2 at
-  1.175 us where 7 and 20 ran; rshunt, the kit notes' stand-in for the leakage the taps' tracker
-  nodes lack, halved the run at ss_cold). Not for every bench: modulate with gear and the nodesets above stopped at
+- Symptom: startup mismatch sample 5 stopped at 1.176 us, as VDDL came up after VDDH and the stacks
+  turned on ('Timestep too small ... trouble with node "rfin"'); a taper-sweep point of modulate
+  stopped the same way at its start.
+- Cause: not found for certain. The trapezoidal rule does not damp ringing, and the hybrid's
+  windings (k = 0.95) leave 0.2 nH of leakage inductance against pad and chip capacitance; but gear
+  stopped the same way at the same event when its steps were long, and no node near the stack,
+  bias, driver or tap looked abnormal in the last accepted points (sample 6, scratch run with those
+  nodes saved): the step fell from 30 ps to 1e-22 s at once, as when Newton cannot converge at any
+  step.
+- Fix: the startup bench integrates with gear (`.options method=gear trtol=20 rshunt=1e12`, steps of
+  at most 70 ps). It judges logic levels on a 10 ns grid, so its truncation error may be loose, but
+  not at the stacks' turn-on while VDDL ramps: trtol 40 with 100 ps steps stopped mismatch sample 2
+  at 1.175 us, trtol 20 with 100 ps steps sample 6 at 1.176 us; trtol 20 with 70 or 50 ps steps, and
+  trtol 7, ran both. rshunt, the kit notes' stand-in for the leakage the taps' tracker nodes lack,
+  halved the run at ss_cold. Not for every bench: modulate with gear and the nodesets above stopped at
   its first steps (0.14 ps, trouble with node RFIN) where the trapezoidal rule ran, so sparam, ron,
   p1db and modulate keep the simulator's default.
 - Run: the VDDH-first power-up of startup sample 5 at tt (a scratch copy of signoff's deck): stopped
