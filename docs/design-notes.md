@@ -200,7 +200,10 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   ff_hot; the whole core from zero still failed one of 15 cases (mc3, stacks on), and the startup
   case still stopped at 1.175 us.
 - Where it stands: the taps keep their tracker design; operating points start from the commanded
-  state (above), startup carries rshunt. A tap whose every node has a DC path by construction is
+  state (above), and every simulation carries rshunt 1e12 (signoff/lira.toml) as the tracker nodes'
+  leakage path: without it the inverted-carrier run of modulate at sf_cold stopped at 12 fs on a
+  time step (CI at commit 398f170; with rshunt, or without the nodesets, or with 1 ps first steps,
+  the same deck ran). A tap whose every node has a DC path by construction is
   still to be designed (design review R1; signoff/pending, budget_tap_dc_path).
 - Runs: signoff sim blk_tap at tt, ss_cold, sf_cold, ff_hot on the helper's branch; scratch op and
   startup decks.
