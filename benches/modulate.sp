@@ -19,7 +19,9 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 .csparam tb={t0+16/rate}
 .csparam ta={t0}
 .csparam vddv={vdd}
-Vrf src 0 SIN(0 {2*cph} 1e9)
+* the carrier rises over its first 2 ns (raised cosine): switched on at full amplitude at t = 0 from the
+* operating point, the first steps stopped on a time step at sf_cold and ss_hot (docs/design-notes.md)
+Brf src 0 V = 2*cph*(time < 2n ? 0.5*(1 - cos(3.14159265358979*time/2n)) : 1)*sin(2*3.14159265358979*1e9*time)
 Rs src RFIN 50
 RL RFOUT 0 50
 Vdh VDDH_S 0 {vdd}

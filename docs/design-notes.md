@@ -200,10 +200,27 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   ff_hot; the whole core from zero still failed one of 15 cases (mc3, stacks on), and the startup
   case still stopped at 1.175 us.
 - Where it stands: the taps keep their tracker design; operating points start from the commanded
-  state (above), and every simulation carries rshunt 1e12 (signoff/lira.toml) as the tracker nodes'
-  leakage path: without it the inverted-carrier run of modulate at sf_cold stopped at 12 fs on a
-  time step (CI at commit 398f170; with rshunt, or without the nodesets, or with 1 ps first steps,
-  the same deck ran). A tap whose every node has a DC path by construction is
+  state (above). rshunt 1e12 for every simulation was tried as the tracker nodes' leakage path:
+  it let the inverted-carrier run of modulate at sf_cold start, but stopped modulate at ss_hot at
+  its first steps and ron at sf_cold at stack B's turn-on (11.45 ns, trouble in bias B's output
+  NMOS), where the same decks without it ran (CI at commits 398f170 and c0c60ed; scratch copies).
+  It stays in the startup bench alone, where it halves the run at the cold corners. A tap whose
+  every node has a DC path by construction is
   still to be designed (design review R1; signoff/pending, budget_tap_dc_path).
 - Runs: signoff sim blk_tap at tt, ss_cold, sf_cold, ff_hot on the helper's branch; scratch op and
   startup decks.
+
+## A carrier switched on at full amplitude stopped modulate at its first steps
+- Symptom: the inverted-carrier run of modulate at sf_cold (CI at commit 398f170), and run 1 at
+  ss_hot once rshunt was set for every simulation (CI at c0c60ed), stopped within 12 fs of t = 0
+  ('Timestep too small ... trouble with node "rfin"'). The same scratch deck ran without the
+  nodesets, with rshunt, or with 1 ps first steps: the start is marginal, and which corner failed
+  moved with each of them.
+- Cause: the 1 GHz source started at full amplitude at t = 0, a step in the slope of RFIN
+  (12.6 V/ns) into the hybrid's coupled windings, from an operating point whose tap nodes are held
+  by leakage alone.
+- Fix: the carrier's envelope rises as a raised cosine over its first 2 ns (a real edge), 18 ns
+  before the first chip; nothing the bench measures falls in that time.
+- Run: scratch copies of CI's modulate decks: sf_cold inverted carrier to 2 ns and ss_hot run 1
+  then run 2 to 2 ns, each stopped with the abrupt carrier and ran with the ramped one (ss_hot
+  power_mw 92.80, as before).

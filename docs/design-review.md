@@ -39,7 +39,7 @@ from `signoff sim signoff/lira.toml BENCH --corner C` where a line says so.
 
 | finding | where it stands | run and figure |
 |---|---|---|
-| R1 operating points fail at the slow corners and under mismatch | closed for every bench and corner run: each whole-circuit bench starts Newton from the commanded state (a nodeset for every node of lira_core, benches/opstate.spice, made by `make opstate` and compared by signoff's rebuilt check); the retry loops are gone (one sourced control file, benches/opstate.ctl); a state that does not hold is an error. Open at its cause: the taps' tracker nodes still have no DC path but leakage (signoff/pending, budget_tap_dc_path); every simulation carries rshunt 1e12 (1 pA/V) for them | scratch op decks, 5 corners and 10 samples, both states: direct Newton in all 30, about 1 s each (docs/design-notes.md); {CI}: every run of sparam (5 corners, 10 samples), ron, p1db, modulate and startup (5 corners, 8 samples) gave its figures |
+| R1 operating points fail at the slow corners and under mismatch | closed for every bench and corner run: each whole-circuit bench starts Newton from the commanded state (a nodeset for every node of lira_core, benches/opstate.spice, made by `make opstate` and compared by signoff's rebuilt check); the retry loops are gone (one sourced control file, benches/opstate.ctl); a state that does not hold is an error. Open at its cause: the taps' tracker nodes still have no DC path but leakage (signoff/pending, budget_tap_dc_path); the startup bench carries rshunt 1e12 (1 pA/V) for them; modulate's carrier rises over its first 2 ns | scratch op decks, 5 corners and 10 samples, both states: direct Newton in all 30, about 1 s each (docs/design-notes.md); {CI}: every run of sparam (5 corners, 10 samples), ron, p1db, modulate and startup (5 corners, 8 samples) gave its figures |
 | R2 CI took 66 minutes | improved, not closed: sparam about 10 s and ron about 25 s a run (they were 15 to 30 minutes when an operating point needed its later tries); p1db about 3 and modulate about 3.5 minutes a run with seven others beside it; startup about 6 minutes at tt, more at the cold corners, over the 4 minutes a run may take (signoff/pending, budget_startup_time) | {CI} |
 | R3 the main job fails for a new user | closed: `make modulate` finds a Python with NumPy and Matplotlib (or installs Debian's), prints the figures and plots the run whatever a row says | `make modulate` on this commit: see the closing note of the issue |
 | R4 stress beyond the plan | open (issue LIRA 2): no stress row yet; the figures are unchanged | p1db at tt: stress15_vgd1_v 3.18 V (VDDH 3.0 V), 3.40 V (3.6 V) |
