@@ -45,9 +45,9 @@ device at the RF node, which takes 88% of the RF swing.
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from one run: `signoff run
-signoff/lira.toml` in CI at commit 034b6c0 (`bash .ci/run` in a fresh clone, 66 minutes; it ended
-SIGNOFF FAIL: some runs gave no value and the planted fault could not be judged, each now on
-signoff/pending with its reason; see "Status").
+signoff/lira.toml` in CI at commit 6abce58 (`bash .ci/run` in a fresh clone with an empty HOME, 24.8
+minutes on 8 cores; it ended SIGNOFF OPEN: every item that is not met is on signoff/pending, and the
+planted fault, side B's Cc at 2 units, was caught on il_on).
 
 Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), with their margins:
 
@@ -56,33 +56,33 @@ Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), with their margins:
 | 1 insertion loss, stacks off | sparam | 0.519 dB | at most 2 dB | 1.48 dB |
 | 1 insertion loss, stacks on | sparam | 0.961 dB | at most 2 dB | 1.04 dB |
 | 2 phase error, 0.9 to 1.1 GHz | sparam | 4.81 deg | at most 10 deg | 5.2 deg |
-| 3 input P1dB, stacks off, VDDH 3.0 V | p1db | 19.44 dBm | at least 15 dBm (18 stretch) | 4.4 dB |
+| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.43 dBm) | p1db | 19.44 dBm | at least 15 dBm (18 stretch) | 4.4 dB |
 | 4 10-90% phase transition, 100 Mchip/s | modulate | 1.376 ns | at most 2.5 ns | 1.12 ns |
 | 5 driver, bias and level-shifter power | modulate | 114.0 mW | at most 120 mW | 6.0 mW |
 | 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.18 % (1.173 against 1.211 ohm) | at most 20 % | 16.8 % |
 | main function, chips wrong (tt) | modulate | 0 | 0 | met |
 | power-up, wrong states (tt) | startup | 0 | 0 | met |
 
-signoff's spec table of the same run (every corner; a row reads "not measured" when any of its
-runs gave no value):
+signoff's spec table of the same run (every corner; mismatch at tt, 10 samples for phase_mc and 8
+for startup_mc; a row reads "not measured" where its bench is not built yet):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Insertion loss at 1 GHz, stacks off | at most 2 |  | dB |  |  |  | not measured |
-| Insertion loss at 1 GHz, stacks on | at most 2 |  | dB |  |  |  | not measured |
-| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 |  | deg |  |  |  | not measured |
-| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 |  | deg |  |  |  | not measured |
+| Insertion loss at 1 GHz, stacks off | at most 2 | 0.54406 | dB | ss_hot | 0.51144 | 0.54406 | met on the schematic |
+| Insertion loss at 1 GHz, stacks on | at most 2 | 1.2606 | dB | ss_hot | 0.8779 | 1.2606 | met on the schematic |
+| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 6.9546 | deg | ss_cold | 2.2269 | 6.9546 | met on the schematic |
+| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 4.8627 | deg | tt sample 9 | 4.7416 | 4.8627 | met on the schematic |
 | Input P1dB, stacks off, gates held by the driver | at least 15 | 18.904 | dBm | ff_hot vdd=3.0 | 18.904 | 20.728 | met on the schematic |
 | Input P1dB, stacks off (stretch) | at least 18 | 18.904 | dBm | ff_hot vdd=3.0 | 18.904 | 20.728 | met on the schematic (stretch) |
-| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.866 | ns | ss_hot | 1.0304 | 1.866 | met on the schematic |
+| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.8659 | ns | ss_hot | 1.0304 | 1.8659 | met on the schematic |
 | 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 2.387 | ns | ss_hot rate=200000000.0 | 1.0069 | 2.387 | met on the schematic (stretch) |
-| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 114.02 | mW | tt | 114.02 | 114.02 | met on the schematic |
-| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 |  | % |  |  |  | not measured |
-| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 |  | % |  |  |  | not measured |
+| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 114 | mW | tt | 114 | 114 | met on the schematic |
+| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 22.723 | % | ss_cold | 1.3184 | 22.723 | missed on the schematic |
+| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 22.723 | % | ss_cold | 1.3184 | 22.723 | missed on the schematic |
 | Chips demodulated wrong, whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chips demodulated wrong, whole circuit, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Outputs in the wrong state after power-up, both supply orders | at most 0 |  |  |  |  |  | not measured |
-| Outputs in the wrong state after power-up, with mismatch | at most 0 |  |  |  |  |  | not measured |
+| Outputs in the wrong state after power-up, both supply orders | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs in the wrong state after power-up, with mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Model insertion loss against transistors, worse state | at most 0.3 |  | dB |  |  |  | not measured |
 | Adjacent-channel leakage of a 127-chip PN code, model | no limit |  | dB |  |  |  | not measured (stretch) |
 | Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
@@ -93,20 +93,19 @@ runs gave no value):
 | Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.33871 | V | sf_cold | 0.23858 | 0.33871 | missed on the schematic |
 | Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.1567 | V | ff_hot | 0.14386 | 0.1567 | missed on the schematic |
 | Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.15156 | V | ff_hot | 0.13942 | 0.15156 | missed on the schematic |
-| Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 |  | V |  |  |  | not measured |
+| Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 | 2.9989 | V | ss_cold | 2.9989 | 3.5986 | met on the schematic |
 
 ## Status
 
-Not signed off. In the CI run named above every row of the specification that has a bench was met
-wherever its runs gave a value, except VDDH's droop (0.339 V at sf_cold against the 0.3 V of the
-second review) and the off-level taps' rise (0.157 V at ff_hot against 0.1 V), both the project's
-own rows. Runs that gave no value: the sparam on state at ss_cold, ron at ss_cold (cut off at 30
-minutes) and at sf_cold, startup at ss_cold (cut off) and two of its eight mismatch samples, and
-four of sparam's ten mismatch samples: the whole core's operating point is badly conditioned
-(docs/design-notes.md). The planted fault (side B's Cc at 2 units) fails il_on at tt, but signoff
-cannot judge it while il_on gives no value at ss_cold. signoff/pending lists each of these, and
-every part not built yet (the model, the sequencer, layout). The CI run took 66 minutes on 8
-cores, against the 30 aimed at.
+Not signed off. In the CI run named above every run of every bench gave its figures, at every corner
+and mismatch sample, and every row of the specification that has a bench was met except row 6 at
+ss_cold (ron_a and ron_b, 22.7 % against 20 %: the whole-circuit bench adds real part at 1 GHz that
+the stack alone does not show, cause not found) and the project's own rows on VDDH's droop (0.339 V
+at sf_cold against 0.3 V) and the off-level taps' rise (0.157 V at ff_hot against 0.1 V).
+signoff/pending lists each of these, every part not built yet (the model, the sequencer, the layout),
+and the open budgets: the taps' tracker nodes have no DC path but leakage (every operating point
+starts from the commanded state instead, docs/design-notes.md), and a startup run takes about 7
+minutes under CI's load, over the 4 minutes a run may take.
 
 ## What the project needs
 
