@@ -8,7 +8,7 @@ CORNER ?= tt
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
-	@echo "make test         unit tests of the measurement code, then signoff run on each configuration"
+	@echo "make test         unit tests, the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt, written as nodesets (build/opstate/opstate.spice)"
 	@echo "make opstate-update  the same, copied to benches/opstate.spice (after a change in ip/)"
 	@echo "make sweep-taper  the stack's taper sweep at tt (P1dB, edge, stress against x), docs/taper.md"
