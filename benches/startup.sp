@@ -20,8 +20,8 @@ LIRA startup: the level shifters settle to the safe state, then to their inputs,
 * error allowed, up to 70 ps. rshunt: 1 pA/V from every node to ground, the leakage path that the
 * taps' tracker-held gates and wells lack (the kit's OSDI devices carry no gmin): at ss_cold the first
 * 0.4 us took 80 s with it, over 150 s without. The stacks' turn-on while VDDL ramps is where runs
-* stopped: with trtol 40 and 100 ps sample 2 stopped at 1.175 us, with trtol 20
-* and 100 ps sample 6 at 1.176 us; trtol 20 with 70 ps or 50 ps, and trtol 7, ran both (VDDH-first power-up, tt).
+* stopped: with trtol 40 and 100 ps sample 2 stopped at 1.175 us, with trtol 20 and 100 ps sample 6
+* at 1.176 us; trtol 20 with 70 ps or 50 ps, and trtol 7, ran both (VDDH-first power-up, tt).
 * The operating point at t = 0 has every supply at 0 V.
 .options method=gear trtol=20 rshunt=1e12
 .param order=1 cmd=0
