@@ -8,12 +8,12 @@
 *        BA BB       bias outputs, to the cold ends of the feed inductors (Cb inside lira_bias)
 *        ON_A ON_B HIZ TAP_A TAP_B   control (VDDL level)
 *        FORCE SENSEP SENSEN         four-wire test access
-* Parameters: xds, xg: the stacks' R_ds and R_g taper exponents (the drivers' off levels follow
-*        xds); set by the taper sweep (docs/taper.md).
+* Parameters: xds: the stacks' R_ds taper exponent, which sets the drivers' off levels; it must agree
+*        with the R_ds sizes in lira_stack (docs/taper.md).
 *        VDDH VDDL VSS   supplies; VSS is the IP's ground and substrate pin, GND in the pin list
 *                        (ngspice reads any node named GND as its global ground, so no cell
 *                        names a port GND)
-.subckt lira_core RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS xds=-1 xg=1
+.subckt lira_core RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS xds=-1
 
 * ---- level shifters, one per control line
 XLonA ON_A onA onAb VDDL VDDH VSS lira_ls
@@ -26,14 +26,14 @@ XLtpB TAP_B tpB tpBb VDDL VDDH VSS lira_ls
 * Cc: series-resonates with the 2.8 nH bond (and the stack's ground path) near 1 GHz in the on state:
 * 8 units of 30u x 30u (1.355 pF each at tt) = 10.8 pF, set with Lb by the sparam run
 XCcA RFA LA cap_cmim w=30u l=30u m=8
-XstA LA VSS grA1 grA2 grA3 ggA1 ggA2 ggA3 VSS lira_stack xds={xds} xg={xg}
+XstA LA VSS grA1 grA2 grA3 ggA1 ggA2 ggA3 VSS lira_stack
 XdrA onA onAb grA1 grA2 grA3 ggA1 ggA2 ggA3 VDDH VSS lira_drv xds={xds}
 XbiA onA onAb hizh hizhb tpA tpAb BA VDDH VSS lira_bias
 XtpA LA VSS FORCE SENSEP SENSEN tpA tpAb VDDH VSS lira_tap
 
 * ---- side B, as side A
 XCcB RFB LB cap_cmim w=30u l=30u m=8
-XstB LB VSS grB1 grB2 grB3 ggB1 ggB2 ggB3 VSS lira_stack xds={xds} xg={xg}
+XstB LB VSS grB1 grB2 grB3 ggB1 ggB2 ggB3 VSS lira_stack
 XdrB onB onBb grB1 grB2 grB3 ggB1 ggB2 ggB3 VDDH VSS lira_drv xds={xds}
 XbiB onB onBb hizh hizhb tpB tpBb BB VDDH VSS lira_bias
 XtpB LB VSS FORCE SENSEP SENSEN tpB tpBb VDDH VSS lira_tap

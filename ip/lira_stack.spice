@@ -10,6 +10,11 @@
 *        GG1..GG3  device gates, driven directly by lira_drv's boost stages during each edge
 *        VSS   substrate
 *
+* No parameters: the drawn stack's extracted netlist takes none, so every size is a literal on its
+* device line below, the one place that the schematic and the drawing script (layout/lira_stack.tcl)
+* both read. lira_drv's xds (lira_core) must agree with the R_ds taper here; the taper sweep
+* (tools/sweep_taper.py) rewrites both in its copies.
+*
 * Sizes:
 *  N = 3: the least N that keeps every device's DC share of VDDH = 3.6 V under 3.0 V with device 1
 *   taking almost none (bulk puts 85-90% of the RF across device 1, so more devices barely divide the
@@ -37,17 +42,16 @@
 *   modulate run at xg = 1 stopped on a time step at the start of the inverted-carrier run, so it
 *   waits for a run at every corner.
 *  rppd: 262 ohm/sq measured at tt (2u x 20u = 2.62 kohm); w = 1u for R_ds (DC only), w = 2u for R_g.
-.subckt lira_stack X S GR1 GR2 GR3 GG1 GG2 GG3 VSS ag=6k xg=1 ads=30k xds=-1
-.param rsq=262
+.subckt lira_stack X S GR1 GR2 GR3 GG1 GG2 GG3 VSS
 XM1 X  GG1 N1 VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=180
 XM2 N1 GG2 N2 VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=180
 XM3 N2 GG3 S  VSS sg13_hv_nmos w=20u l=0.45u ng=2 m=180
-* gate resistors, R_g,k = ag/k^xg
-XRG1 GR1 GG1 VSS rppd w=2u l={2u*ag/pwr(1,xg)/rsq} b=0
-XRG2 GR2 GG2 VSS rppd w=2u l={2u*ag/pwr(2,xg)/rsq} b=0
-XRG3 GR3 GG3 VSS rppd w=2u l={2u*ag/pwr(3,xg)/rsq} b=0
-* drain-source resistors, R_ds,k = ads/k^xds
-XRD1 X  N1 VSS rppd w=1u l={1u*ads/pwr(1,xds)/rsq} b=0
-XRD2 N1 N2 VSS rppd w=1u l={1u*ads/pwr(2,xds)/rsq} b=0
-XRD3 N2 S  VSS rppd w=1u l={1u*ads/pwr(3,xds)/rsq} b=0
+* gate resistors, R_g,k = ag/k^xg with ag = 6k, xg = 1: l = w*R/262 ohm/sq (6k, 3k, 2k)
+XRG1 GR1 GG1 VSS rppd w=2u l=45.8u b=0
+XRG2 GR2 GG2 VSS rppd w=2u l=22.9u b=0
+XRG3 GR3 GG3 VSS rppd w=2u l=15.27u b=0
+* drain-source resistors, R_ds,k = ads/k^xds with ads = 30k, xds = -1 (30k, 60k, 90k)
+XRD1 X  N1 VSS rppd w=1u l=114.5u b=0
+XRD2 N1 N2 VSS rppd w=1u l=229u b=0
+XRD3 N2 S  VSS rppd w=1u l=343.5u b=0
 .ends lira_stack
