@@ -9,9 +9,9 @@ help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
 	@echo "make test         unit tests, the nodesets (make opstate), then signoff run on each configuration"
-	@echo "make opstate      the core's DC state at tt, written as nodesets (build/opstate/opstate.spice)"
+	@echo "make opstate      the core's DC state at tt as nodesets, and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/opstate.spice (after a change in ip/)"
-	@echo "make sweep-taper  the stack's taper sweep at tt (P1dB, edge, stress against x), docs/taper.md"
+	@echo "make sweep-taper  the stack's taper sweep at every corner (P1dB, edge, stress against x), docs/taper.md"
 	@echo "make pending      print signoff/pending, the list of what is not met"
 
 setup:
@@ -31,12 +31,16 @@ modulate:
 # Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
 # made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
 # file with the one made here, so `make test` makes it first.
+# The same target writes the stress figures' node list (benches/stress_save.spice) from ip/.
+STRESS_LIBS = --lib ip/lira_core.spice --lib ip/lira_stack.spice --lib ip/lira_tap.spice
 opstate:
 	signoff sim signoff/lira.toml opstate --corner tt --out build/opstate
 	$(PY) tools/opstate.py build/opstate/spec/opstate/tt --out build/opstate/opstate.spice
+	$(PY) tools/stress.py save $(STRESS_LIBS) --top xc:lira_core --out build/opstate/stress_save.spice
 
 opstate-update: opstate
 	cp build/opstate/opstate.spice benches/opstate.spice
+	cp build/opstate/stress_save.spice benches/stress_save.spice
 
 unit:
 	$(PY) -m pytest -q -p no:cacheprovider tests
@@ -49,7 +53,7 @@ signoff:
 test: unit opstate signoff
 
 sweep-taper:
-	$(PY) tools/sweep_taper.py --corner tt --jobs 3 --out docs/taper.md
+	$(PY) tools/sweep_taper.py --jobs 3 --out docs/taper.md
 
 pending:
 	@cat signoff/pending

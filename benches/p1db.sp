@@ -3,7 +3,9 @@ LIRA p1db: input P1dB in the off state from a stepped-power transient, gates hel
 * one-bin DFT of v(RFOUT) over the last 5 cycles of each step gives the gain (tools/p1db.py).
 * Both stacks are off (ON_A = ON_B = 0 through 50 ohm), normal mode. Also printed, at the 15 dBm
 * step: each device of stack A's largest |Vgs|, |Vgd|, |Vds|, its DC share of VDDH and its RF share
-* of X's swing (design review O5, L1, B2), and pad BA's lowest voltage.
+* of X's swing (design review O5, L1, B2), and pad BA's lowest voltage; and, by tools/stress.py from
+* every node of both stacks and both taps (benches/stress_save.spice, made by `make opstate`), the
+* largest |Vgs|, |Vgd|, |Vds| of any of their devices (stress_rf_max_v, the project's stress row).
 .include benches/board.spice
 .include ip/lira_core.spice
 * the operating point starts from the commanded state: stacks off
@@ -26,11 +28,13 @@ Rsn SENSEN 0 10meg
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
 Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
 .save v(RFOUT) v(RFIN) v(LA) v(BA) v(VSS) v(VDDH) v(xc.xsta.n1) v(xc.xsta.n2) v(xc.gga1) v(xc.gga2) v(xc.gga3)
+.include benches/stress_save.spice
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5p 230n 0 10p
 wrdata p1db.txt v(RFOUT)
+wrdata p1db_nodes.txt all
 * ---- stress at the 15 dBm step (150 to 160 ns), stack A, node voltages against VSS
 let vx = v(LA) - v(VSS)
 let v1 = v(xc.xsta.n1) - v(VSS)
@@ -72,8 +76,6 @@ let s9 = max(abs(vgd3_hi), abs(vgd3_lo))
 echo "stress15_vds3_v = $&s7"
 echo "stress15_vgs3_v = $&s8"
 echo "stress15_vgd3_v = $&s9"
-let smax = max(max(max(s1, s2), max(s3, s4)), max(max(s5, s6), max(max(s7, s8), s9)))
-echo "stress15_max_v = $&smax"
 let xs = (vx_hi - vx_lo)/2
 let r1 = (vds1_hi - vds1_lo)/2/xs
 let r2 = (vds2_hi - vds2_lo)/2/xs

@@ -5,8 +5,12 @@ LIRA ron: four-wire DC on-resistance in test mode against the real part of each 
 * The tester forces 10 mA into FORCE from 100 ns (a current source with 1 Mohm compliance) and reads
 * SENSEP - SENSEN with 10 Mohm; R_4wire = the mean over 300 to 400 ns divided by 10 mA. Run 1 tests
 * stack A, run 2 stack B; each prints the other stack's X, which must stay at VDDH (second review,
-* case 5). Then, in normal mode with both stacks on, a 1 A AC current into X of each stack in turn
-* gives Z at X and Gamma = (Z - 50)/(Z + 50) (tools/ron.py: Re Z and ron_err_a_pct, ron_err_b_pct).
+* case 5). Then, in normal mode with both stacks on, a 1 A AC current into X of each stack in turn,
+* returned at the stack's bottom source (VSS, the four-wire reading's other Kelvin point), gives
+* Z = V(X) - V(VSS) and Gamma = (Z - 50)/(Z + 50) (tools/ron.py: Re Z and ron_err_a_pct,
+* ron_err_b_pct). Probed against the board's ground, Z took the 0.1 nH ground bond in series, which
+* near 1 GHz resonates with the chip's capacitance from VSS (ss_cold: 1.32 + j0.75 ohm at 1 GHz
+* against 0.99 - j0.03 ohm between X and VSS; docs/design-notes.md).
 .include benches/board.spice
 .include ip/lira_core.spice
 .include benches/opstate.spice
@@ -37,8 +41,8 @@ Ifo 0 FORCE PWL(0 0 100n 0 110n {ac_mode == 1 ? 0 : 10m})
 Rfo FORCE 0 1meg
 Rsp SENSEP 0 10meg
 Rsn SENSEN 0 10meg
-Iaa 0 LA dc 0 ac 0
-Iab 0 LB dc 0 ac 0
+Iaa VSS LA dc 0 ac 0
+Iab VSS LB dc 0 ac 0
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
 Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
 .save v(SENSEP) v(SENSEN) v(LA) v(LB) v(VSS) v(VDDH) v(BA) v(BB) v(FORCE) v(xc.gga1) v(xc.ggb1) v(xc.xtpa.a1f)
@@ -88,12 +92,12 @@ source benches/opstate.ctl
 if $op_good = 1
   alter Iaa ac = 1
   ac lin 1 1e9 1e9
-  let gamma_a = (v(LA) - 50)/(v(LA) + 50)
+  let gamma_a = (v(LA) - v(VSS) - 50)/(v(LA) - v(VSS) + 50)
   set pa = $curplot
   alter Iaa ac = 0
   alter Iab ac = 1
   ac lin 1 1e9 1e9
-  let gamma_b = (v(LB) - 50)/(v(LB) + 50)
+  let gamma_b = (v(LB) - v(VSS) - 50)/(v(LB) - v(VSS) + 50)
   let gamma_a = {$pa}.gamma_a
   wrdata ron_ac.txt gamma_a gamma_b
 else

@@ -1,11 +1,13 @@
 """Taper sweep of lira_stack: P1dB, edge time and device 1's stress against the taper exponents.
 
 For each (xds, xg) the sweep copies the project's ip/, benches/, tools/ and signoff/ into
-build/sweep/<point>/, sets lira_core's default xds and xg there, runs the p1db and modulate
-benches at one corner with `signoff sim`, and writes a Markdown table (docs/taper.md by default).
-A point whose run fails is kept in the table as failed, with the reason; nothing is dropped.
+build/sweep/<point>/, rewrites there lira_stack's resistor lengths (R_g,k = AG/k^xg, R_ds,k =
+ADS/k^xds, the literals that the schematic and the drawing script read) and lira_core's xds (the
+drivers' off levels), runs the p1db and modulate benches on the schematic (--schematic) at each
+corner with `signoff sim`, and writes a Markdown table (docs/taper.md by default). A point whose run
+fails is kept in the table as failed, with the reason; nothing is dropped.
 
-    python3 tools/sweep_taper.py [--corner tt] [--jobs 3] [--out docs/taper.md]
+    python3 tools/sweep_taper.py [--corner tt,ss_cold,...] [--jobs 3] [--out docs/taper.md]
 """
 import argparse
 import concurrent.futures
@@ -15,14 +17,16 @@ import shutil
 import subprocess
 import sys
 
-POINTS = [(xds, xg) for xds in (0.0, -1.0, -2.0) for xg in (1.0, 0.0)]
+# xg moved P1dB by 0.003 dB between 0 and 1 at tt (the first sweep), so the points vary xds alone
+POINTS = [(xds, 1.0) for xds in (0.0, -1.0, -2.0)]
+AG, ADS, RSQ = 6e3, 30e3, 262.0  # lira_stack's R_g and R_ds scale (ohm) and rppd's ohm/sq
+# the run folders read for each bench: p1db at both supplies (P1dB is worst at the low one, stress at
+# the high one), modulate at the corner's own supply
 FIGURES = {
-    "p1db": ["p1db_dbm", "p1db_compressed", "stress15_vds1_v", "stress15_vgs1_v", "stress15_vgd1_v",
-             "stress15_max_v", "rf_share1", "dc_share1"],
-    "modulate": ["edge_ns", "chip_errors", "power_mw"],
+    ("p1db", "3.0"): ["p1db_dbm", "stress15_vgd1_v", "stress_rf_max_v"],
+    ("p1db", "3.6"): ["p1db_dbm", "stress15_vgd1_v", "stress_rf_max_v"],
+    ("modulate", ""): ["edge_ns", "chip_errors", "power_mw"],
 }
-# the run folder read for each bench: p1db at the low supply (where its row is worst), modulate nominal
-RUNS = {"p1db": "{corner}_vdd_3.0", "modulate": "{corner}"}
 
 
 class SweepError(Exception):
@@ -70,16 +74,32 @@ def first_error(path):
     return ""
 
 
-def set_core_params(core_text, xds, xg):
-    """lira_core's .subckt line with its default xds and xg replaced; fails if they are not there."""
-    pat = re.compile(r"^(\.subckt lira_core .*?)\bxds=\S+ xg=\S+$", re.M)
+def set_core_xds(core_text, xds):
+    """lira_core's .subckt line with its default xds replaced; fails if it is not there."""
+    pat = re.compile(r"^(\.subckt lira_core .*?)\bxds=\S+", re.M)
     if not pat.search(core_text):
-        raise SweepError("lira_core's .subckt line has no 'xds=... xg=...' defaults")
-    return pat.sub(lambda m: "%sxds=%g xg=%g" % (m.group(1), xds, xg), core_text, count=1)
+        raise SweepError("lira_core's .subckt line has no 'xds=...' default")
+    return pat.sub(lambda m: "%sxds=%g" % (m.group(1), xds), core_text, count=1)
+
+
+def set_stack_sizes(stack_text, xds, xg):
+    """lira_stack with the lengths of XRG1..3 and XRD1..3 set to R_g,k = AG/k^xg and R_ds,k =
+    ADS/k^xds at their own widths; fails unless each of the six lines is there once."""
+    out = stack_text
+    for k in (1, 2, 3):
+        for name, scale, x in (("XRG", AG, xg), ("XRD", ADS, xds)):
+            pat = re.compile(r"^(%s%d .*?\bw=)(\S+?)u( l=)\S+?u\b" % (name, k), re.M)
+            found = pat.findall(out)
+            if len(found) != 1:
+                raise SweepError("lira_stack has %d lines %s%d with w=...u l=...u" % (len(found), name, k))
+            w = float(found[0][1])
+            length = w * scale / k ** x / RSQ
+            out = pat.sub(lambda m: "%s%su%s%.2fu" % (m.group(1), m.group(2), m.group(3), length), out)
+    return out
 
 
 def run_point(root, xds, xg, corner, reuse=False):
-    name = "xds%+g_xg%+g" % (xds, xg)
+    name = "xds%+g_xg%+g_%s" % (xds, xg, corner)
     work = os.path.join(root, "build", "sweep", name)
     if not reuse:
         shutil.rmtree(work, ignore_errors=True)
@@ -87,64 +107,77 @@ def run_point(root, xds, xg, corner, reuse=False):
     for d in ("ip", "benches", "tools", "signoff"):
         shutil.rmtree(os.path.join(work, d), ignore_errors=True)
         shutil.copytree(os.path.join(root, d), os.path.join(work, d))
-    core = os.path.join(work, "ip", "lira_core.spice")
-    with open(core) as f:
-        text = f.read()
-    with open(core, "w") as f:
-        f.write(set_core_params(text, xds, xg))
-    row = {"xds": xds, "xg": xg}
-    for bench, names in FIGURES.items():
-        folder = os.path.join(work, "build", "signoff", "lira.sim.%s" % bench, "spec", bench,
-                              RUNS[bench].format(corner=corner))
+    for path, edit in (("lira_core.spice", lambda t: set_core_xds(t, xds)),
+                       ("lira_stack.spice", lambda t: set_stack_sizes(t, xds, xg))):
+        path = os.path.join(work, "ip", path)
+        with open(path) as f:
+            text = f.read()
+        with open(path, "w") as f:
+            f.write(edit(text))
+    row = {"xds": xds, "xg": xg, "corner": corner}
+    for (bench, vdd), names in FIGURES.items():
+        out = os.path.join("build", "%s_%s" % (bench, vdd or "nom"))
+        folder = os.path.join(work, out, "spec", bench, corner + ("_vdd_" + vdd if vdd else ""))
         if not (reuse and os.path.isdir(folder)):
-            proc = subprocess.run(["signoff", "sim", "signoff/lira.toml", bench, "--corner", corner,
-                                   "-j", "1", "--samples", "0"],
+            cmd = ["signoff", "sim", "signoff/lira.toml", bench, "--corner", corner, "-j", "1",
+                   "--samples", "0", "--schematic", "--out", out]
+            proc = subprocess.run(cmd + (["--at", "vdd=" + vdd] if vdd else []),
                                   cwd=work, capture_output=True, text=True)
-            with open(os.path.join(work, "signoff_%s.log" % bench), "w") as f:
+            with open(os.path.join(work, "signoff_%s_%s.log" % (bench, vdd or "nom")), "w") as f:
                 f.write(proc.stdout + proc.stderr)
         try:
             figs = read_run(folder)
         except SweepError as e:
             why = "%s: %s%s" % (bench, e, first_error(os.path.join(folder, "run.log")))
-            row["failed"] = why.replace(root.rstrip("/") + "/", "")
-            return row
+            row.setdefault("failed", []).append(why.replace(root.rstrip("/") + "/", ""))
+            continue
         for n in names:
+            key = "%s@%s" % (n, vdd) if vdd else n
             if n not in figs:
-                row["failed"] = "%s printed no %s" % (bench, n)
-                return row
-            row[n] = figs[n]
+                row.setdefault("failed", []).append("%s printed no %s" % (bench, n))
+            else:
+                row[key] = figs[n]
     return row
 
 
-def table(rows, corner):
-    cols = ["xds", "xg"] + [n for names in FIGURES.values() for n in names]
-    out = ["| " + " | ".join(cols) + " | result |", "|" + "---|" * (len(cols) + 1)]
+def columns():
+    return ["xds", "xg"] + ["%s@%s" % (n, vdd) if vdd else n for (_, vdd), names in FIGURES.items()
+                            for n in names]
+
+
+def table(rows):
+    cols = columns()
+    out = ["| corner | " + " | ".join(cols) + " | result |", "|" + "---|" * (len(cols) + 2)]
     for r in rows:
         cells = ["%g" % r[c] if c in r else "" for c in cols]
-        out.append("| " + " | ".join(cells) + " | " + r.get("failed", "ran") + " |")
+        out.append("| %s | " % r["corner"] + " | ".join(cells) + " | " + "; ".join(r.get("failed", ["ran"])) + " |")
     return "\n".join(out)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--corner", default="tt,ss_cold,ss_hot,sf_cold,ff_hot", help="corners, with commas")
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--out", default="docs/taper.md")
     ap.add_argument("--reuse", action="store_true",
                     help="read a bench's run folder left by an earlier sweep instead of running it again")
     a = ap.parse_args(argv)
     root = os.getcwd()
+    corners = [c for c in a.corner.split(",") if c]
+    work = [(p, c) for c in corners for p in POINTS]
     with concurrent.futures.ThreadPoolExecutor(a.jobs) as ex:
-        rows = list(ex.map(lambda p: run_point(root, p[0], p[1], a.corner, a.reuse), POINTS))
-    body = table(rows, a.corner)
+        rows = list(ex.map(lambda w: run_point(root, w[0][0], w[0][1], w[1], a.reuse), work))
+    body = table(rows)
     with open(a.out, "w") as f:
         f.write("<!-- Generated by tools/sweep_taper.py (make sweep-taper); edit the generator, not this table. -->\n")
-        f.write("# Taper sweep of lira_stack (schematic, corner %s)\n\n" % a.corner)
-        f.write("Each point is the whole core with every stack at R_ds,k = ads/k^xds and R_g,k = ag/k^xg "
-                "(the drivers' off levels follow xds), run through the p1db and modulate benches with "
-                "`signoff sim` at %s (nominal devices, no mismatch samples). Stress figures are device 1's largest |Vds|, |Vgs|, |Vgd| at the "
-                "15 dBm step, and the largest of any device; rf_share1 and dc_share1 are device 1's share "
-                "of X's swing and of VDDH. Failed points stay in the table.\n\n" % a.corner)
+        f.write("# Taper sweep of lira_stack (schematic, corners %s)\n\n" % ", ".join(corners))
+        f.write("Each point is the whole core with every stack at R_ds,k = 30k/k^xds and R_g,k = 6k/k^xg "
+                "(the drivers' off levels follow xds), run through the p1db bench at VDDH 3.0 and 3.6 V "
+                "(@3.0, @3.6) and the modulate bench at the corner's own supply, with `signoff sim "
+                "--schematic` (nominal devices, no mismatch samples). stress15_vgd1_v is device 1's "
+                "largest |Vgd| at the 15 dBm step; stress_rf_max_v the largest |Vgs|, |Vgd| or |Vds| of any "
+                "device of both stacks and both taps there (the stress row: at most 3.6 V). Failed points "
+                "stay in the table.\n\n")
         f.write(body + "\n")
     print(body)
     return 1 if any("failed" in r for r in rows) else 0

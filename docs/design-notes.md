@@ -224,3 +224,18 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Run: scratch copies of CI's modulate decks: sf_cold inverted carrier to 2 ns and ss_hot run 1
   then run 2 to 2 ns, each stopped with the abrupt carrier and ran with the ramped one (ss_hot
   power_mw 92.80, as before).
+
+## Row 6 at ss_cold: the 1 GHz probe took the ground bond in series (design review R7)
+- Symptom: the ron bench's 1 GHz real part at X exceeded the four-wire reading by 22.7% at
+  ss_cold and 11.2% at ss_hot (3% at tt), while blk_stack, the stack alone, showed no gap.
+- Cause: the bench's AC probe drove X against the board's ground, so Z took the 0.1 nH common
+  ground bond in series with the stack; near 1 GHz that bond resonates with the chip's capacitance
+  from VSS, and with the slow corners' capacitance the peak sits on 1 GHz. Scratch .ac of the ron
+  deck at ss_cold: against the board's ground Z = 1.033, 1.324, 1.050 ohm (real part) at 0.9, 1.0,
+  1.1 GHz, imaginary 0.44 to 0.75 ohm; between X and VSS, the stack's bottom source, Z = 0.993,
+  0.987, 0.996 ohm, flat. The four-wire reading senses X against that same bottom source.
+- Fix: the probe current returns at VSS and Z = V(X) - V(VSS): the reflection at the Kelvin points
+  the four-wire reading uses (architecture, Budgets: row 6). The ground bond's resonance stays in
+  the RF path and in rows 1 and 2, which see it.
+- Run: `signoff sim signoff/lira.toml ron` at each corner: ron_err_a_pct 3.34 (tt), 2.74
+  (ss_cold), 5.00 (ss_hot), 2.83 (sf_cold), 4.36 (ff_hot).
