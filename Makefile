@@ -3,7 +3,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate test unit opstate opstate-update signoff sweep-taper pending clean
+.PHONY: help setup modulate test unit opstate opstate-update signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
@@ -12,6 +12,8 @@ help:
 	@echo "make opstate      the core's DC state at tt as nodesets, and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/opstate.spice (after a change in ip/)"
 	@echo "make sweep-taper  the stack's taper sweep at every corner (P1dB, edge, stress against x), docs/taper.md"
+	@echo "make sweep-bias   pad B's edge rate against droop, pulse, edge, chip errors and power, docs/bias-edge.md"
+	@echo "make crossings    each block's bench at the crossings against its budgets, docs/crossings.md"
 	@echo "make pending      print signoff/pending, the list of what is not met"
 
 setup:
@@ -54,6 +56,12 @@ test: unit opstate signoff
 
 sweep-taper:
 	$(PY) tools/sweep_taper.py --jobs 3 --out docs/taper.md
+
+sweep-bias:
+	$(PY) tools/sweep_bias.py --corner tt,sf_cold,ss_hot --jobs 3 --out docs/bias-edge.md
+
+crossings:
+	$(PY) tools/crossings.py --jobs 4 --out docs/crossings.md
 
 pending:
 	@cat signoff/pending

@@ -8,7 +8,9 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * under half the settled amplitude; every chip counts wrong if the settled amplitude is under
 * 0.25 V, a quarter of the 1 V incident), pulse_v (the carrier-independent part, design review O3).
 * The deck prints power_mw (VDDH and VDDL sources, averaged over the 16 chips of run 1), pad BA's
-* and BB's lowest and highest voltage, VDDH's lowest at the pin and its droop below {vdd}, and the off-level taps' mean shift.
+* and BB's lowest and highest voltage, B's 10-90% edge times (the first fall and rise of BA:
+* b_fall_ns, b_rise_ns; design review R6), VDDH's lowest at the pin and its droop below {vdd}, and
+* the off-level taps' mean shift.
 .include benches/board.spice
 .include ip/lira_core.spice
 * the operating point starts from the commanded state: stacks off
@@ -65,6 +67,14 @@ let blo = min(ba_lo, bb_lo)
 let bhi = max(ba_hi, bb_hi)
 echo "b_min_v = $&blo"
 echo "b_max_v = $&bhi"
+let b90 = 0.9*vddv
+let b10 = 0.1*vddv
+meas tran b_fall TRIG vba VAL=$&b90 TD=$&ta FALL=1 TARG vba VAL=$&b10 TD=$&ta FALL=1
+meas tran b_rise TRIG vba VAL=$&b10 TD=$&ta RISE=1 TARG vba VAL=$&b90 TD=$&ta RISE=1
+let bf = b_fall*1e9
+let br = b_rise*1e9
+echo "b_fall_ns = $&bf"
+echo "b_rise_ns = $&br"
 echo "vddh_min_v = $&vddh_lo"
 let droop = vddv - vddh_lo
 echo "vddh_droop_v = $&droop"

@@ -1,9 +1,9 @@
 LIRA startup: the level shifters settle to the safe state, then to their inputs, after power-up in either supply order
-* Whole core with the board, 15 dBm available at RFIN throughout. Three runs:
+* Whole core with the board, 15 dBm available at RFIN throughout. Two runs:
 *  1. VDDH first: ramped over 100 ns from t = 0, VDDL held off until 1.1 us, then ramped over
 *     100 ns; CHIP (ON_A = ON_B) commanded high, then low from 1.35 us; end at 1.45 us.
-*  2, 3. VDDL first: VDDL from t = 0, VDDH from 100 ns; CHIP commanded low (2) or high (3)
-*     throughout; end at 0.35 us.
+*  2. VDDL first: VDDL from t = 0, VDDH from 100 ns; ON_A commanded high and ON_B low throughout
+*     (two instances of the one lira_ls, so one run powers up under both commands); end at 0.35 us.
 * The control inputs come from logic on VDDL, so they are the command times VDDL (0 while VDDL is
 * off), through 50 ohm; HIZ, TAP_A, TAP_B are commanded low.
 * wrong_states: on a 10 ns grid from the board's VDDH passing 2.5 V, the samples where a level
@@ -22,11 +22,14 @@ LIRA startup: the level shifters settle to the safe state, then to their inputs,
 * 0.4 us took 80 s with it, over 150 s without. The stacks' turn-on while VDDL ramps is where runs
 * stopped: with trtol 40 and 100 ps sample 2 stopped at 1.175 us, with trtol 20 and 100 ps sample 6
 * at 1.176 us; trtol 20 with 70 ps or 50 ps, and trtol 7, ran both (VDDH-first power-up, tt).
+* reltol 2e-3 (default 1e-3): the steps sit at their 70 ps cap, and the logic levels judged need no
+* more; it took a VDDL-first run from 32,100 Newton iterations to 23,100 (tt, same figures).
 * The operating point at t = 0 has every supply at 0 V.
-.options method=gear trtol=20 rshunt=1e12
-.param order=1 cmd=0
+.options method=gear trtol=20 reltol=2e-3 rshunt=1e12
+.param order=1
 .param th_on={order == 1 ? 0 : 100n} tl_on={order == 1 ? 1.1u : 0}
-.param c0={order == 1 ? 1 : cmd} c1={order == 1 ? 0 : cmd}
+* commands of ON_A and ON_B: run 1 both high then low; run 2 A high, B low throughout
+.param ca0=1 ca1={order == 1 ? 0 : 1} cb0={order == 1 ? 1 : 0} cb1=0
 .csparam tend={order == 1 ? 1.45u : 0.35u}
 .csparam vddv={vdd}
 .csparam vddlv={vddl}
@@ -36,10 +39,12 @@ RL RFOUT 0 50
 Vdh VDDH_S 0 PWL(0 0 {th_on} 0 {th_on+100n} {vdd})
 Vdl VDDL_S 0 PWL(0 0 {tl_on} 0 {tl_on+100n} {vddl})
 * control inputs from VDDL logic: the command times the logic supply
-Vcmd cmdn 0 PWL(0 {c0} 1.35u {c0} 1.3501u {c1})
-Bctl ctl 0 V = v(cmdn)*v(VDDL)
-Rona ctl ON_A 50
-Ronb ctl ON_B 50
+Vcma cmda 0 PWL(0 {ca0} 1.35u {ca0} 1.3501u {ca1})
+Vcmb cmdb 0 PWL(0 {cb0} 1.35u {cb0} 1.3501u {cb1})
+Bcta cta 0 V = v(cmda)*v(VDDL)
+Bctb ctb 0 V = v(cmdb)*v(VDDL)
+Rona cta ON_A 50
+Ronb ctb ON_B 50
 Rhiz HIZ 0 50
 Rtpa TAP_A 0 50
 Rtpb TAP_B 0 50
@@ -48,31 +53,21 @@ Rsp SENSEP 0 10meg
 Rsn SENSEN 0 10meg
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
 Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
-.save v(cmdn) v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
+.save v(cmda) v(cmdb) v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
 .control
 set tot = 0
 set unj = 0
 set smax = 0
-foreach r 1 2 3
-    if $r = 1
-      alterparam order=1
-      alterparam cmd=0
-    end
-    if $r = 2
-      alterparam order=2
-      alterparam cmd=0
-    end
-    if $r = 3
-      alterparam order=2
-      alterparam cmd=1
-    end
+foreach r 1 2
+    alterparam order=$r
     reset
     tran 10n $&tend 0 70p
-    linearize v(cmdn) v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
+    linearize v(cmda) v(cmdb) v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
     * supplies as the board delivers them (the pins bounce with the RF return on the ground bond)
     let vh = v(VDDH_S)
     let vl = v(VDDL_S)
-    let cm = v(cmdn) gt 0.5
+    let ca = v(cmda) gt 0.5
+    let cb = v(cmdb) gt 0.5
     let h = vddv/2
     * judged window: VDDH above 2.5 V
     let live = vh ge 2.5
@@ -86,15 +81,14 @@ foreach r 1 2 3
     let k = 2
     while k lt n
       let up[k] = up0[k] and up0[k-1] and up0[k-2]
-      let st[k] = (cm[k] eq cm[k-1]) and (cm[k] eq cm[k-2])
+      let st[k] = (ca[k] eq ca[k-1]) and (ca[k] eq ca[k-2]) and (cb[k] eq cb[k-1]) and (cb[k] eq cb[k-2])
       let k = k + 1
     end
     let ok = up and st
     let off = vl lt 0.5
     let judged = live and (off or ok)
-    let exp_on = ok*cm
-    let w_ona = judged and ((v(xc.ona) - v(VSS) gt h) ne exp_on)
-    let w_onb = judged and ((v(xc.onb) - v(VSS) gt h) ne exp_on)
+    let w_ona = judged and ((v(xc.ona) - v(VSS) gt h) ne ok*ca)
+    let w_onb = judged and ((v(xc.onb) - v(VSS) gt h) ne ok*cb)
     let w_hiz = judged and (v(xc.hizh) - v(VSS) gt h)
     let w_tpa = judged and (v(xc.tpa) - v(VSS) gt h)
     let w_tpb = judged and (v(xc.tpb) - v(VSS) gt h)

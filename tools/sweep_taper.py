@@ -98,45 +98,58 @@ def set_stack_sizes(stack_text, xds, xg):
     return out
 
 
-def run_point(root, xds, xg, corner, reuse=False):
-    name = "xds%+g_xg%+g_%s" % (xds, xg, corner)
-    work = os.path.join(root, "build", "sweep", name)
+def copy_project(root, work, reuse=False):
+    """A copy of the project's ip/, benches/, tools/ and signoff/ in work (build/sweep/<point>/)."""
     if not reuse:
         shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work, exist_ok=True)
     for d in ("ip", "benches", "tools", "signoff"):
         shutil.rmtree(os.path.join(work, d), ignore_errors=True)
         shutil.copytree(os.path.join(root, d), os.path.join(work, d))
-    for path, edit in (("lira_core.spice", lambda t: set_core_xds(t, xds)),
-                       ("lira_stack.spice", lambda t: set_stack_sizes(t, xds, xg))):
-        path = os.path.join(work, "ip", path)
-        with open(path) as f:
-            text = f.read()
-        with open(path, "w") as f:
-            f.write(edit(text))
+
+
+def edit_file(path, edit):
+    with open(path) as f:
+        text = f.read()
+    with open(path, "w") as f:
+        f.write(edit(text))
+
+
+def bench_figures(root, work, bench, corner, vdd="", reuse=False):
+    """Run one bench at one corner (and driver supply vdd, if given) on the schematic in the copy;
+    (figures, None), or (None, why) naming the failure and the simulator's first error."""
+    out = os.path.join("build", "%s_%s" % (bench, vdd or "nom"))
+    folder = os.path.join(work, out, "spec", bench, corner + ("_vdd_" + vdd if vdd else ""))
+    if not (reuse and os.path.isdir(folder)):
+        cmd = ["signoff", "sim", "signoff/lira.toml", bench, "--corner", corner, "-j", "1",
+               "--samples", "0", "--schematic", "--out", out]
+        proc = subprocess.run(cmd + (["--at", "vdd=" + vdd] if vdd else []),
+                              cwd=work, capture_output=True, text=True)
+        with open(os.path.join(work, "signoff_%s_%s.log" % (bench, vdd or "nom")), "w") as f:
+            f.write(proc.stdout + proc.stderr)
+    try:
+        return read_run(folder), None
+    except SweepError as e:
+        why = "%s: %s%s" % (bench, e, first_error(os.path.join(folder, "run.log")))
+        return None, why.replace(root.rstrip("/") + "/", "")
+
+
+def run_point(root, xds, xg, corner, reuse=False):
+    work = os.path.join(root, "build", "sweep", "xds%+g_xg%+g_%s" % (xds, xg, corner))
+    copy_project(root, work, reuse)
+    edit_file(os.path.join(work, "ip", "lira_core.spice"), lambda t: set_core_xds(t, xds))
+    edit_file(os.path.join(work, "ip", "lira_stack.spice"), lambda t: set_stack_sizes(t, xds, xg))
     row = {"xds": xds, "xg": xg, "corner": corner}
     for (bench, vdd), names in FIGURES.items():
-        out = os.path.join("build", "%s_%s" % (bench, vdd or "nom"))
-        folder = os.path.join(work, out, "spec", bench, corner + ("_vdd_" + vdd if vdd else ""))
-        if not (reuse and os.path.isdir(folder)):
-            cmd = ["signoff", "sim", "signoff/lira.toml", bench, "--corner", corner, "-j", "1",
-                   "--samples", "0", "--schematic", "--out", out]
-            proc = subprocess.run(cmd + (["--at", "vdd=" + vdd] if vdd else []),
-                                  cwd=work, capture_output=True, text=True)
-            with open(os.path.join(work, "signoff_%s_%s.log" % (bench, vdd or "nom")), "w") as f:
-                f.write(proc.stdout + proc.stderr)
-        try:
-            figs = read_run(folder)
-        except SweepError as e:
-            why = "%s: %s%s" % (bench, e, first_error(os.path.join(folder, "run.log")))
-            row.setdefault("failed", []).append(why.replace(root.rstrip("/") + "/", ""))
+        figs, why = bench_figures(root, work, bench, corner, vdd, reuse)
+        if why:
+            row.setdefault("failed", []).append(why)
             continue
         for n in names:
-            key = "%s@%s" % (n, vdd) if vdd else n
             if n not in figs:
                 row.setdefault("failed", []).append("%s printed no %s" % (bench, n))
             else:
-                row[key] = figs[n]
+                row["%s@%s" % (n, vdd) if vdd else n] = figs[n]
     return row
 
 
