@@ -1,7 +1,7 @@
 LIRA startup: the level shifters settle to the safe state, then to their inputs, after power-up in either supply order
 * Whole core with the board, 15 dBm available at RFIN throughout. Two runs:
 *  1. VDDH first: ramped over 100 ns from t = 0, VDDL held off until 1.1 us, then ramped over
-*     100 ns; CHIP (ON_A = ON_B) commanded high, then low from 1.35 us; end at 1.45 us.
+*     100 ns; CHIP (ON_A = ON_B) commanded high, then low from 1.30 us; end at 1.38 us.
 *  2. VDDL first: VDDL from t = 0, VDDH from 100 ns; ON_A commanded high and ON_B low throughout
 *     (two instances of the one lira_ls, so one run powers up under both commands); end at 0.35 us.
 * The control inputs come from logic on VDDL, so they are the command times VDDL (0 while VDDL is
@@ -23,14 +23,15 @@ LIRA startup: the level shifters settle to the safe state, then to their inputs,
 * stopped: with trtol 40 and 100 ps sample 2 stopped at 1.175 us, with trtol 20 and 100 ps sample 6
 * at 1.176 us; trtol 20 with 70 ps or 50 ps, and trtol 7, ran both (VDDH-first power-up, tt).
 * reltol 2e-3 (default 1e-3): the steps sit at their 70 ps cap, and the logic levels judged need no
-* more; it took a VDDL-first run from 32,100 Newton iterations to 23,100 (tt, same figures).
+* more; it took a VDDL-first run from 32,100 Newton iterations to 23,100 (tt, same figures). KLU:
+* the same run's matrix work took 57 s against 69 s with the default solver.
 * The operating point at t = 0 has every supply at 0 V.
-.options method=gear trtol=20 reltol=2e-3 rshunt=1e12
+.options method=gear trtol=20 reltol=2e-3 rshunt=1e12 klu
 .param order=1
 .param th_on={order == 1 ? 0 : 100n} tl_on={order == 1 ? 1.1u : 0}
 * commands of ON_A and ON_B: run 1 both high then low; run 2 A high, B low throughout
 .param ca0=1 ca1={order == 1 ? 0 : 1} cb0={order == 1 ? 1 : 0} cb1=0
-.csparam tend={order == 1 ? 1.45u : 0.35u}
+.csparam tend={order == 1 ? 1.38u : 0.35u}
 .csparam vddv={vdd}
 .csparam vddlv={vddl}
 Vrf src 0 SIN(0 {2*sqrt(0.1*pwr(10, 1.5))} 1e9)
@@ -39,8 +40,8 @@ RL RFOUT 0 50
 Vdh VDDH_S 0 PWL(0 0 {th_on} 0 {th_on+100n} {vdd})
 Vdl VDDL_S 0 PWL(0 0 {tl_on} 0 {tl_on+100n} {vddl})
 * control inputs from VDDL logic: the command times the logic supply
-Vcma cmda 0 PWL(0 {ca0} 1.35u {ca0} 1.3501u {ca1})
-Vcmb cmdb 0 PWL(0 {cb0} 1.35u {cb0} 1.3501u {cb1})
+Vcma cmda 0 PWL(0 {ca0} 1.30u {ca0} 1.3001u {ca1})
+Vcmb cmdb 0 PWL(0 {cb0} 1.30u {cb0} 1.3001u {cb1})
 Bcta cta 0 V = v(cmda)*v(VDDL)
 Bctb ctb 0 V = v(cmdb)*v(VDDL)
 Rona cta ON_A 50
