@@ -239,3 +239,13 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   the RF path and in rows 1 and 2, which see it.
 - Run: `signoff sim signoff/lira.toml ron` at each corner: ron_err_a_pct 3.34 (tt), 2.74
   (ss_cold), 5.00 (ss_hot), 2.83 (sf_cold), 4.36 (ff_hot).
+
+## lira_ls at ss_hot: a stronger latch did not shorten the delay
+- Symptom: lira_ls delays 1.05 to 1.14 ns at ss_hot against the 1 ns budget (blk_ls), under
+  0.84 ns at the other corners (pending: budget_ls_delay).
+- Tried: pull-downs 12u to 16u (xmn1, xmn2, xmc2) and the cross-coupled PMOS 0.75u to 1u, the
+  contention ratio kept. blk_ls at ss_hot: rise 1.057 ns, fall 1.144 ns (1.048 and 1.116 before);
+  sf_cold still flips (0.677 and 0.696 ns, no wrong state).
+- Cause, as far as this shows: the latch is not the slow part at 125 C; the three-stage output
+  chain into 0.3 pF is (hv stages about 35% slower at ss_hot than at ss_cold).
+- Not taken: the cell is unchanged; the budget stays on signoff/pending (attempt 1).
