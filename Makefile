@@ -3,14 +3,16 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate test unit opstate opstate-update signoff sweep-taper pending clean
+.PHONY: help setup modulate test unit opstate opstate-update layout layout-png signoff sweep-taper pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
-	@echo "make test         unit tests, the nodesets (make opstate), then signoff run on each configuration"
+	@echo "make test         unit tests, the nodesets (make opstate), the drawn stack (make layout), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt, written as nodesets (build/opstate/opstate.spice)"
 	@echo "make opstate-update  the same, copied to benches/opstate.spice (after a change in ip/)"
+	@echo "make layout       the drawn stack from ip/lira_stack.spice's sizes: build/layout/lira_stack.gds"
+	@echo "make layout-png   its picture, docs/lira_stack_layout.png"
 	@echo "make sweep-taper  the stack's taper sweep at tt (P1dB, edge, stress against x), docs/taper.md"
 	@echo "make pending      print signoff/pending, the list of what is not met"
 
@@ -38,6 +40,21 @@ opstate:
 opstate-update: opstate
 	cp build/opstate/opstate.spice benches/opstate.spice
 
+# The drawn stack: Magic draws it from the kit's generators with the schematic's sizes, then EXTBlock
+# is added over each rppd (Magic writes none). signoff/stack.toml and lira.toml read the GDS.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLPY ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/lira_stack.gds
+
+build/layout/lira_stack.gds: layout/lira_stack.tcl layout/extblock.py ip/lira_stack.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lira_stack.tcl </dev/null >build/layout.log 2>&1 || \
+	  { tail -20 build/layout.log; exit 1; }
+	$(KLPY) layout/extblock.py build/layout/lira_stack_magic.gds $@
+
+layout-png: build/layout/lira_stack.gds
+	$(KLPY) layout/plot.py $< docs/lira_stack_layout.png
+
 unit:
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
@@ -46,7 +63,7 @@ signoff:
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
-test: unit opstate signoff
+test: unit opstate layout signoff
 
 sweep-taper:
 	$(PY) tools/sweep_taper.py --corner tt --jobs 3 --out docs/taper.md
