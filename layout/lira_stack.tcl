@@ -68,7 +68,7 @@ proc draw_unit {k p} {
     load lira_stack_u$k -silent
     box values 0 0 0 0
     sg13g2::sg13_hv_nmos_draw [dict merge [sg13g2::sg13_hv_nmos_defaults] \
-        [list w $wf l $l nf $ng m 1 guard 1 topc 1 botc 1 viasrc 100 viadrn 100 viagate 100 doports 0]]
+        [list w $wf l $l nf $ng m 1 guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 100 doports 0]]
     # ring pitch: the tie contacts' centre lines (the ring's contacts are contact_size wide)
     set sc [units]
     units microns
@@ -82,14 +82,21 @@ proc draw_unit {k p} {
     set px [expr {[lindex $rb 2] - [lindex $rb 0] - $cs}]
     set py [expr {[lindex $rb 3] - [lindex $rb 1] - $cs}]
     set pitch [expr {$l + 2 * $gate_to_diffcont}]
-    set yd0 0.5
-    set yd1 [expr {$wf / 2 - 0.5}]
-    # Metal2 stripes at x = (i - ng/2)*pitch; odd i (centre for ng = 2) toward X, even i away
+    # each stripe rises to Metal2 only in its own zone, the centre stripes (odd i; toward X) in the
+    # upper half of the finger, the outer ones (even i) in the lower half, 1.65 um long (four cuts,
+    # V1.c1 and V2.c1 end margins): Metal2 of one net never runs beside the other's, which held
+    # 1.3 fF of the 2.7 fF from drain to source in one unit with the generator's full-length stripes
+    set zc [expr {$wf / 4.0}]
+    set yd0 [expr {$zc - 0.825}]
+    set yd1 [expr {$zc + 0.825}]
     for {set i 0} {$i <= $ng} {incr i} {
         set x [expr {($i - $ng / 2.0) * $pitch}]
-        if {$i % 2} {paintbox via2 [expr {$x - 0.1}] $yd0 [expr {$x + 0.1}] $yd1} \
-        else {paintbox via2 [expr {$x - 0.1}] -$yd1 [expr {$x + 0.1}] -$yd0}
+        foreach v {via1 via2} {
+            if {$i % 2} {paintbox $v [expr {$x - 0.1}] $yd0 [expr {$x + 0.1}] $yd1} \
+            else {paintbox $v [expr {$x - 0.1}] -$yd1 [expr {$x + 0.1}] -$yd0}
+        }
     }
+    # Metal3: each kind's strip spans the unit, ring line to ring line, and so the whole row
     paintbox m3 [expr {-$px / 2}] $yd0 [expr {$px / 2}] $yd1
     paintbox m3 [expr {-$px / 2}] -$yd1 [expr {$px / 2}] -$yd0
     # gate pads at both finger ends
@@ -191,8 +198,17 @@ foreach k {1 2 3} {
     set ybot [expr {[lindex $bar($k) 1] - 0.5}]
     set yc0 [expr {$bot + 0.5 * $py}]
     set ycn [expr {$top - 0.5 * $py}]
+    # the strips run the whole row, so one trunk of each kind every 4 columns is enough; the two
+    # kinds alternate 1.5 columns apart (Metal4 trunks of X and N1 side by side on every column held
+    # 0.9 fF per unit from drain to source)
+    set dcols {}
+    for {set c 1} {$c < $nc} {incr c 4} {lappend dcols $c}
+    if {$dcols eq {}} {set dcols 0}
+    set slines {}
+    for {set c 3} {$c <= $nc} {incr c 4} {lappend slines $c}
+    if {$slines eq {}} {set slines $nc}
     # centre (toward X) trunks, up to the bar above; vias on each row's centre strip
-    for {set c 0} {$c < $nc} {incr c} {
+    foreach c $dcols {
         set x [expr {($c + 0.5) * $px}]
         paintbox m4 [expr {$x - $tw}] [expr {$yc0 + $yd0}] [expr {$x + $tw}] $ytop
         for {set r 0} {$r < $nr} {incr r} {
@@ -200,8 +216,8 @@ foreach k {1 2 3} {
             paintbox via3 [expr {$x - $tw}] [expr {$yc + $yd0}] [expr {$x + $tw}] [expr {$yc + $yd1}]
         }
     }
-    # outer trunks on the ring lines, down to the bar below
-    for {set c 0} {$c <= $nc} {incr c} {
+    # outer trunks on ring lines, down to the bar below
+    foreach c $slines {
         set x [expr {$c * $px}]
         paintbox m4 [expr {$x - $tw}] $ybot [expr {$x + $tw}] [expr {$ycn - $yd0}]
         for {set r 0} {$r < $nr} {incr r} {
