@@ -41,16 +41,22 @@ opstate-update: opstate
 	cp build/opstate/opstate.spice benches/opstate.spice
 
 # The drawn stack: Magic draws it from the kit's generators with the schematic's sizes, then EXTBlock
-# is added over each rppd (Magic writes none). signoff/stack.toml and lira.toml read the GDS.
+# is added over each rppd (Magic writes none). Magic extracts each finger as a device of its own;
+# layout/units.py joins them into the schematic's ringed units (the model's body resistance is per
+# unit), the netlist that signoff/stack.toml names as the stack's extracted one.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLPY ?= $(or $(PYTHON_EXE),python3)
-layout: build/layout/lira_stack.gds
+layout: build/layout/lira_stack.gds build/layout/lira_stack_units.spice
 
 build/layout/lira_stack.gds: layout/lira_stack.tcl layout/extblock.py ip/lira_stack.spice
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lira_stack.tcl </dev/null >build/layout.log 2>&1 || \
-	  { tail -20 build/layout.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lira_stack.tcl </dev/null >build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log; exit 1; }
 	$(KLPY) layout/extblock.py build/layout/lira_stack_magic.gds $@
+
+build/layout/lira_stack_units.spice: build/layout/lira_stack.gds layout/units.py
+	signoff extract -D units_netlist= signoff/stack.toml lira_stack --to build/layout/magic --out build/layout/extract
+	$(PY) layout/units.py ip/lira_stack.spice build/layout/magic/lira_stack.spice $@
 
 layout-png: build/layout/lira_stack.gds
 	$(KLPY) layout/plot.py $< docs/lira_stack_layout.png
