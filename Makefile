@@ -45,7 +45,8 @@ opstate-update: opstate
 # layout/units.py joins them into the schematic's ringed units (the model's body resistance is per
 # unit), the netlist that signoff/stack.toml names as the stack's extracted one.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLPY ?= $(or $(PYTHON_EXE),python3)
+# a Python with KLayout's module (the EDA tools' own, $PYTHON_EXE, where it is set)
+KLPY = $(shell for p in $(PYTHON_EXE) python3 /opt/eda/bin/python3; do $$p -c 'import klayout.db' 2>/dev/null && { echo $$p; break; }; done)
 layout: build/layout/lira_stack.gds build/layout/lira_stack_units.spice
 
 build/layout/lira_stack.gds: layout/lira_stack.tcl layout/extblock.py ip/lira_stack.spice

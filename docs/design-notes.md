@@ -224,3 +224,55 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Run: scratch copies of CI's modulate decks: sf_cold inverted carrier to 2 ns and ss_hot run 1
   then run 2 to 2 ns, each stopped with the abrupt carrier and ran with the ramped one (ss_hot
   power_mw 92.80, as before).
+
+## Drawn stack
+
+### The first drawing failed DRC on Metal2 and Metal3 areas
+- Symptom: M2.d, 2160 times (Metal2 under 0.144 um2), and M3.d, 9 times, in the first GDS of
+  layout/lira_stack.tcl; lvs and pex passed.
+- Cause: the generator's gate pads (0.23 x 0.29 um of Metal2 over each poly contact, four per unit)
+  stand alone; the Metal2-to-Metal4 via stacks at the resistor ends had 0.6 x 0.2 um of Metal3.
+- Fix: the facing gate pads of neighbouring rows are joined on Metal2 under the gate strip; each via
+  stack has 0.7 x 0.4 um of Metal3.
+- Run: signoff run signoff/stack.toml --only drc,lvs,pex on the first drawing, then clean.
+
+### 1 pF of wiring from drain to source on each device
+- Symptom: Magic's netlist had 1.01 pF from X to N1 (and as much across devices 2 and 3); blk_stack
+  at tt gave cx_off_pf 1.83 against the schematic's 1.15.
+- Cause: the generator's Metal2 stripes run the whole 10 um finger, so the two nets' stripes lie side
+  by side (1.3 fF of the 2.7 fF a unit had alone); Metal4 trunks of X and N1 on every column, 0.74 um
+  apart over the whole array, added about 0.9 fF a unit.
+- Fix: each stripe rises to Metal2 only in its own zone (centre stripes in the finger's upper half,
+  outer ones in its lower half); the Metal3 strips run the whole row, so one trunk of each kind every
+  4 columns, the two kinds 1.5 columns apart, takes them to the bars: 0.28 pF a device (the bare
+  generator unit's Metal1 alone gives 0.21 pF).
+- Run: signoff extract signoff/stack.toml lira_stack before and after; blk_stack at tt: cx_off_pf
+  1.83, then 1.30.
+
+### Magic's netlist split every unit into two devices and halved its body resistance
+- Symptom: with Magic's netlist of the stack, blk_stack at tt gave stack_shunt_kohm 15.95 against
+  11.05 on the schematic (+44%), and ran 15 times as long (ngspice 26.9 s against 1.8 s; sparam
+  94 s against 5.9 s, two stacks).
+- Cause: Magic extracts each finger as a device of its own (1080 of w = 10u, no ng); the model gives
+  each 0.002*ng/w = 200 ohm of bulk resistance, so a unit's two fingers have 100 ohm, not the 200 ohm
+  of one ringed unit of ng = 2 that the sizes were chosen with.
+- Fix: layout/units.py joins the fingers into the schematic's units (w = 20u, ng = 2, m = 180, with
+  the junction areas Magic gave them); signoff/stack.toml names that netlist as the stack's extracted
+  one (make layout builds it). With the model's pre_layout = 1 and no wiring capacitance it gives the
+  schematic's blk_stack figures to five digits (stack_shunt_kohm 11.054), so the units are right.
+- Run: blk_stack at tt with Magic's netlist, with the joined one, and with copies of its deck.
+
+### Open: the drawn stack moves the off state away from the schematic's
+- Symptom: with the joined netlist in lira.toml, blk_stack at tt: stack_shunt_kohm 12.81 (+16%),
+  gates_shunt_kohm 60.7 against 41.7 (+45%), cx_off_pf 1.30 against 1.15 (+13%); ron_ac_ohm and
+  ron_dc_ohm equal (1.160, 1.163). sparam's phase_err_deg rises from 4.8 to 9.5 at tt and from 3.4
+  to 10.3 at sf_cold (row phase: at most 10), 8.3 to 9.0 at the other corners.
+- Cause: the extracted devices carry pre_layout = 0, with which the kit's model drops its own layout
+  estimate (lov 10 nm shorter, no cfrw); without wiring capacitance the joined netlist gives 13.29
+  kohm, 67.1 kohm and 0.96 pF, and Magic's wiring then puts 0.34 pF back at X. The gate of device 1
+  rides less with the smaller gate-drain capacitance, so its branch loses less. The phase error
+  follows C_X either way (0.96 pF: 11.2 deg, 1.48 pF: 17.3 deg at tt).
+- Fix: none yet; Cc and Lb were tuned on the schematic's C_X and need tuning on the extracted one.
+  lira.toml does not name the drawn stack until then.
+- Run: signoff sim signoff/lira.toml blk_stack and sparam at each corner, with and without
+  --schematic; copies of their decks with the stack's netlist varied.
