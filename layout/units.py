@@ -69,7 +69,7 @@ def main(sch, ext, out, separate=False):
         for n, p in mine:
             if abs(num(p["w"]) - wf) > 0.01 * wf or abs(num(p["l"]) - dv["l"]) > 0.01 * dv["l"]:
                 sys.exit(f"units.py: {dv['name']}: a finger of w={p['w']} l={p['l']}, "
-                         f"not w={wf:g} l={dv['l']:g}")
+                         f"not w={wf * 1e6:g}u l={dv['l'] * 1e6:g}u")
             dside = "d" if n[0].lower() == dv["d"].lower() else "s"
             sside = "s" if dside == "d" else "d"
             area[dside][0] += num(p["ad"])

@@ -266,7 +266,8 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Symptom: with the joined netlist in lira.toml, blk_stack at tt: stack_shunt_kohm 12.81 (+16%),
   gates_shunt_kohm 60.7 against 41.7 (+45%), cx_off_pf 1.30 against 1.15 (+13%); ron_ac_ohm and
   ron_dc_ohm equal (1.160, 1.163). sparam's phase_err_deg rises from 4.8 to 9.5 at tt and from 3.4
-  to 10.3 at sf_cold (row phase: at most 10), 8.3 to 9.0 at the other corners.
+  to 10.3 at sf_cold (row phase: at most 10), 7.0 to 8.3 at ss_cold, 6.6 to 8.8 at ss_hot and 2.2 to
+  9.0 at ff_hot.
 - Cause: the extracted devices carry pre_layout = 0, with which the kit's model drops its own layout
   estimate (lov 10 nm shorter, no cfrw); without wiring capacitance the joined netlist gives 13.29
   kohm, 67.1 kohm and 0.96 pF, and Magic's wiring then puts 0.34 pF back at X. The gate of device 1
