@@ -267,7 +267,9 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   gates_shunt_kohm 60.7 against 41.7 (+45%), cx_off_pf 1.30 against 1.15 (+13%); ron_ac_ohm and
   ron_dc_ohm equal (1.160, 1.163). sparam's phase_err_deg rises from 4.8 to 9.5 at tt and from 3.4
   to 10.3 at sf_cold (row phase: at most 10), 7.0 to 8.3 at ss_cold, 6.6 to 8.8 at ss_hot and 2.2 to
-  9.0 at ff_hot.
+  9.0 at ff_hot. p1db at tt falls from 19.44 to 18.98 dBm (VDDH 3.0 V; row p1db_18: at least 18),
+  and device 1's lowest Vgd goes from -3.18 to -3.31 V at VDDH 3.0 V and from -3.40 to -3.55 V at
+  3.6 V (budget_stack_stress).
 - Cause: the extracted devices carry pre_layout = 0, with which the kit's model drops its own layout
   estimate (lov 10 nm shorter, no cfrw); without wiring capacitance the joined netlist gives 13.29
   kohm, 67.1 kohm and 0.96 pF, and Magic's wiring then puts 0.34 pF back at X. The gate of device 1
@@ -275,5 +277,5 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   follows C_X either way (0.96 pF: 11.2 deg, 1.48 pF: 17.3 deg at tt).
 - Fix: none yet; Cc and Lb were tuned on the schematic's C_X and need tuning on the extracted one.
   lira.toml does not name the drawn stack until then.
-- Run: signoff sim signoff/lira.toml blk_stack and sparam at each corner, with and without
-  --schematic; copies of their decks with the stack's netlist varied.
+- Run: signoff sim signoff/lira.toml blk_stack and sparam at each corner and p1db at tt, with and
+  without --schematic; copies of their decks with the stack's netlist varied.
