@@ -1,21 +1,23 @@
 # lira_stack: the drawn stack, made by Magic from the kit's device generators.
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lira_stack.tcl
 # run from the project's root (make layout); writes build/layout/lira_stack_magic.gds, to which
-# tools/gds_extblock.py adds EXTBlock over each rppd (Magic writes none).
+# layout/extblock.py adds EXTBlock over each rppd (Magic writes none).
 #
 # Every size is read from the schematic's device lines (ip/lira_stack.spice: w l ng m of XM1..3,
 # w l of XRG1..3 and XRD1..3), so a size changed there is redrawn here.
 #
 # Floorplan (y up, X at the top): device k = 1, 2, 3 in a column from X down to S, each an array of
-# its m units; every unit is one sg13_hv_nmos of ng fingers in its own substrate-tie ring (the
-# model's body resistance 0.002*ng/w is that of one ringed unit); neighbouring rings are drawn on
-# one another. Inside a unit each drain/source stripe rises on Metal2; per row of units a Metal3
-# strip takes the centre stripes (the side toward X, the model's smaller drain area) and one the
-# outer stripes; the gate pads at both finger ends meet Metal3 strips between the rows. Metal4
-# trunks take the centre strips up to the bar above the array and the outer strips down to the bar
-# below; bars: X (wide, with Metal5), N1, N2, S (wide, with Metal5). The gate strips run left to a
-# Metal4 gate trunk (GGk) and R_g,k beyond it (its far end GRk); R_ds,k lies right of the arrays in
-# its own lane, straight, centred on its device, with Metal4 from its ends to its two bars.
+# its m units; every unit is one sg13_hv_nmos of ng fingers inside a substrate-tie ring of its own
+# (the model's body resistance 0.002*ng/w is that of one ringed unit); neighbouring units' rings
+# are drawn on one another, so each unit is enclosed and the array has no gaps. Inside a unit the
+# centre stripes (toward X, the model's smaller drain area) rise to Metal2 in the finger's upper
+# half and the outer stripes in its lower half; a Metal3 strip of each kind runs along every row,
+# and the gate pads at both finger ends meet Metal3 strips between the rows. Metal4 trunks, one of
+# each kind every 4 columns, take the centre strips up to the bar above the array and the outer
+# strips down to the bar below; bars: X (wide, with Metal5), N1, N2, S (wide, with Metal5). The gate
+# strips run left to a Metal4 gate trunk (GGk) and R_g,k beyond it (its far end GRk); R_ds,k lies
+# right of the arrays in a lane of its own, straight (the schematic's b = 0), centred on its device,
+# with Metal4 from its ends to its two bars (R_ds,3, 343.5 um, reaches past its 168 um device).
 
 set spice ip/lira_stack.spice
 set out build/layout
