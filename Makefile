@@ -3,14 +3,16 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate test unit opstate opstate-update signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate test unit opstate opstate-update layout layout-png signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
-	@echo "make test         unit tests, the nodesets (make opstate), then signoff run on each configuration"
+	@echo "make test         unit tests, the nodesets (make opstate), the drawn stack (make layout), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt as nodesets, and the stress node list (build/opstate/)"
-	@echo "make opstate-update  the same, copied to benches/opstate.spice (after a change in ip/)"
+	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
+	@echo "make layout       the drawn stack from ip/lira_stack.spice's sizes: build/layout/lira_stack.gds"
+	@echo "make layout-png   its picture, docs/lira_stack_layout.png"
 	@echo "make sweep-taper  the stack's taper sweep at every corner (P1dB, edge, stress against x), docs/taper.md"
 	@echo "make sweep-bias   pad B's edge rate against droop, pulse, edge, chip errors and power, docs/bias-edge.md"
 	@echo "make crossings    each block's bench at the crossings against its budgets, docs/crossings.md"
@@ -44,6 +46,28 @@ opstate-update: opstate
 	cp build/opstate/opstate.spice benches/opstate.spice
 	cp build/opstate/stress_save.spice benches/stress_save.spice
 
+# The drawn stack: Magic draws it from the kit's generators with the schematic's sizes, then EXTBlock
+# is added over each rppd (Magic writes none). Magic extracts each finger as a device of its own;
+# layout/units.py joins them into the schematic's ringed units (the model's body resistance is per
+# unit), the netlist that signoff/stack.toml names as the stack's extracted one.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# a Python with KLayout's module (the EDA tools' own, $PYTHON_EXE, where it is set)
+KLPY = $(shell for p in $(PYTHON_EXE) python3 /opt/eda/bin/python3; do $$p -c 'import klayout.db' 2>/dev/null && { echo $$p; break; }; done)
+layout: build/layout/lira_stack.gds build/layout/lira_stack_units.spice
+
+build/layout/lira_stack.gds: layout/lira_stack.tcl layout/extblock.py ip/lira_stack.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lira_stack.tcl </dev/null >build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log; exit 1; }
+	$(KLPY) layout/extblock.py build/layout/lira_stack_magic.gds $@
+
+build/layout/lira_stack_units.spice: build/layout/lira_stack.gds layout/units.py
+	signoff extract -D units_netlist= signoff/stack.toml lira_stack --to build/layout/magic --out build/layout/extract
+	$(PY) layout/units.py ip/lira_stack.spice build/layout/magic/lira_stack.spice $@
+
+layout-png: build/layout/lira_stack.gds
+	$(KLPY) layout/plot.py $< docs/lira_stack_layout.png
+
 unit:
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
@@ -52,7 +76,7 @@ signoff:
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
-test: unit opstate signoff
+test: unit opstate layout signoff
 
 sweep-taper:
 	$(PY) tools/sweep_taper.py --jobs 3 --out docs/taper.md
