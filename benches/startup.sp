@@ -17,14 +17,15 @@ LIRA startup: the level shifters settle to the safe state, then to their inputs,
 * method=gear: with the trapezoidal rule mismatch sample 5 stopped on a time step at 1.176 us, as
 * VDDL came up and the stacks turned on (trouble with node RFIN); gear ran it. The bench judges
 * logic levels on a 10 ns grid, so trtol 20 (default 7) lets the time step grow with the truncation
-* error allowed, up to 70 ps. rshunt: 1 pA/V from every node to ground, the leakage path that the
+* error allowed, up to 60 ps. rshunt: 1 pA/V from every node to ground, the leakage path that the
 * taps' tracker-held gates and wells lack (the kit's OSDI devices carry no gmin): at ss_cold the first
 * 0.4 us took 80 s with it, over 150 s without. The stacks' turn-on while VDDL ramps is where runs
 * stopped: with trtol 40 and 100 ps sample 2 stopped at 1.175 us, with trtol 20 and 100 ps sample 6
 * at 1.176 us; trtol 20 with 70 ps or 50 ps, and trtol 7, ran both (VDDH-first power-up, tt).
-* reltol 2e-3 (default 1e-3): the steps sit at their 70 ps cap, and the logic levels judged need no
+* reltol 2e-3 (default 1e-3): the steps sit at their cap, and the logic levels judged need no
 * more; it took a VDDL-first run from 32,100 Newton iterations to 23,100 (tt, same figures). KLU:
-* the same run's matrix work took 57 s against 69 s with the default solver.
+* the same run's matrix work took 57 s against 69 s with the default solver. With both and 70 ps,
+* mismatch sample 1 stopped at 1.1753 us (so did it without KLU); 60 ps ran it.
 * The operating point at t = 0 has every supply at 0 V.
 .options method=gear trtol=20 reltol=2e-3 rshunt=1e12 klu
 .param order=1
@@ -57,12 +58,19 @@ Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL V
 .save v(cmda) v(cmdb) v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
 .control
 set tot = 0
+set stopped = 0
 set unj = 0
 set smax = 0
 foreach r 1 2
     alterparam order=$r
     reset
-    tran 10n $&tend 0 70p
+    tran 10n $&tend 0 60p
+    * a run that stopped short judged only its first part: no figure then (never a partial 0)
+    let tl = vecmax(time)
+    if tl < tend - 1e-9
+      echo "run $r stopped at $&tl s of $&tend s"
+      set stopped = 1
+    end
     linearize v(cmda) v(cmdb) v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
     * supplies as the board delivers them (the pins bounce with the RF return on the ground bond)
     let vh = v(VDDH_S)
@@ -108,8 +116,12 @@ foreach r 1 2
     let u2 = $unj + uj
     set unj = "$&u2"
 end
-echo "wrong_states = $tot"
-echo "unjudged_samples = $unj"
-echo "safe_out_max_v = $smax"
+if $stopped = 0
+  echo "wrong_states = $tot"
+  echo "unjudged_samples = $unj"
+  echo "safe_out_max_v = $smax"
+else
+  echo "a run stopped short: no figures"
+end
 .endc
 .end

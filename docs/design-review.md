@@ -47,7 +47,7 @@ the plan for the rest (P1-P5).
 | R4 stress beyond the plan | open (issue LIRA 2): no stress row yet; the figures are unchanged | p1db at tt: stress15_vgd1_v 3.18 V (VDDH 3.0 V), 3.40 V (3.6 V) |
 | R5 static power in the off-level dividers | open (issue LIRA 2) | modulate: power_mw 114.0 at tt |
 | R6 the bias edge's costs | open (issue LIRA 2): no sweep yet | modulate: vddh_droop_v 0.3006 V, pulse_v 3.04 V at tt |
-| R7 row 6 fails at ss_cold | open, now measured at every corner: 22.7% at ss_cold (the stack alone shows no gap) | signoff sim ron, every corner: ron_err_a_pct 3.18 (tt), 22.7 (ss_cold), 11.2 (ss_hot), 1.78 (sf_cold), 1.32 (ff_hot) |
+| R7 row 6 fails at ss_cold | closed: the ron bench's 1 GHz probe drove X against the board's ground, so its Z took the 0.1 nH ground bond in series, which resonates near 1 GHz with the chip's capacitance from VSS (strongest at the slow corners); the probe now returns at VSS, the stack's bottom source and the four-wire reading's other Kelvin point (docs/design-notes.md) | scratch .ac of the ron deck at ss_cold: Z against the board's ground 1.324 + j0.745 ohm at 1 GHz, between X and VSS 0.987 - j0.030 ohm; `signoff sim signoff/lira.toml ron` after the fix: ron_err_a_pct 3.34 (tt), 2.74 (ss_cold), 5.00 (ss_hot), 2.83 (sf_cold), 4.36 (ff_hot) |
 | R8 the drawn stack can change its loss through the netlist | open (issue LIRA 2): no layout yet | none |
 | P1 a stress row on every device at 3.3 V can't pass | open with R4 (issue LIRA 2) | none |
 | P2 a stack drawn before its taper is settled is drawn twice | open (issue LIRA 2) | none |
