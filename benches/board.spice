@@ -34,10 +34,13 @@ R1 m B {2*3.14159265*1e9*l/30}
 *   error against 180 deg over 0.9-1.1 GHz): Lb 1.6n, Lf 20n, Cc 16.3p: 20.9 deg; 2.5n, 18n, 10.8p:
 *   12.1 deg; 3.0n, 17n, 9.5p: 5.8 deg; 2.8n, 17n, 10.8p: 4.7 deg (taken); 3.2n, 17n, 9.5p: 3.7 deg
 *   (closer to Z0^2*C_X, where the bias loop's damping falls towards 0.5).
-*  Lf: 17 nH resonates the off node at 1 GHz (C_X + tap + pad + the bond and Cc branch).
+*  Lf: resonates the off node at 1 GHz (C_X + tap + pad + the bond and Cc branch): 19 nH with the
+*   schematic's stack; 17.5 nH with the drawn stack, whose extracted C_X is 0.15 pF more (sparam,
+*   phase_err_deg, worst of the five corners: Lb 2.8n, Lf 17.5n: 6.15 deg; 2.9n, 17.5n: 7.58;
+*   3.0n, 18n: 7.56; at tt 2.8n with Lf 17n, 18n, 19n: 5.39, 6.83, 9.52 deg).
 *  VDDH bond: four wires of 1 nH in parallel (0.25 nH); VDDL one 1 nH wire; VSS: the stack ground
 *   and common ground down-bonds, 0.1 nH (second review of the plan, case 2).
-.subckt board RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS lb=2.8n lf=19n
+.subckt board RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS lb=2.8n lf=17.5n
 Xh RFIN HA HB RFOUT board_hybrid
 Xba HA RFA board_ind l={lb}
 Xbb HB RFB board_ind l={lb}
