@@ -49,7 +49,8 @@ opstate-update: opstate
 # The drawn stack: Magic draws it from the kit's generators with the schematic's sizes, then EXTBlock
 # is added over each rppd (Magic writes none). Magic extracts each finger as a device of its own;
 # layout/units.py joins them into the schematic's ringed units (the model's body resistance is per
-# unit), the netlist that signoff/stack.toml names as the stack's extracted one.
+# unit) and moves each resistor body's capacitances (a node of Magic's that floats at DC) half to each
+# of its ends: the netlist that signoff/stack.toml names as the stack's extracted one.
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # a Python with KLayout's module (the EDA tools' own, $PYTHON_EXE, where it is set)
 KLPY = $(shell for p in $(PYTHON_EXE) python3 /opt/eda/bin/python3; do $$p -c 'import klayout.db' 2>/dev/null && { echo $$p; break; }; done)

@@ -6,7 +6,17 @@ each finger the model's bulk resistance 0.002*ng/w and so halves the body resist
 extract), checks that each of the schematic's transistors XMk has exactly m*ng fingers of
 w/ng and l between its own nets, and writes each as the schematic does: one line of m units of
 w, ng, with the junction areas and perimeters that Magic gave its fingers (summed per unit, on
-the side they lie). Resistors and every capacitor are kept as extracted.
+the side they lie). Resistors and capacitors are kept as extracted, but for the resistors' bodies.
+
+Magic makes the body of each poly resistor (its salicide-blocked poly, type pres) a node of its own:
+the device's region, which the netlist's resistor line does not name, so the body's capacitances
+(to the substrate under it and to the wiring beside it) hang on a node that connects to nothing but
+capacitors (signoff holds it with 1e15 ohm to ground) and float at DC. The body is the resistor, a
+uniform RC line from one end to the other; each of its capacitances is moved half to each end, the
+line's first-order pi section (the charge that both ends draw together is the line's). A body is known by
+its capacitances: the two largest to nets that the circuit connects (the resistors' bulk aside)
+must be the ends of one resistor, and each resistor has one body; else units.py stops. A node that
+still connects to nothing but capacitors stops it too.
 
 Usage: python3 units.py SCHEMATIC EXTRACTED OUT [--separate]
   --separate: one line per unit (m lines of m=1) in place of one line with m.
@@ -38,6 +48,91 @@ def schematic_mos(path):
                              w=num(p["w"]), l=num(p["l"]), ng=int(p.get("ng", 1)),
                              m=int(p.get("m", 1))))
     return devs
+
+
+POLY_RES = {"rppd", "rhigh", "rsil"}
+
+
+def nodes(w):
+    """A netlist line's nodes: two for R and C, all words before the model for a subcircuit."""
+    if w[0][0].lower() in "rc":
+        return w[1:3]
+    words = [x for x in w[1:] if "=" not in x]
+    return words[:-1]
+
+
+def fold_bodies(kept, ports, finger_nets):
+    """Move each resistor body's capacitances half to each of its ends (see the module's text)."""
+    caps, other = [], []
+    for line in kept:
+        w = line.split()
+        if w[0][0].lower() == "c" and len(w) == 4:
+            caps.append((line, w[1], w[2], num(w[3])))
+        elif not w[0].lower().startswith("rfloat"):
+            other.append(line)
+    spell = {}
+    connected = {n.lower() for n in ports} | {n.lower() for n in finger_nets}
+    res, bulks = [], set()
+    for line in other:
+        w = line.split()
+        connected |= {n.lower() for n in nodes(w)}
+        for n in nodes(w):
+            spell.setdefault(n.lower(), n)
+        if w[0][0].lower() == "x" and any(x.lower() in POLY_RES for x in w if "=" not in x):
+            res.append((w[0], w[1].lower(), w[2].lower()))
+            bulks.add(w[3].lower())
+    for _, a, b, _ in caps:
+        spell.setdefault(a.lower(), a)
+        spell.setdefault(b.lower(), b)
+    floating = sorted({n.lower() for _, a, b, _ in caps for n in (a, b)} - connected)
+    body = {}  # floating node: (resistor, end, end)
+    for f in floating:
+        to = {}
+        for _, a, b, v in caps:
+            a, b = a.lower(), b.lower()
+            if f in (a, b) and a != b:
+                n = b if a == f else a
+                to[n] = to.get(n, 0.0) + v
+        near = sorted((n for n in to if n in connected and n not in bulks), key=lambda n: -to[n])
+        ends = set(near[:2])
+        mine = [r for r in res if {r[1], r[2]} == ends]
+        if len(near) < 2 or len(mine) != 1:
+            sys.exit(f"units.py: net {spell[f]} connects to nothing but capacitors and is the body "
+                     f"of no resistor (its largest capacitances: "
+                     f"{', '.join(spell[n] for n in near[:3]) or 'none'})")
+        if any(r == mine[0] for r in body.values()):
+            sys.exit(f"units.py: two floating nets as the body of {mine[0][0]}")
+        body[f] = mine[0]
+    # fold the bodies one after another (a capacitance between two bodies ends as four quarters)
+    kept_caps = [c for c in caps if c[1].lower() not in body and c[2].lower() not in body]
+    moved = [(a.lower(), b.lower(), v) for _, a, b, v in caps
+             if a.lower() in body or b.lower() in body]
+    for f, (_, e1, e2) in body.items():
+        nxt = []
+        for a, b, v in moved:
+            if f not in (a, b):
+                nxt.append((a, b, v))
+            elif a != b:
+                n = b if a == f else a
+                nxt += [(e1, n, v / 2), (e2, n, v / 2)]
+        moved = nxt
+    total, lost, pairs = sum(v for *_, v in moved), 0.0, {}
+    for a, b, v in moved:
+        if a == b:
+            lost += v
+            continue
+        k = tuple(sorted((a, b)))
+        pairs[k] = pairs.get(k, 0.0) + v
+    out = other + [c[0] for c in kept_caps]
+    out += [f"Cr{i} {spell[a]} {spell[b]} {v:.6g}\n" for i, ((a, b), v) in enumerate(pairs.items())]
+    left = sorted({n.lower() for k in pairs for n in k} - connected)
+    if left:
+        sys.exit(f"units.py: nets that connect to nothing but capacitors: {', '.join(left)}")
+    if body:
+        print(f"units.py: {len(body)} resistor bodies ({', '.join(r[0] for r in body.values())}) "
+              f"folded into their ends: {total * 1e15:.1f} fF moved, {lost * 1e15:.2f} fF of it "
+              f"dropped (both halves on one net: a body to its own end)")
+    return out
 
 
 def main(sch, ext, out, separate=False):
@@ -92,9 +187,11 @@ def main(sch, ext, out, separate=False):
         used += len(mine)
     if used != len(fingers):
         sys.exit(f"units.py: {len(fingers) - used} extracted transistors belong to no schematic device")
+    kept = fold_bodies(kept, header.split()[2:], {n for ns, _ in fingers for n in ns})
     with open(out, "w") as f:
         f.write(f"* lira_stack as drawn: Magic's extraction ({ext}) with its fingers joined into the\n"
-                f"* schematic's units by layout/units.py; capacitors and resistors as extracted\n")
+                f"* schematic's units by layout/units.py; resistors and capacitors as extracted, each\n"
+                f"* resistor body's capacitances moved half to each of its ends (Cr)\n")
         f.write(header)
         f.writelines(lines + kept + tail)
     print(f"units.py: {used} fingers as {sum(d['m'] for d in devs)} units of "

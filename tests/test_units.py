@@ -25,15 +25,20 @@ def finger(name, d, g, s, dside_centre):
     return f"{name} {d} {g} {s} VSS " + FINGER.format(a[0], a[1], b[0], b[1])
 
 
-def extracted(fingers):
+def extracted(fingers, extra=()):
     return "\n".join(["* st, extracted by Magic", ".subckt st X S G1 G2 VSS", *fingers,
-                      "X9 X n1 VSS rppd l=10u w=1u", "Cw1 X n1 1e-15", ".ends", ""])
+                      "X9 X n1 VSS rppd l=10u w=1u", "Cw1 X n1 1e-15", *extra, ".ends", ""])
 
 
-def run(tmp_path, fingers, *flags):
+# the resistor's body as Magic leaves it: a node of capacitors only, held by signoff's 1e15 ohm
+BODY = ["Cw2 net_5_n10 VSS 4e-15", "Cw3 X net_5_n10 6e-17", "Cw4 net_5_n10 n1 8e-17",
+        "Cw5 net_5_n10 S 2e-17", "Rfloat0 net_5_n10 0 1e15"]
+
+
+def run(tmp_path, fingers, *flags, extra=()):
     sch, ext, out = (tmp_path / n for n in ("sch.spice", "ext.spice", "out.spice"))
     sch.write_text(SCHEMATIC)
-    ext.write_text(extracted(fingers))
+    ext.write_text(extracted(fingers, extra))
     res = subprocess.run([sys.executable, UNITS, str(sch), str(ext), str(out), *flags],
                          capture_output=True, text=True)
     return res, (out.read_text() if out.exists() else "")
@@ -74,3 +79,21 @@ def test_a_finger_of_the_wrong_width_stops_it(tmp_path):
     res, _ = run(tmp_path, bad)
     assert res.returncode != 0
     assert "XM2: a finger of w=20u l=0.45u, not w=10u l=0.45u" in res.stderr
+
+
+def test_a_resistor_body_is_folded_into_its_ends(tmp_path):
+    res, out = run(tmp_path, GOOD, extra=BODY)
+    assert res.returncode == 0, res.stderr
+    assert "net_5_n10" not in out and "Rfloat" not in out
+    caps = {tuple(sorted(l.split()[1:3])): float(l.split()[3])
+            for l in out.splitlines() if l.startswith("Cr")}
+    assert caps[("VSS", "X")] == caps[("VSS", "n1")] == 2e-15
+    assert caps[("S", "X")] == caps[("S", "n1")] == 1e-17
+    assert abs(caps[("X", "n1")] - 7e-17) < 1e-22  # half of each end's own share lies across it
+    assert "Cw1 X n1 1e-15" in out
+
+
+def test_a_floating_node_that_is_no_body_stops_it(tmp_path):
+    res, _ = run(tmp_path, GOOD, extra=["Cw2 net_1_1 VSS 4e-15", "Cw3 net_1_1 S 1e-15"])
+    assert res.returncode != 0
+    assert "net_1_1 connects to nothing but capacitors" in res.stderr
