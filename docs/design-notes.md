@@ -304,3 +304,25 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   lira.toml does not name the drawn stack until then.
 - Run: signoff sim signoff/lira.toml blk_stack and sparam at each corner and p1db at tt, with and
   without --schematic; copies of their decks with the stack's netlist varied.
+
+### Six nets of the drawn stack's netlist floated at DC: the resistors' bodies
+- Symptom: build/layout/lira_stack_units.spice held six nets joined to nothing but capacitors
+  (signoff held each with 1e15 ohm to ground): net_33_96_n150_1, net_37_96_n380_05, net_41_96_n610
+  at x = 33.96, 37.96, 41.96 um, and net_n5_9_n115_75, net_n5_9_n277, net_n5_9_n445_885 at x = -5.9 um,
+  with 20, 40 and 60 fF and 12, 6 and 4 fF to VSS.
+- Cause: no stray metal. Each is the body of one rppd, the salicide-blocked poly (Magic's type pres)
+  between its end contacts: the names are the bodies' lower left corners (the left edges of R_ds,1..3
+  in lanes 34.46, 38.46, 42.46 um and of R_g,1..3 at -4.9 um, 1 and 2 um wide), and Magic's .ext
+  gives each resistor's body as the device's own region, a node that the resistor's netlist line
+  does not name; the body's capacitance (0.17 fF per um2 of body to the substrate, and to the wiring
+  beside it) was left on it, in series with its sub-fF couplings to the ends, so almost none of it
+  reached the circuit. Drawing cannot join a resistor's body to its ends.
+- Fix: layout/units.py moves each body's capacitances half to each end of its resistor (the line's
+  first-order pi section; 149 fF moved, 2.7 fF from a body to its own end dropped), knowing a body by
+  its two largest capacitances to connected nets, which must be one resistor's ends; it stops on any
+  node left with capacitors alone. The drawing is unchanged.
+- Run: make layout, then `grep net_ build/layout/lira_stack_units.spice` (six nets, then none);
+  signoff run signoff/stack.toml: SIGNOFF PASS (unit_width caught). blk_stack at tt: cx_off_pf 1.3005
+  to 1.312, gates_shunt_kohm 60.67 to 61.83, stack_shunt_kohm 12.81 to 12.811, ron_ac_ohm 1.16 to
+  1.1599, ron_dc_ohm 1.1627 and tap_shunt_kohm 131.79 unchanged. sparam phase_err_deg: tt 5.37 to
+  5.87, sf_cold 6.15 to 6.66, ff_hot 4.82 to 5.33 (row phase: at most 10).
