@@ -82,7 +82,7 @@ test: unit opstate layout signoff
 sweep-taper:
 	$(PY) tools/sweep_taper.py --jobs 3 --out docs/taper.md
 
-sweep-bias:
+sweep-bias: layout
 	$(PY) tools/sweep_bias.py --corner tt,sf_cold,ss_hot --jobs 3 --out docs/bias-edge.md
 
 crossings:

@@ -98,12 +98,16 @@ def set_stack_sizes(stack_text, xds, xg):
     return out
 
 
-def copy_project(root, work, reuse=False):
-    """A copy of the project's ip/, benches/, tools/ and signoff/ in work (build/sweep/<point>/)."""
+def copy_project(root, work, reuse=False, layout=False):
+    """A copy of the project's ip/, benches/, tools/ and signoff/ in work (build/sweep/<point>/), and
+    with layout the drawn stack that `make layout` built (build/layout/), which must be there."""
     if not reuse:
         shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work, exist_ok=True)
-    for d in ("ip", "benches", "tools", "signoff"):
+    dirs = ["ip", "benches", "tools", "signoff"] + (["build/layout"] if layout else [])
+    for d in dirs:
+        if not os.path.isdir(os.path.join(root, d)):
+            raise SweepError("no %s/ to copy (make layout builds build/layout/)" % d)
         shutil.rmtree(os.path.join(work, d), ignore_errors=True)
         shutil.copytree(os.path.join(root, d), os.path.join(work, d))
 
@@ -115,14 +119,15 @@ def edit_file(path, edit):
         f.write(edit(text))
 
 
-def bench_figures(root, work, bench, corner, vdd="", reuse=False):
-    """Run one bench at one corner (and driver supply vdd, if given) on the schematic in the copy;
-    (figures, None), or (None, why) naming the failure and the simulator's first error."""
+def bench_figures(root, work, bench, corner, vdd="", reuse=False, schematic=True):
+    """Run one bench at one corner (and driver supply vdd, if given) in the copy, on the schematic
+    or, without schematic, on the drawn stack; (figures, None), or (None, why) naming the failure
+    and the simulator's first error."""
     out = os.path.join("build", "%s_%s" % (bench, vdd or "nom"))
     folder = os.path.join(work, out, "spec", bench, corner + ("_vdd_" + vdd if vdd else ""))
     if not (reuse and os.path.isdir(folder)):
         cmd = ["signoff", "sim", "signoff/lira.toml", bench, "--corner", corner, "-j", "1",
-               "--samples", "0", "--schematic", "--out", out]
+               "--samples", "0", "--out", out] + (["--schematic"] if schematic else [])
         proc = subprocess.run(cmd + (["--at", "vdd=" + vdd] if vdd else []),
                               cwd=work, capture_output=True, text=True)
         with open(os.path.join(work, "signoff_%s_%s.log" % (bench, vdd or "nom")), "w") as f:
