@@ -20,6 +20,15 @@
 *   the senses are plain inverters, fast in the direction that releases the other gate; the margin
 *   is the delay of the chain behind them (four stages, about 0.5 ns), by which time the sensed gate
 *   is at its rail: the output PMOS draws at most 9 mA while B falls, at every corner (run notes).
+* B's edge rate (design review R6): the make side of the last gate drivers (xpgn, xngp) sets how fast
+*   each output device turns on, so how fast B swings Cb, Cc and Lf's current, and that edge current
+*   droops VDDH through its bond. Sweep (tools/sweep_bias.py, modulate, schematic stack, xpgn/xngp
+*   from 300u/200u down): at 300u/200u B took 0.31/0.34 ns (fall/rise, tt) and VDDH drooped 0.301 V
+*   at tt and 0.339 V at sf_cold (row review_droop: 0.3 V); at 40u/20u B takes 0.94/0.75 ns at tt
+*   and the droop is 0.232 V (tt), 0.276 V (sf_cold), 0.176 V (ss_hot), with edge_ns 1.06, 1.06 and
+*   1.48 ns, no chip wrong, pulse_v 2.96, 3.14, 2.21 V and power as before (114.0 mW at tt). Half as
+*   wide again (20u/10u) gained no droop at sf_cold (0.277 V) and slowed the phase edge at ss_hot to
+*   1.53 ns. The break side (xp1n, xpg, xngn) stays wide, so the interlock still opens fast.
 * HIZB and TAPB are not needed. Each input used loads its level shifter with at most 0.25 pF.
 * Nodes: openb; pn, p1, pg (PMOS gate chain); nn, n1, n2, ng (NMOS gate chain); pgl, pgh, ngl (interlock
 * senses); s3, s4 (ng sense buffer); x1 to x5 inside NAND stacks.
@@ -41,7 +50,7 @@ xpa3n x3 ngl VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12
 xp1p p1 pn VDDH VDDH sg13_hv_pmos w=150u l=0.45u ng=30   $ make: into the 3.5 pF of xpg
 xp1n p1 pn VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32     $ break: about 50 mA into the 3.5 pF of xpg
 xpgp pg p1 VDDH VDDH sg13_hv_pmos w=1200u l=0.45u ng=120 $ break: pg to 2.6 V in about 0.35 ns
-xpgn pg p1 VSS VSS sg13_hv_nmos w=300u l=0.45u ng=30     $ make: about 90 mA
+xpgn pg p1 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4       $ make, B's rise rate (header: B's edge rate)
 cw_pg pg VSS 0.2p   $ pg spans the 8000u PMOS array: about 1 mm of metal at 0.2 fF/um
 * --- NMOS gate chain: nn = NAND(ON, openb, pgh), then three inverters n1, n2, ng (fan-out about 4).
 *     ng fall (break, NMOS off) is the fast edge: nn up, n1 down, n2 up, ng down (200u NMOS).
@@ -55,7 +64,7 @@ xn1p n1 nn VDDH VDDH sg13_hv_pmos w=40u l=0.45u ng=8     $ make
 xn1n n1 nn VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8       $ break
 xn2p n2 n1 VDDH VDDH sg13_hv_pmos w=100u l=0.45u ng=20   $ break
 xn2n n2 n1 VSS VSS sg13_hv_nmos w=80u l=0.45u ng=16      $ make
-xngp ng n2 VDDH VDDH sg13_hv_pmos w=200u l=0.45u ng=20   $ make: about 25 mA into about 5 pF
+xngp ng n2 VDDH VDDH sg13_hv_pmos w=20u l=0.45u ng=2     $ make, B's fall rate (header: B's edge rate)
 xngn ng n2 VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20     $ break: about 60 mA
 cw_ng ng VSS 0.1p   $ ng spans the 2000u NMOS array: about 0.5 mm of metal at 0.2 fF/um
 * --- interlock senses, at the far ends of the gate nets, each buffered to drive its NAND3 input

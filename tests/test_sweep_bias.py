@@ -7,8 +7,8 @@ import sweep_bias as sb
 from sweep_taper import SweepError
 
 BIAS = """.subckt lira_bias ON B VDDH VSS
-xpgn pg p1 VSS VSS sg13_hv_nmos w=300u l=0.45u ng=30     $ make
-xngp ng n2 VDDH VDDH sg13_hv_pmos w=200u l=0.45u ng=20   $ make
+xpgn pg p1 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4     $ make
+xngp ng n2 VDDH VDDH sg13_hv_pmos w=20u l=0.45u ng=2   $ make
 xngn ng n2 VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20     $ break
 .ends
 """
@@ -21,24 +21,27 @@ def widths(text):
 
 def test_scale_make_scales_the_make_side_only():
     w = widths(sb.scale_make(BIAS, 0.5))
-    assert w["xpgn"] == (150.0, 15)
-    assert w["xngp"] == (100.0, 10)
+    assert w["xpgn"] == (20.0, 2)
+    assert w["xngp"] == (10.0, 1)
     assert w["xngn"] == (200.0, 20)  # the break side stays
-    w = widths(sb.scale_make(BIAS, 2))
-    assert w["xpgn"] == (600.0, 60) and w["xngp"] == (400.0, 40)
+    w = widths(sb.scale_make(BIAS, 8))
+    assert w["xpgn"] == (320.0, 32) and w["xngp"] == (160.0, 16)
 
 
 def test_scale_make_rounds_to_whole_fingers_and_keeps_one():
-    w = widths(sb.scale_make(BIAS, 0.125))
-    assert w["xpgn"] == (40.0, 4)  # 37.5 um rounds to four 10 um fingers
-    assert w["xngp"] == (20.0, 2)  # 25 um rounds to two (round half to even)
+    w = widths(sb.scale_make(BIAS, 2.5))
+    assert w["xpgn"] == (100.0, 10)
+    assert w["xngp"] == (50.0, 5)
+    w = widths(sb.scale_make(BIAS, 0.375))
+    assert w["xpgn"] == (20.0, 2)  # 15 um rounds to two 10 um fingers (round half to even)
+    assert w["xngp"] == (10.0, 1)  # 7.5 um rounds to one
     w = widths(sb.scale_make(BIAS, 0.001))
     assert w["xpgn"] == (10.0, 1) and w["xngp"] == (10.0, 1)
 
 
 def test_scale_make_fails_on_a_changed_or_missing_device():
     with pytest.raises(SweepError):
-        sb.scale_make(BIAS.replace("w=300u", "w=280u"), 1)
+        sb.scale_make(BIAS.replace("w=40u", "w=30u"), 1)
     with pytest.raises(SweepError):
         sb.scale_make(BIAS.replace("xngp", "xngq"), 1)
 
