@@ -5,7 +5,9 @@ LIRA blk_drv: gate driver with its stack: gate edges and the off-level taps unde
 * (gate_rise_ns: worst of the three gates; gate_fall_ns: gate 3, the full swing to VSS; gates 1
 * and 2, which ride with their channel as X rises after the off-edge, are printed as their height
 * above their taps 5 ns after the edge), and each tap's mean shift over the
-* last 200 ns against its level at rest (tap1_shift_v, tap2_shift_v; second review, case 3).
+* last 200 ns against its level at rest (tap1_shift_v, tap2_shift_v; second review, case 3), and
+* the driver's own supply power at rest, between edges (drv_rest_mw), and over the last 200 ns
+* (drv_run_mw).
 .param rate=100e6
 .csparam vddv={vdd}
 .csparam tph={1/rate}
@@ -14,11 +16,13 @@ Vdl VDDL 0 {vddl}
 Vin chip 0 PULSE(0 {vddl} 200n 0.1n 0.1n {1/rate-0.1n} {2/rate})
 Rin chip IN 50
 XL IN on onb VDDL VDDH 0 lira_ls
-Xd on onb gr1 gr2 gr3 gg1 gg2 gg3 VDDH 0 lira_drv
+* the driver's own supply, through an ammeter
+Vmd VDDH VDDHD 0
+Xd on onb gr1 gr2 gr3 gg1 gg2 gg3 VDDHD 0 lira_drv
 Xs X 0 gr1 gr2 gr3 gg1 gg2 gg3 0 lira_stack
 Rx VDDH X 1k
 Cx X 0 2p
-.save v(gg1) v(gg2) v(gg3) v(xd.t1) v(xd.t2) v(on)
+.save v(gg1) v(gg2) v(gg3) v(xd.t1) v(xd.t2) v(on) i(Vmd)
 .control
 tran 10p 1u 0 20p
 meas tran t1_rest avg v(xd.t1) from=100n to=195n
@@ -29,6 +33,12 @@ let d1 = t1_run - t1_rest
 let d2 = t2_run - t2_rest
 echo "tap1_shift_v = $&d1"
 echo "tap2_shift_v = $&d2"
+meas tran id_rest avg i(Vmd) from=100n to=195n
+meas tran id_run avg i(Vmd) from=0.8u to=1u
+let pr = id_rest*vddv*1e3
+let pn = id_run*vddv*1e3
+echo "drv_rest_mw = $&pr"
+echo "drv_run_mw = $&pn"
 * first rising edge of the gates (at 200 ns) and first falling edge (at 210 ns), between the
 * off level at rest and VDDH
 let tf = 200e-9 + tph - 2e-9

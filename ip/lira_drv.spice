@@ -25,23 +25,62 @@
 * Parameters: xds, the stack's R_ds taper exponent; mg, the off-level margin as a share of VDDH.
 .subckt lira_drv IN INB GR1 GR2 GR3 GG1 GG2 GG3 VDDH VSS xds=-1 mg=0.3
 
-* ---- off-level divider: 600 ohm in all (18 mW at 3.3 V) so that each tap's Thevenin resistance
-* (T1 150 ohm, T2 96 ohm at xds = -1) holds the average shift from the gate charge it takes back
-* (13 pC and 22 pC per off-edge) near 0.1 V under continuous alternating chips, 50 M off-edges/s
-* (second review, case 3; blk_drv: 1.2 kohm gave 0.14 and 0.20 V, 600 ohm 0.15 and 0.15 V).
-* The taps follow the stack's R_ds taper xds (shares s_k = k^-xds / sum): the sources of devices 1
-* and 2 sit at (1 - s1) and s3 of VDDH; less the margin mg: T1 = 1 - s1 - mg, T2 = s3 - mg
-* (xds = -1, mg = 0.3: T1 = 0.533, T2 = 0.2). Ra = (1 - T1)*Rt, Rb = (T1 - T2)*Rt, Rc = T2*Rt.
-.param rsq=262 rt=600
+* ---- off-level taps T1 and T2: each is a shunt regulator that sinks the gate charge returned at
+* each off-edge (13 pC into T1, 22 pC into T2, 50 M off-edges/s: 0.65 and 1.1 mA on average) and
+* draws next to nothing between edges (design review R5; second review, case 3).
+*  - reference: a 120 kohm rppd divider of VDDH (27 uA at 3.3 V) sets R1 and R2 at the off levels.
+*    The taps follow the stack's R_ds taper xds (shares s_k = k^-xds / sum): the sources of devices
+*    1 and 2 sit at (1 - s1) and s3 of VDDH; less the margin mg: T1 = 1 - s1 - mg, T2 = s3 - mg
+*    (xds = -1, mg = 0.3: T1 = 0.533, T2 = 0.2). Ra = (1 - T1)*Rt, Rb = (T1 - T2)*Rt, Rc = T2*Rt.
+*  - shunt: an NMOS from the tap to VSS (T2 at 0.6 V leaves no headroom for a PMOS follower, so both
+*    taps take the same circuit). Its gate S is coupled to the tap by Cc, so a step of the tap
+*    steps the gate with it (Cc/(Cc + Cgs) = 0.97): the shunt then acts as a diode, and its
+*    current rises exponentially with the step, class AB, from a quiescent 0.1 mA.
+*  - servo: a 5-transistor OTA (PMOS pair, 5 uA tail) compares the tap, filtered by 25 kohm and
+*    0.4 pF (10 ns, so it sees the mean of the per-edge steps), with its reference and charges S:
+*    it moves the shunt's standing current to whatever the returned charge needs, so the tap's mean
+*    stays on its reference whatever the rate of edges. Loop: Gm/(Cc + Cgs) = 70 uS/5.5 pF = 13
+*    Mrad/s, under the tap's own pole (shunt gm over 27 pF, at least 70 Mrad/s at the quiescent
+*    0.1 mA) and the filter's (100 Mrad/s); it settles in about 0.3 us.
+*  - pull-up: a resistor from VDDH gives each tap 0.1 mA (VDDH/33 kohm) for the shunt to hold against
+*    between edges, and its DC path.
+* Static draw at 3.3 V: 27 uA (reference) + 26 uA (bias) + 2 x 5 uA (OTAs) + 2 x 0.1 mA (pull-ups),
+* 0.87 mW, where the 600 ohm divider of the first cut took 18 mW and left the taps 0.15 V high.
+.param rsq=262 rt=120k ru=33k
 .param ssum={1 + pwr(2, -xds) + pwr(3, -xds)}
 .param tp1={1 - 1/ssum - mg} tp2={max(pwr(3, -xds)/ssum - mg, 0.02)}
-XRA VDDH T1 VSS rppd w=8u l={8u*(1 - tp1)*rt/rsq} b=0
-XRB T1 T2 VSS rppd w=8u l={8u*(tp1 - tp2)*rt/rsq} b=0
-XRC T2 VSS VSS rppd w=8u l={8u*tp2*rt/rsq} b=0
-* tap bypass: 2 x 27 pF at each tap holds the per-edge step (13 pC into T1) near 0.25 V before the
-* divider recovers it; units of 30u x 30u
-XCT1a T1 VSS cap_cmim w=30u l=30u m=20
-XCT2a T2 VSS cap_cmim w=30u l=30u m=20
+XRA VDDH R1 VSS rppd w=1u l={1u*(1 - tp1)*rt/rsq} b=0   $ reference divider, 120 kohm in all
+XRB R1 R2 VSS rppd w=1u l={1u*(tp1 - tp2)*rt/rsq} b=0
+XRC R2 VSS VSS rppd w=1u l={1u*tp2*rt/rsq} b=0
+XCR1 R1 VSS cap_cmim w=26u l=26u   $ 1 pF: the references take VDDH's mean (30 and 19 ns), as the taps' filters do
+XCR2 R2 VSS cap_cmim w=26u l=26u
+* OTA tail bias: 26 uA at 3.3 V from a 100 kohm rppd; each tail mirrors 1:5
+XMbias PB PB VDDH VDDH sg13_hv_pmos w=10u l=1u
+XRbias PB VSS VSS rppd w=1u l={1u*100k/rsq} b=0
+* -- tap T1
+XRU1 VDDH T1 VSS rppd w=1u l={1u*(1 - tp1)*ru/rsq} b=0   $ pull-up: VDDH/ru = 0.1 mA at 3.3 V
+XCT1a T1 VSS cap_cmim w=30u l=30u m=20   $ 27 pF: the 13 pC of one off-edge lifts T1 0.48 V for the shunt to take back
+XMs1 T1 S1 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   $ shunt: 0.65 mA mean at Vgs 0.8 V, mA peaks on each step
+XCc1 T1 S1 cap_cmim w=30u l=30u m=4   $ 5.4 pF against the shunt's 0.15 pF Cgs: the gate follows the tap's steps
+XRf1 T1 F1 VSS rppd w=1u l={1u*25k/rsq} b=0   $ filter: 25 kohm, 0.4 pF, 10 ns
+XCf1 F1 VSS cap_cmim w=16u l=16u
+XMt1 O1 PB VDDH VDDH sg13_hv_pmos w=2u l=1u   $ tail, 5 uA
+XMia1 M1 F1 O1 VDDH sg13_hv_pmos w=4u l=1u   $ pair, weak inversion: Gm 70 uS; L = 1u for offset
+XMib1 S1 R1 O1 VDDH sg13_hv_pmos w=4u l=1u
+XMla1 M1 M1 VSS VSS sg13_hv_nmos w=2u l=2u   $ mirror load, long for its output resistance
+XMlb1 S1 M1 VSS VSS sg13_hv_nmos w=2u l=2u
+* -- tap T2, as T1
+XRU2 VDDH T2 VSS rppd w=1u l={1u*(1 - tp2)*ru/rsq} b=0
+XCT2a T2 VSS cap_cmim w=30u l=30u m=20   $ 27 pF: 22 pC lifts T2 0.81 V
+XMs2 T2 S2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   $ 1.1 mA mean at Vgs 0.9 V
+XCc2 T2 S2 cap_cmim w=30u l=30u m=4
+XRf2 T2 F2 VSS rppd w=1u l={1u*25k/rsq} b=0
+XCf2 F2 VSS cap_cmim w=16u l=16u
+XMt2 O2 PB VDDH VDDH sg13_hv_pmos w=2u l=1u
+XMia2 M2 F2 O2 VDDH sg13_hv_pmos w=4u l=1u
+XMib2 S2 R2 O2 VDDH sg13_hv_pmos w=4u l=1u
+XMla2 M2 M2 VSS VSS sg13_hv_nmos w=2u l=2u
+XMlb2 S2 M2 VSS VSS sg13_hv_nmos w=2u l=2u
 
 * ---- delay line for D: a1 = !IN, R*C = 20 kohm x 0.12 pF, then an inverter
 XMa1p a1 IN VDDH VDDH sg13_hv_pmos w=2u l=0.45u
