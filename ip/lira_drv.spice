@@ -8,7 +8,8 @@
 * Every device wider than 10 um is drawn in 10 um fingers (ng): the kit's model puts a finger's
 * whole poly resistance in the gate, so one 660 um finger would switch in tens of nanoseconds.
 * Each gate's low level is its own off level V_off,k (design review O5, L1): the DC share of VDDH
-* at that device's source less a margin, from an rppd divider of VDDH bypassed by cap_cmim:
+* at that device's source less a margin, set by an rppd divider of VDDH and held by a shunt
+* regulator at each tap (below), which sinks the gate charge each off-edge returns:
 *   stack taper xds = -1 (shares 1:2:3 from X) puts the sources of devices 1 and 2 at 5/6 and 1/2
 *   of VDDH; less a margin of 0.3*VDDH (1.0 V at 3.3 V) the taps are T1 = 0.533*VDDH and
 *   T2 = 0.2*VDDH; device 3's gate goes to VSS. The margin keeps Vgs of the riding device 1 below
@@ -35,18 +36,22 @@
 *  - shunt: an NMOS from the tap to VSS (T2 at 0.6 V leaves no headroom for a PMOS follower, so both
 *    taps take the same circuit). Its gate S is coupled to the tap by Cc, so a step of the tap
 *    steps the gate with it (Cc/(Cc + Cgs) = 0.97): the shunt then acts as a diode, and its
-*    current rises exponentially with the step, class AB, from a quiescent 0.1 mA.
-*  - servo: a 5-transistor OTA (PMOS pair, 5 uA tail) compares the tap, filtered by 25 kohm and
+*    current rises exponentially with the step, class AB, from a quiescent 0.2 mA.
+*  - servo: a 5-transistor OTA (PMOS pair, 10 uA tail) compares the tap, filtered by 25 kohm and
 *    0.4 pF (10 ns, so it sees the mean of the per-edge steps), with its reference and charges S:
 *    it moves the shunt's standing current to whatever the returned charge needs, so the tap's mean
-*    stays on its reference whatever the rate of edges. Loop: Gm/(Cc + Cgs) = 70 uS/5.5 pF = 13
-*    Mrad/s, under the tap's own pole (shunt gm over 27 pF, at least 70 Mrad/s at the quiescent
-*    0.1 mA) and the filter's (100 Mrad/s); it settles in about 0.3 us.
-*  - pull-up: a resistor from VDDH gives each tap 0.1 mA (VDDH/33 kohm) for the shunt to hold against
-*    between edges, and its DC path.
-* Static draw at 3.3 V: 27 uA (reference) + 26 uA (bias) + 2 x 5 uA (OTAs) + 2 x 0.1 mA (pull-ups),
-* 0.87 mW, where the 600 ohm divider of the first cut took 18 mW and left the taps 0.15 V high.
-.param rsq=262 rt=120k ru=33k
+*    stays on its reference whatever the rate of edges. Loop: Gm/(Cc + Cgs) = 140 uS/5.5 pF = 25
+*    Mrad/s at tt, under the tap's own pole (shunt gm over 27 pF, about 140 Mrad/s at the quiescent
+*    0.2 mA) and the filter's (100 Mrad/s); it settles in about 0.3 us, with no overshoot at
+*    sf_cold, where its gain is highest (blk_drv waveforms). A 5 uA tail and 0.1 mA quiescent
+*    settled too slowly at ss_hot (tap shifts 0.042 and 0.057 V after 0.6 us, against 0.016 and
+*    0.021 V now).
+*  - pull-up: a resistor from VDDH gives each tap 0.2 mA (VDDH/16.5 kohm) for the shunt to hold
+*    against between edges, and its DC path; the shunt's gm at that current sets the tap's pole.
+* Static draw at 3.3 V: 27 uA (reference) + 26 uA (bias) + 2 x 10 uA (OTAs) + 2 x 0.2 mA (pull-ups),
+* 1.57 mW (blk_drv: drv_rest_mw), where the 600 ohm divider of the first cut took 18 mW and left the
+* taps 0.15 V high.
+.param rsq=262 rt=120k ru=16.5k
 .param ssum={1 + pwr(2, -xds) + pwr(3, -xds)}
 .param tp1={1 - 1/ssum - mg} tp2={max(pwr(3, -xds)/ssum - mg, 0.02)}
 XRA VDDH R1 VSS rppd w=1u l={1u*(1 - tp1)*rt/rsq} b=0   $ reference divider, 120 kohm in all
@@ -58,25 +63,25 @@ XCR2 R2 VSS cap_cmim w=26u l=26u
 XMbias PB PB VDDH VDDH sg13_hv_pmos w=10u l=1u
 XRbias PB VSS VSS rppd w=1u l={1u*100k/rsq} b=0
 * -- tap T1
-XRU1 VDDH T1 VSS rppd w=1u l={1u*(1 - tp1)*ru/rsq} b=0   $ pull-up: VDDH/ru = 0.1 mA at 3.3 V
+XRU1 VDDH T1 VSS rppd w=1u l={1u*(1 - tp1)*ru/rsq} b=0   $ pull-up: VDDH/ru = 0.2 mA at 3.3 V
 XCT1a T1 VSS cap_cmim w=30u l=30u m=20   $ 27 pF: the 13 pC of one off-edge lifts T1 0.48 V for the shunt to take back
-XMs1 T1 S1 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   $ shunt: 0.65 mA mean at Vgs 0.8 V, mA peaks on each step
+XMs1 T1 S1 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   $ shunt: 0.85 mA mean at Vgs 0.8 V, mA peaks on each step
 XCc1 T1 S1 cap_cmim w=30u l=30u m=4   $ 5.4 pF against the shunt's 0.15 pF Cgs: the gate follows the tap's steps
 XRf1 T1 F1 VSS rppd w=1u l={1u*25k/rsq} b=0   $ filter: 25 kohm, 0.4 pF, 10 ns
 XCf1 F1 VSS cap_cmim w=16u l=16u
-XMt1 O1 PB VDDH VDDH sg13_hv_pmos w=2u l=1u   $ tail, 5 uA
-XMia1 M1 F1 O1 VDDH sg13_hv_pmos w=4u l=1u   $ pair, weak inversion: Gm 70 uS; L = 1u for offset
+XMt1 O1 PB VDDH VDDH sg13_hv_pmos w=4u l=1u   $ tail, 10 uA (slews S 0.2 V in about 0.1 us)
+XMia1 M1 F1 O1 VDDH sg13_hv_pmos w=4u l=1u   $ pair, weak inversion: Gm 140 uS; L = 1u for offset
 XMib1 S1 R1 O1 VDDH sg13_hv_pmos w=4u l=1u
 XMla1 M1 M1 VSS VSS sg13_hv_nmos w=2u l=2u   $ mirror load, long for its output resistance
 XMlb1 S1 M1 VSS VSS sg13_hv_nmos w=2u l=2u
 * -- tap T2, as T1
 XRU2 VDDH T2 VSS rppd w=1u l={1u*(1 - tp2)*ru/rsq} b=0
 XCT2a T2 VSS cap_cmim w=30u l=30u m=20   $ 27 pF: 22 pC lifts T2 0.81 V
-XMs2 T2 S2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   $ 1.1 mA mean at Vgs 0.9 V
+XMs2 T2 S2 VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10   $ 1.3 mA mean at Vgs 0.9 V
 XCc2 T2 S2 cap_cmim w=30u l=30u m=4
 XRf2 T2 F2 VSS rppd w=1u l={1u*25k/rsq} b=0
 XCf2 F2 VSS cap_cmim w=16u l=16u
-XMt2 O2 PB VDDH VDDH sg13_hv_pmos w=2u l=1u
+XMt2 O2 PB VDDH VDDH sg13_hv_pmos w=4u l=1u
 XMia2 M2 F2 O2 VDDH sg13_hv_pmos w=4u l=1u
 XMib2 S2 R2 O2 VDDH sg13_hv_pmos w=4u l=1u
 XMla2 M2 M2 VSS VSS sg13_hv_nmos w=2u l=2u
