@@ -224,3 +224,44 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Run: scratch copies of CI's modulate decks: sf_cold inverted carrier to 2 ns and ss_hot run 1
   then run 2 to 2 ns, each stopped with the abrupt carrier and ran with the ramped one (ss_hot
   power_mw 92.80, as before).
+
+## Off-level taps
+The 600 ohm dividers that set T1 and T2 took 36 mW of the 114 mW at tt and still let the taps rise
+0.15 V under continuous alternating chips (design review R5; second review, case 3). Each tap is now
+a shunt regulator (ip/lira_drv.spice): a 120 kohm rppd divider sets the reference; an NMOS shunt
+from the tap to VSS, its gate coupled to the tap by 5.4 pF, takes each off-edge's returned charge
+as a diode would, class AB from 0.2 mA; a 5-transistor OTA, which sees the tap through a 10 ns
+filter, moves the shunt's gate until the tap's mean sits on its reference; 0.2 mA from VDDH through
+a resistor gives the shunt something to hold against between edges. The driver draws 1.57 mW at
+rest at tt (blk_drv: drv_rest_mw), and the taps' mean shift is 4 to 21 mV at the five corners.
+
+### A bias resistor named like a divider resistor stopped the deck
+- Symptom: blk_drv stopped at once: 'device already exists, bail out: n.xd.xrb.nr1'.
+- Cause: SPICE names are case-insensitive: the OTA bias resistor XRb and the reference divider's
+  XRB were one name (as HIZ and hiz were, above).
+- Fix: the bias devices are XRbias and XMbias.
+- Run: signoff sim blk_drv at tt (first run of the regulator).
+
+### The taps' servo settled too slowly at ss_hot
+- Symptom: blk_drv with 5 uA OTA tails and a 0.1 mA quiescent shunt current: tap shifts 0.013 and
+  0.017 V at tt but 0.042 and 0.057 V at ss_hot, the taps still falling at the end of the run;
+  modulate at tt printed 0.086 and 0.087 V over its 16 chips.
+- Cause: at ss_hot (VDDH 3.0 V, the resistors high, 125 C) the bias current and each pair's gm
+  are lowest, and the filtered tap still carries enough of each step to drive the OTA to its tail
+  current, so S moved at the OTA's slew rate (5 uA into 5.5 pF) for most of the run.
+- Fix: 10 uA tails (twice the slew rate and Gm) and 0.2 mA quiescent (the shunt's gm, which sets
+  the tap's own pole, doubles with it, so the faster servo keeps its phase margin): 0.016 and
+  0.021 V at ss_hot, 0.004 and 0.005 V at tt, with no overshoot at sf_cold, where the servo's
+  gain is highest; 0.7 mW more per driver.
+- Run: signoff sim blk_drv at ss_hot and tt, one run per setting; blk_drv at sf_cold with the
+  taps saved (scratch copy of signoff's deck).
+
+### Before the servo catches up, the taps still rise at the start of a code
+- Symptom: modulate at tt prints the taps' mean shift over its 16 chips: 0.065 and 0.066 V at
+  100 Mchip/s, 0.135 and 0.136 V at 200 Mchip/s (blk_drv's rows measure after 0.6 us of chips).
+- Cause: for the first hundreds of nanoseconds the shunt alone, from its 0.2 mA quiescent current,
+  holds the returned current (0.65 and 1.1 mA at 100 Mchip/s, twice that at 200), on its
+  logarithmic law; the servo then takes the tap back to its reference.
+- Fix: none; it is not a row. More quiescent current or a faster servo would cut it (the second at
+  the cost of phase margin at sf_cold).
+- Run: signoff sim modulate at tt (tap1_shift_v, tap2_shift_v in both rates).
