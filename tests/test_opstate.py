@@ -8,12 +8,13 @@ import opstate
 from wrdata import MeasureError
 
 # Four operating points of a made-up core: a latch node at VDDH when on, a divider tap at 0.62 VDDH,
-# a VDDL-level input, and nodes that must be left out (board, device-internal, branch, thermal).
+# a VDDL-level input, a driver's tap-regulator node (a threshold above VDDH's share), and nodes that
+# must be left out (board, device-internal, branch, thermal).
 POINTS = {
-    (0, "a"): {"vddh_s": 3.3, "vddl_s": 1.2, "xc.n1": 0.0, "xc.vb": 0.62 * 3.3, "on_a": 0.0},
-    (0, "b"): {"vddh_s": 3.0, "vddl_s": 1.32, "xc.n1": 0.0, "xc.vb": 0.62 * 3.0, "on_a": 0.0},
-    (1, "a"): {"vddh_s": 3.3, "vddl_s": 1.2, "xc.n1": 3.3, "xc.vb": 0.62 * 3.3, "on_a": 1.2},
-    (1, "b"): {"vddh_s": 3.0, "vddl_s": 1.32, "xc.n1": 3.0, "xc.vb": 0.62 * 3.0, "on_a": 1.32},
+    (0, "a"): {"vddh_s": 3.3, "vddl_s": 1.2, "xc.n1": 0.0, "xc.vb": 0.62 * 3.3, "on_a": 0.0, "xc.xdra.pb": 3.3 - 1.03},
+    (0, "b"): {"vddh_s": 3.0, "vddl_s": 1.32, "xc.n1": 0.0, "xc.vb": 0.62 * 3.0, "on_a": 0.0, "xc.xdra.pb": 3.0 - 1.03},
+    (1, "a"): {"vddh_s": 3.3, "vddl_s": 1.2, "xc.n1": 3.3, "xc.vb": 0.62 * 3.3, "on_a": 1.2, "xc.xdra.pb": 3.3 - 1.03},
+    (1, "b"): {"vddh_s": 3.0, "vddl_s": 1.32, "xc.n1": 3.0, "xc.vb": 0.62 * 3.0, "on_a": 1.32, "xc.xdra.pb": 3.0 - 1.03},
 }
 LEFT_OUT = {"xb.ha": 0.1, "n.xc.xm1.nsg13_hv_nmos#GP": 0.2, "l.xb.xh.l1#branch": 0.3, "xc.xrg1.dt": 0.0}
 
@@ -37,11 +38,12 @@ def test_each_node_follows_its_supply_in_each_state(tmp_path):
     out = tmp_path / "opstate.spice"
     assert opstate.main([str(folder), "--out", str(out)]) == 0
     lines = [line for line in out.read_text().splitlines() if line.startswith(".nodeset")]
-    assert [evaluate(line, 3.3, 1.2, 0)[0] for line in lines] == ["xc.n1", "xc.vb", "on_a"]
+    assert [evaluate(line, 3.3, 1.2, 0)[0] for line in lines] == ["xc.n1", "xc.vb", "on_a", "xc.xdra.pb"]
     # at a supply pair that no run used: the latch node is VDDH when on and 0 off (not the swapped
-    # state), the tap 0.62 VDDH in both, the input the logic supply when on
-    for op_on, expected in ((0, {"xc.n1": 0.0, "xc.vb": 0.62 * 3.6, "on_a": 0.0}),
-                            (1, {"xc.n1": 3.6, "xc.vb": 0.62 * 3.6, "on_a": 1.08})):
+    # state), the tap 0.62 VDDH in both, the input the logic supply when on, the regulator node
+    # VDDH less its threshold whatever VDDL
+    for op_on, expected in ((0, {"xc.n1": 0.0, "xc.vb": 0.62 * 3.6, "on_a": 0.0, "xc.xdra.pb": 2.57}),
+                            (1, {"xc.n1": 3.6, "xc.vb": 0.62 * 3.6, "on_a": 1.08, "xc.xdra.pb": 2.57})):
         got = dict(evaluate(line, 3.6, 1.08, op_on) for line in lines)
         assert got == pytest.approx(expected, abs=2e-4)
 
