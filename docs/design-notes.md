@@ -265,3 +265,24 @@ rest at tt (blk_drv: drv_rest_mw), and the taps' mean shift is 4 to 21 mV at the
 - Fix: none; it is not a row. More quiescent current or a faster servo would cut it (the second at
   the cost of phase margin at sf_cold).
 - Run: signoff sim modulate at tt (tap1_shift_v, tap2_shift_v in both rates).
+
+### The regulators' nodesets stopped Newton at ss_cold
+- Symptom: sparam at ss_cold after the regulators came in: the off state's operating point needed
+  gmin stepping, and the on state's failed (gmin and source stepping, then 'timestep too small,
+  trouble with node rfin'; ngspice named a singular matrix at tap B's resistor nodes). The other four
+  corners and tt's 10 mismatch samples found theirs directly, as did the first cut at ss_cold.
+- Cause: tools/opstate.py wrote every node as a*VDDH + b*VDDL from two supply points at tt. The
+  regulators' shunt gates, OTA mirror and tail nodes and bias node sit at a threshold, or VDDH less
+  one, so their constant part became a share of VDDL, and at ss_cold (VDDL 1.08 V, and the
+  thresholds higher) the starts missed them by 0.1 to 0.16 V (S1 0.63 V against 0.79 V, PB 2.07 V
+  against 1.93 V), inside loops of high gain.
+- Tried: no nodeset on those nodes: ss_cold then ran, but 4 of tt's 10 mismatch samples failed
+  (each driver's two taps then start from nothing while the rest of the core is held). A resistor
+  load on the OTA (gain 11, better conditioned): tap shifts 0.108 and 0.158 V at ss_hot. 300 kohm
+  from each shunt gate to VSS: ss_cold still failed, and T1 sat 83 mV above its reference there.
+- Fix: those nodes (and only those) are written as a share of VDDH plus a constant, from the two
+  points' VDDH (the driver sees no VDDL): sparam found both states directly at all five corners and
+  in all 10 mismatch samples at tt; a scratch op at ss_cold with the same starts written by hand did
+  too.
+- Runs: signoff sim sparam at each corner and at tt with 10 samples, before and after; op-only
+  scratch copies of the ss_cold and sample-3 decks.
