@@ -70,6 +70,7 @@ XCc1 T1 S1 cap_cmim w=30u l=30u m=4   $ 5.4 pF against the shunt's 0.15 pF Cgs: 
 XRf1 T1 F1 VSS rppd w=1u l={1u*25k/rsq} b=0   $ filter: 25 kohm, 0.4 pF, 10 ns
 XCf1 F1 VSS cap_cmim w=16u l=16u
 XMt1 O1 PB VDDH VDDH sg13_hv_pmos w=4u l=1u   $ tail, 10 uA (slews S 0.2 V in about 0.1 us)
+XCO1 O1 VDDH cap_cmim w=8u l=8u   $ 0.1 pF to the tail's own rail: with only its devices' fF the tail node stopped modulate's inverted-carrier run at its first step
 XMia1 M1 F1 O1 VDDH sg13_hv_pmos w=4u l=1u   $ pair, weak inversion: Gm 140 uS; L = 1u for offset
 XMib1 S1 R1 O1 VDDH sg13_hv_pmos w=4u l=1u
 XMla1 M1 M1 VSS VSS sg13_hv_nmos w=2u l=2u   $ mirror load, long for its output resistance
@@ -82,6 +83,7 @@ XCc2 T2 S2 cap_cmim w=30u l=30u m=4
 XRf2 T2 F2 VSS rppd w=1u l={1u*25k/rsq} b=0
 XCf2 F2 VSS cap_cmim w=16u l=16u
 XMt2 O2 PB VDDH VDDH sg13_hv_pmos w=4u l=1u
+XCO2 O2 VDDH cap_cmim w=8u l=8u
 XMia2 M2 F2 O2 VDDH sg13_hv_pmos w=4u l=1u
 XMib2 S2 R2 O2 VDDH sg13_hv_pmos w=4u l=1u
 XMla2 M2 M2 VSS VSS sg13_hv_nmos w=2u l=2u

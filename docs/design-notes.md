@@ -286,3 +286,18 @@ rest at tt (blk_drv: drv_rest_mw), and the taps' mean shift is 4 to 21 mV at the
   too.
 - Runs: signoff sim sparam at each corner and at tt with 10 samples, before and after; op-only
   scratch copies of the ss_cold and sample-3 decks.
+
+### The OTA tail nodes stopped modulate's inverted-carrier run at its first step
+- Symptom: with the nodesets above, modulate at tt ran its first run (carrier cos) and stopped the
+  inverted-carrier run, at both rates, at 0.73 ps ('timestep too small ... trouble with node
+  rfin'), where the same circuit with the earlier nodesets, whose operating point differed by
+  0.3 uV, had run. A 0.1 pF cap_cmim from each tail node to VSS let it run, but then the opstate
+  bench (Newton from zero) failed its last point (stacks on, VDDH 3.0 V).
+- Cause: not found for certain. The OTA's tail nodes O1 and O2 had only their devices' few fF: a
+  node with next to no capacitance is an algebraic constraint at every time step, and this start is
+  marginal (notes above on the carrier and the trapezoidal rule).
+- Fix: 0.1 pF cap_cmim from each tail node to VDDH, the tail's own rail (so the node also follows
+  VDDH's droop as the tail's source does): the opstate bench, modulate at tt (both runs, both
+  rates), sparam and blk_drv at every corner ran.
+- Runs: signoff sim modulate at tt; scratch copies of its inverted-carrier run with each variant;
+  make opstate.
