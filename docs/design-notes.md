@@ -326,3 +326,80 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   to 1.312, gates_shunt_kohm 60.67 to 61.83, stack_shunt_kohm 12.81 to 12.811, ron_ac_ohm 1.16 to
   1.1599, ron_dc_ohm 1.1627 and tap_shunt_kohm 131.79 unchanged. sparam phase_err_deg: tt 5.37 to
   5.87, sf_cold 6.15 to 6.66, ff_hot 4.82 to 5.33 (row phase: at most 10).
+
+## Off-level taps
+The 600 ohm dividers that set T1 and T2 took 36 mW of the 114 mW at tt and still let the taps rise
+0.15 V under continuous alternating chips (design review R5; second review, case 3). Each tap is now
+a shunt regulator (ip/lira_drv.spice): a 120 kohm rppd divider sets the reference; an NMOS shunt
+from the tap to VSS, its gate coupled to the tap by 5.4 pF, takes each off-edge's returned charge
+as a diode would, class AB from 0.2 mA; a 5-transistor OTA, which sees the tap through a 10 ns
+filter, moves the shunt's gate until the tap's mean sits on its reference; 0.2 mA from VDDH through
+a resistor gives the shunt something to hold against between edges. The driver draws 1.57 mW at
+rest at tt (blk_drv: drv_rest_mw), and the taps' mean shift is 4 to 21 mV at the five corners.
+
+### A bias resistor named like a divider resistor stopped the deck
+- Symptom: blk_drv stopped at once: 'device already exists, bail out: n.xd.xrb.nr1'.
+- Cause: SPICE names are case-insensitive: the OTA bias resistor XRb and the reference divider's
+  XRB were one name (as HIZ and hiz were, above).
+- Fix: the bias devices are XRbias and XMbias.
+- Run: signoff sim blk_drv at tt (first run of the regulator).
+
+### The taps' servo settled too slowly at ss_hot
+- Symptom: blk_drv with 5 uA OTA tails and a 0.1 mA quiescent shunt current: tap shifts 0.013 and
+  0.017 V at tt but 0.042 and 0.057 V at ss_hot, the taps still falling at the end of the run;
+  modulate at tt printed 0.086 and 0.087 V over its 16 chips.
+- Cause: at ss_hot (VDDH 3.0 V, the resistors high, 125 C) the bias current and each pair's gm
+  are lowest, and the filtered tap still carries enough of each step to drive the OTA to its tail
+  current, so S moved at the OTA's slew rate (5 uA into 5.5 pF) for most of the run.
+- Fix: 10 uA tails (twice the slew rate and Gm) and 0.2 mA quiescent (the shunt's gm, which sets
+  the tap's own pole, doubles with it, so the faster servo keeps its phase margin): 0.016 and
+  0.021 V at ss_hot, 0.004 and 0.005 V at tt, with no overshoot at sf_cold, where the servo's
+  gain is highest; 0.7 mW more per driver.
+- Run: signoff sim blk_drv at ss_hot and tt, one run per setting; blk_drv at sf_cold with the
+  taps saved (scratch copy of signoff's deck).
+
+### Before the servo catches up, the taps still rise at the start of a code
+- Symptom: modulate at tt prints the taps' mean shift over its 16 chips: 0.065 and 0.066 V at
+  100 Mchip/s, 0.135 and 0.136 V at 200 Mchip/s (blk_drv's rows measure after 0.6 us of chips).
+- Cause: for the first hundreds of nanoseconds the shunt alone, from its 0.2 mA quiescent current,
+  holds the returned current (0.65 and 1.1 mA at 100 Mchip/s, twice that at 200), on its
+  logarithmic law; the servo then takes the tap back to its reference.
+- Fix: none; it is not a row. More quiescent current or a faster servo would cut it (the second at
+  the cost of phase margin at sf_cold).
+- Run: signoff sim modulate at tt (tap1_shift_v, tap2_shift_v in both rates).
+
+### The regulators' nodesets stopped Newton at ss_cold
+- Symptom: sparam at ss_cold after the regulators came in: the off state's operating point needed
+  gmin stepping, and the on state's failed (gmin and source stepping, then 'timestep too small,
+  trouble with node rfin'; ngspice named a singular matrix at tap B's resistor nodes). The other four
+  corners and tt's 10 mismatch samples found theirs directly, as did the first cut at ss_cold.
+- Cause: tools/opstate.py wrote every node as a*VDDH + b*VDDL from two supply points at tt. The
+  regulators' shunt gates, OTA mirror and tail nodes and bias node sit at a threshold, or VDDH less
+  one, so their constant part became a share of VDDL, and at ss_cold (VDDL 1.08 V, and the
+  thresholds higher) the starts missed them by 0.1 to 0.16 V (S1 0.63 V against 0.79 V, PB 2.07 V
+  against 1.93 V), inside loops of high gain.
+- Tried: no nodeset on those nodes: ss_cold then ran, but 4 of tt's 10 mismatch samples failed
+  (each driver's two taps then start from nothing while the rest of the core is held). A resistor
+  load on the OTA (gain 11, better conditioned): tap shifts 0.108 and 0.158 V at ss_hot. 300 kohm
+  from each shunt gate to VSS: ss_cold still failed, and T1 sat 83 mV above its reference there.
+- Fix: those nodes (and only those) are written as a share of VDDH plus a constant, from the two
+  points' VDDH (the driver sees no VDDL): sparam found both states directly at all five corners and
+  in all 10 mismatch samples at tt; a scratch op at ss_cold with the same starts written by hand did
+  too.
+- Runs: signoff sim sparam at each corner and at tt with 10 samples, before and after; op-only
+  scratch copies of the ss_cold and sample-3 decks.
+
+### The OTA tail nodes stopped modulate's inverted-carrier run at its first step
+- Symptom: with the nodesets above, modulate at tt ran its first run (carrier cos) and stopped the
+  inverted-carrier run, at both rates, at 0.73 ps ('timestep too small ... trouble with node
+  rfin'), where the same circuit with the earlier nodesets, whose operating point differed by
+  0.3 uV, had run. A 0.1 pF cap_cmim from each tail node to VSS let it run, but then the opstate
+  bench (Newton from zero) failed its last point (stacks on, VDDH 3.0 V).
+- Cause: not found for certain. The OTA's tail nodes O1 and O2 had only their devices' few fF: a
+  node with next to no capacitance is an algebraic constraint at every time step, and this start is
+  marginal (notes above on the carrier and the trapezoidal rule).
+- Fix: 0.1 pF cap_cmim from each tail node to VDDH, the tail's own rail (so the node also follows
+  VDDH's droop as the tail's source does): the opstate bench, modulate at tt (both runs, both
+  rates), sparam and blk_drv at every corner ran.
+- Runs: signoff sim modulate at tt; scratch copies of its inverted-carrier run with each variant;
+  make opstate.
