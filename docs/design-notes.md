@@ -224,3 +224,43 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Run: scratch copies of CI's modulate decks: sf_cold inverted carrier to 2 ns and ss_hot run 1
   then run 2 to 2 ns, each stopped with the abrupt carrier and ran with the ramped one (ss_hot
   power_mw 92.80, as before).
+
+## Test tap
+The redesign of lira_tap with a DC path at every node (design review R1, R4); the design is in
+docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not committed), then
+`signoff sim signoff/lira.toml blk_tap --corner C` (build/h3_tap_C).
+- A 5 ns stress window read too low. Symptom: the old tap run for 120 ns at ff_hot reached 3.69 V
+  (stage 2 and MSP) where blk_tap printed 3.65 V. Cause: the RF pumps charge into A1, whose 500 kohm
+  bias settles in about 100 ns (A1F 3.2 V average against 2.3 V of bias). Fix: blk_tap runs 120 ns
+  with 10 ps steps and measures the last 10 ns. Run: scratch transients at tt and ff_hot.
+- Holds gated by A1F pumped A1 and cost loss. Symptom: A1F rose to VDDH in the transient, stress
+  3.60 V at tt, R at X 62 kohm, C_X 44 fF. Cause: a 0.5/20 um hold between X and WX gated by A1
+  coupled A1 to X through its channel. Fix: holds gated by GW, a quiet reference. Run: blk_tap tt.
+- Loss from the holds' gate. Symptom: R at X 69 kohm with the holds on GW. Cause: the holds' gate
+  capacitance in series with the reference's kilohms (diode and divider), near the peak of
+  omega*R*C. Fix: 1 pF cmim from GW to VDDH. Run: scratch .ac at tt.
+- GP1 tied to the well lagged X. Symptom: A1F 2.94 V average against 2.70 V. Cause: GP1's hold to
+  WX (which lags X at the peaks by 0.6 V) opened P1 at each peak. Fix: GP1's hold to X, MT1 and MW1
+  4 um. Run: scratch transients at tt.
+- PDM between two faults. Symptom: PDM held at VDDH put 3.61 V across MND (tt); PDM held at GW with
+  MNC's gate at VDDH turned MNC on and dragged GP1 down: R at X 7 kohm. Fix: MNC's gate and PDM
+  both at GW. Run: scratch .ac and transient at tt.
+- On-state nodes with no path. Symptom: WX and the clamp node MD moved 0.4 to 0.5 V with rshunt
+  (pass state, X at VDDH, ss_cold). Cause: MW1/MW2 and ML are all off with X at VDDH. Fix: MWP (WX
+  to VDDH, gate GP1) and MLP (MD to X, gate GP1). Run: scratch rshunt-sensitivity sweep.
+- MA was the tap's main loss. Symptom: R at X 91 kohm (MA 2 um, wider N1F). Cause: MA's on
+  resistance at X = VDDH in series with N1's gate capacitance. Fix: MA 0.5 um: 174 kohm. Run:
+  scratch .ac at tt and ss_cold.
+- Force path 202 ohm at ss_hot (already so before). Cause: 40 um + 60 um at 125 C and VDDH 3.0 V.
+  Fix: N1F 50 um, N2F 160 um: 71 ohm. The quieter A1F then put 3.56 V on stage 1 at sf_cold; fix:
+  A1F's bias share raised to 0.83 GW and its bias 100 kohm. Run: blk_tap ss_hot, sf_cold.
+- MSP's gate left on in the on state. Symptom: GN1F 2.95 V and 130 uA from MUP into X in the Ron
+  state (1.3% on the reading). Cause: MSP's gate moved from EN to VBL (stress at ff_hot) and stayed
+  low when on. Fix: gate GL, VBL off and VDDH on (MGLN, MGLP). Run: scratch op of the on states.
+- The bench's first op at sf_cold. Symptom: 'Transient op failed' after gmin and source stepping,
+  trouble at en0; each instance alone converged in 14 to 164 iterations. Fix: itl1 300 in blk_tap.
+  Run: blk_tap sf_cold.
+- Not fixed: GP1's and WX's dead band for X between VDDH - 0.3 and VDDH - 0.2 V holds only by
+  picoamperes; with rshunt 1e12 the tt sweep found a second solution there (P1 on). The old clamp
+  MDP/MSP put back (gate GN1F) made it worse at ss_cold (its switch opens in that same solution);
+  a 1/0.45 um MHG removed it at tt but raised the ff_hot leak to 2.2 uA. Run: scratch sweeps.
