@@ -206,7 +206,8 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   NMOS), where the same decks without it ran (CI at commits 398f170 and c0c60ed; scratch copies).
   It stays in the startup bench alone, where it halves the run at the cold corners. A tap whose
   every node has a DC path by construction is
-  still to be designed (design review R1; signoff/pending, budget_tap_dc_path).
+  still to be designed (design review R1; signoff/pending, budget_tap_dc_path). (Since redesigned:
+  see "Test tap" below.)
 - Runs: signoff sim blk_tap at tt, ss_cold, sf_cold, ff_hot on the helper's branch; scratch op and
   startup decks.
 
