@@ -265,3 +265,14 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   picoamperes; with rshunt 1e12 the tt sweep found a second solution there (P1 on). The old clamp
   MDP/MSP put back (gate GN1F) made it worse at ss_cold (its switch opens in that same solution);
   a 1/0.45 um MHG removed it at tt but raised the ff_hot leak to 2.2 uA. Run: scratch sweeps.
+- Open: the whole core's operating point at ss_cold. Symptom: sparam at ss_cold (after `make
+  opstate-update`) held the stacks-off state after dynamic gmin stepping and found no operating
+  point with the stacks on ('Transient op failed ... trouble with node rfin'); the previous tap ran
+  the same deck directly. Cause, narrowed down on copies of that deck: GW, the diode-made hold
+  reference. With GW from an ideal source at the same level (0.75 VDDH) both states converged
+  directly; removing the holds, or the bias nodes' nodesets, or raising itl1 did not help. A
+  resistive GW (0.78 VDDH) made the core converge without the bias nodes' nodesets, but the
+  holds then lose their tracking of the PMOS threshold: blk_tap found no operating point at
+  sf_cold, leaked 2.0 uA from X = 0 V up at ss_cold (the dead-band second solution) and 0.53 uA at
+  ff_hot. Not fixed; the tap is committed with the diode. Runs: build/h3_sp_ss_cold, scratch
+  copies of its deck (build/scr/spA to spI), blk_tap on the resistive variant.
