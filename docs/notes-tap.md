@@ -70,12 +70,20 @@ measured stress over the first 5 ns, before A1 settles: the previous tap at ff_h
 reaches 3.69 V (stage 2 and MSP, A1F pumped to 3.2 V average), not 3.65 V. The bench now runs 120 ns
 of RF and measures the last 10 ns (about 40 s a run). blk_stack at tt: tap_shunt_kohm 258 (was 78).
 
-Whole circuit at tt after `make opstate-update`: sparam il_off_db 0.517 (was 0.519), il_on_db 0.961,
+Whole circuit at tt after `make opstate-update` (runs build/h3_sp_tt, build/h3_ron_tt): sparam il_off_db 0.517 (was 0.519), il_on_db 0.961,
 phase_err_deg 4.60; ron r4_a 1.164 ohm (the stack alone, blk_stack ron_dc_ohm: 1.163; the previous
 tap read 1.173), rez_a 1.211 ohm (unchanged), ron_err_a_pct 3.88 (was 3.18: the four-wire reading
 moved to the stack's own DC value, the 1 GHz real part did not move).
 
 ## Unmet, and why
+
+- The whole core's operating point at ss_cold: sparam at ss_cold found no operating point with
+  the stacks on (the previous tap ran there directly). sparam at tt, ss_hot, sf_cold and ff_hot
+  ran (il_off_db 0.517, 0.542, 0.510, 0.510; il_on_db 0.961, 1.261, 0.878, 1.043; phase_err_deg
+  4.60, 6.39, 3.72, 2.49). On copies of the ss_cold deck the diode-made reference GW is the cause:
+  with GW from an ideal source at the same level both states converge directly. A resistive GW
+  converged in the core but weakened the holds at the cold corners (docs/design-notes.md, "Test
+  tap"). ron and startup were not run at ss_cold.
 
 - tap_stress_v at sf_cold and ff_hot, 3.603 V: stage 2 at VDDH = 3.6 V. Its gates sit on EN / ENB
   and the pin may sit at the other rail (FORCE at 0 or at VDDH), so N2F's or P2F's |Vgs| is VDDH, as
