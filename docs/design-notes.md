@@ -206,7 +206,8 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   NMOS), where the same decks without it ran (CI at commits 398f170 and c0c60ed; scratch copies).
   It stays in the startup bench alone, where it halves the run at the cold corners. A tap whose
   every node has a DC path by construction is
-  still to be designed (design review R1; signoff/pending, budget_tap_dc_path).
+  still to be designed (design review R1; signoff/pending, budget_tap_dc_path). (Since redesigned:
+  see "Test tap" below.)
 - Runs: signoff sim blk_tap at tt, ss_cold, sf_cold, ff_hot on the helper's branch; scratch op and
   startup decks.
 
@@ -403,3 +404,54 @@ rest at tt (blk_drv: drv_rest_mw), and the taps' mean shift is 4 to 21 mV at the
   rates), sparam and blk_drv at every corner ran.
 - Runs: signoff sim modulate at tt; scratch copies of its inverted-carrier run with each variant;
   make opstate.
+
+## Test tap
+The redesign of lira_tap with a DC path at every node (design review R1, R4); the design is in
+docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not committed), then
+`signoff sim signoff/lira.toml blk_tap --corner C` (build/h3_tap_C).
+- A 5 ns stress window read too low. Symptom: the old tap run for 120 ns at ff_hot reached 3.69 V
+  (stage 2 and MSP) where blk_tap printed 3.65 V. Cause: the RF pumps charge into A1, whose 500 kohm
+  bias settles in about 100 ns (A1F 3.2 V average against 2.3 V of bias). Fix: blk_tap runs 120 ns
+  with 10 ps steps and measures the last 10 ns. Run: scratch transients at tt and ff_hot.
+- Holds gated by A1F pumped A1 and cost loss. Symptom: A1F rose to VDDH in the transient, stress
+  3.60 V at tt, R at X 62 kohm, C_X 44 fF. Cause: a 0.5/20 um hold between X and WX gated by A1
+  coupled A1 to X through its channel. Fix: holds gated by GW, a quiet reference. Run: blk_tap tt.
+- Loss from the holds' gate. Symptom: R at X 69 kohm with the holds on GW. Cause: the holds' gate
+  capacitance in series with the reference's kilohms (diode and divider), near the peak of
+  omega*R*C. Fix: 1 pF cmim from GW to VDDH. Run: scratch .ac at tt.
+- GP1 tied to the well lagged X. Symptom: A1F 2.94 V average against 2.70 V. Cause: GP1's hold to
+  WX (which lags X at the peaks by 0.6 V) opened P1 at each peak. Fix: GP1's hold to X, MT1 and MW1
+  4 um. Run: scratch transients at tt.
+- PDM between two faults. Symptom: PDM held at VDDH put 3.61 V across MND (tt); PDM held at GW with
+  MNC's gate at VDDH turned MNC on and dragged GP1 down: R at X 7 kohm. Fix: MNC's gate and PDM
+  both at GW. Run: scratch .ac and transient at tt.
+- On-state nodes with no path. Symptom: WX and the clamp node MD moved 0.4 to 0.5 V with rshunt
+  (pass state, X at VDDH, ss_cold). Cause: MW1/MW2 and ML are all off with X at VDDH. Fix: MWP (WX
+  to VDDH, gate GP1) and MLP (MD to X, gate GP1). Run: scratch rshunt-sensitivity sweep.
+- MA was the tap's main loss. Symptom: R at X 91 kohm (MA 2 um, wider N1F). Cause: MA's on
+  resistance at X = VDDH in series with N1's gate capacitance. Fix: MA 0.5 um: 174 kohm. Run:
+  scratch .ac at tt and ss_cold.
+- Force path 202 ohm at ss_hot (already so before). Cause: 40 um + 60 um at 125 C and VDDH 3.0 V.
+  Fix: N1F 50 um, N2F 160 um: 71 ohm. The quieter A1F then put 3.56 V on stage 1 at sf_cold; fix:
+  A1F's bias share raised to 0.83 GW and its bias 100 kohm. Run: blk_tap ss_hot, sf_cold.
+- MSP's gate left on in the on state. Symptom: GN1F 2.95 V and 130 uA from MUP into X in the Ron
+  state (1.3% on the reading). Cause: MSP's gate moved from EN to VBL (stress at ff_hot) and stayed
+  low when on. Fix: gate GL, VBL off and VDDH on (MGLN, MGLP). Run: scratch op of the on states.
+- The bench's first op at sf_cold. Symptom: 'Transient op failed' after gmin and source stepping,
+  trouble at en0; each instance alone converged in 14 to 164 iterations. Fix: itl1 300 in blk_tap.
+  Run: blk_tap sf_cold.
+- Not fixed: GP1's and WX's dead band for X between VDDH - 0.3 and VDDH - 0.2 V holds only by
+  picoamperes; with rshunt 1e12 the tt sweep found a second solution there (P1 on). The old clamp
+  MDP/MSP put back (gate GN1F) made it worse at ss_cold (its switch opens in that same solution);
+  a 1/0.45 um MHG removed it at tt but raised the ff_hot leak to 2.2 uA. Run: scratch sweeps.
+- Open: the whole core's operating point at ss_cold. Symptom: sparam at ss_cold (after `make
+  opstate-update`) held the stacks-off state after dynamic gmin stepping and found no operating
+  point with the stacks on ('Transient op failed ... trouble with node rfin'); the previous tap ran
+  the same deck directly. Cause, narrowed down on copies of that deck: GW, the diode-made hold
+  reference. With GW from an ideal source at the same level (0.75 VDDH) both states converged
+  directly; removing the holds, or the bias nodes' nodesets, or raising itl1 did not help. A
+  resistive GW (0.78 VDDH) made the core converge without the bias nodes' nodesets, but the
+  holds then lose their tracking of the PMOS threshold: blk_tap found no operating point at
+  sf_cold, leaked 2.0 uA from X = 0 V up at ss_cold (the dead-band second solution) and 0.53 uA at
+  ff_hot. Not fixed; the tap is committed with the diode. Runs: build/h3_sp_ss_cold, scratch
+  copies of its deck (build/scr/spA to spI), blk_tap on the resistive variant.
