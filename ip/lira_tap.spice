@@ -33,16 +33,22 @@
 XN1F X GN1F A1F VSS sg13_hv_nmos w=50u l=0.45u ng=4
 * P1F: 10 um: with P2F, pass error 0.03 V at tt in the leakage test (X loaded by 100 kohm)
 XP1F X GP1 A1F WX sg13_hv_pmos w=10u l=0.45u ng=2
-* ---------------- force path, stage 2 (gates straight on EN / ENB: no RF ripple on them)
+* ---------------- force path, stage 2 (NMOS gates straight on EN; PMOS gates on P2G, below)
 * N2F: 160 um: its source A1F rises to 0.55 V at 10 mA and ss_hot (Vgs 2.45 V): 24 ohm there;
 * its width also keeps A1F's RF ripple small, so stage 2 sees little of X
 XN2F A1F EN FORCE VSS sg13_hv_nmos w=160u l=0.45u ng=8
-XP2F A1F ENB FORCE VDDH sg13_hv_pmos w=10u l=0.45u ng=2
+XP2F A1F P2G FORCE VDDH sg13_hv_pmos w=10u l=0.45u ng=2
 * ---------------- sense path SENSEP to X (no current: under about 1 kohm is plenty)
 XN1S X GN1S A1S VSS sg13_hv_nmos w=4u l=0.45u ng=2
 XP1S X GP1 A1S WX sg13_hv_pmos w=2u l=0.45u ng=1
 XN2S A1S EN SENSEP VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XP2S A1S ENB SENSEP VDDH sg13_hv_pmos w=2u l=0.45u ng=1
+XP2S A1S P2G SENSEP VDDH sg13_hv_pmos w=2u l=0.45u ng=1
+* P2G: the stage-2 PMOS gates, GW when off (still above A1's RF peaks, so P2F and P2S stay off) and
+* 0 when on, from an inverter on EN whose pull-up runs from GW. On ENB (VDDH) their |Vgs| to a pin at
+* 0 V was VDDH plus the supply's RF ripple: 3.608 V at VDDH 3.6 V (p1db at tt, the stress row); GW
+* keeps it near VDDH - 0.47 V. The gates take about 20 fF, which GW's 1 pF supplies at each edge.
+XMP2GP P2G EN GW VDDH sg13_hv_pmos w=1u l=0.45u ng=1
+XMP2GN P2G EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * ---------------- sense path SENSEN to S: S never leaves VSS by more than the stack's
 * bond drop, so one NMOS passes it; a PMOS there would never conduct
 XNSN S GSN SENSEN VSS sg13_hv_nmos w=10u l=0.45u ng=2

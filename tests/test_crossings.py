@@ -45,3 +45,23 @@ def test_collect_without_run_folders_fails_each(tmp_path, monkeypatch):
     monkeypatch.setattr(cx, "OUT", str(tmp_path))
     runs = cx.collect(["x_ss_bcs"])
     assert all(isinstance(v, str) and v.startswith("no figures") for v in runs.values())
+
+
+def test_block_run_reads_run_log_alone_and_fails_without_it(tmp_path):
+    import pytest
+    from sweep_taper import SweepError
+    with pytest.raises(SweepError):
+        cx.read_block_run(str(tmp_path))
+    (tmp_path / "run.log").write_text("ls_wrong_states = 0\nnoise\n")
+    assert cx.read_block_run(str(tmp_path)) == {"ls_wrong_states": 0.0}
+    (tmp_path / "post.log").write_text("ls_delay_rise_ns = 0.7\n")
+    assert cx.read_block_run(str(tmp_path)) == {"ls_wrong_states": 0.0, "ls_delay_rise_ns": 0.7}
+
+
+def test_block_run_with_no_operating_point_fails(tmp_path):
+    import pytest
+    from sweep_taper import SweepError
+    (tmp_path / "run.log").write_text("Error: The operating point could not be simulated successfully.\n"
+                                      "bias_cb_pf = 0.0065\n")
+    with pytest.raises(SweepError):
+        cx.read_block_run(str(tmp_path))

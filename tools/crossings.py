@@ -14,7 +14,7 @@ import os
 import subprocess
 import sys
 
-from sweep_taper import SweepError, first_error, read_run
+from sweep_taper import SweepError, first_error, parse_figures
 
 CONFIG = "signoff/crossings/crossings.toml"
 CORNERS = ["x_ss_cold_3v6", "x_ff_hot_3v0", "x_ss_bcs", "x_ff_wcs"]
@@ -36,12 +36,36 @@ BUDGETS = [
     ("blk_tap", "tap_r_force_ohm", "max", 100.0, "lira_tap: force path at most 100 ohm at 10 mA"),
     ("blk_tap", "tap_cx_off_pf", "max", 0.1, "lira_tap: off capacitance at X at most 0.1 pF"),
     ("blk_tap", "tap_leak_xpos_ua", "max", 1.0, "lira_tap: off, nothing conducting (about 1 uA)"),
-    ("blk_tap", "tap_stress_v", "max", 3.6, "stress: every |Vgs|, |Vgd|, |Vds| at most 3.6 V"),
+    ("blk_tap", "tap_stress_v", "max", 3.6, "stress: every device's Vgs, Vgd, Vds within 3.6 V"),
 ]
 
 
 def judge(value, sense, limit):
     return value <= limit if sense == "max" else value >= limit
+
+
+# a run whose simulator says one of these gave figures from no solution: they are not read
+STOPPED = ("could not be simulated", "Timestep too small", "op failed")
+
+
+def read_block_run(folder):
+    """Figures of one block bench's run folder: its run.log, and its post.log where the bench has a
+    post step; a missing run.log, or one in which the simulator found no operating point or stopped
+    on its time step, fails."""
+    text = ""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise SweepError("no run.log in %s" % folder)
+    with open(path, errors="replace") as f:
+        for line in f:
+            if any(s in line for s in STOPPED):
+                raise SweepError("the simulator stopped: %s" % line.strip()[:120])
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            with open(path) as f:
+                text += f.read() + "\n"
+    return parse_figures(text, folder)
 
 
 def collect(corners):
@@ -51,7 +75,7 @@ def collect(corners):
         for corner in corners:
             folder = os.path.join(OUT, bench, "spec", bench, corner)
             try:
-                runs[(bench, corner)] = read_run(folder)
+                runs[(bench, corner)] = read_block_run(folder)
             except SweepError as e:
                 runs[(bench, corner)] = "no figures: %s%s" % (e, first_error(os.path.join(folder, "run.log")))
     return runs
