@@ -8,7 +8,7 @@ CORNER ?= tt
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
-	@echo "make test         unit tests, the nodesets (make opstate), the drawn stack (make layout), then signoff run on each configuration"
+	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt as nodesets, and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
 	@echo "make layout       the drawn stack from ip/lira_stack.spice's sizes: build/layout/lira_stack.gds"
@@ -26,7 +26,7 @@ setup:
 # is the gate): a missed row is printed by signoff sim and does not stop the plot; a run that gave no
 # data does. The plot takes a Python with NumPy and Matplotlib, found or installed by `make setup`.
 PLOTPY = $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy, matplotlib' 2>/dev/null && { echo $$p; break; }; done)
-modulate:
+modulate: layout
 	@py="$(PLOTPY)"; if [ -z "$$py" ]; then $(MAKE) setup && py=/usr/bin/python3; fi; \
 	signoff sim signoff/lira.toml modulate --corner $(CORNER) || \
 	  echo "make modulate: a row above is not met at $(CORNER) (make test is the gate); plotting the run"; \
@@ -37,7 +37,7 @@ modulate:
 # file with the one made here, so `make test` makes it first.
 # The same target writes the stress figures' node list (benches/stress_save.spice) from ip/.
 STRESS_LIBS = --lib ip/lira_core.spice --lib ip/lira_stack.spice --lib ip/lira_tap.spice
-opstate:
+opstate: layout
 	signoff sim signoff/lira.toml opstate --corner tt --out build/opstate
 	$(PY) tools/opstate.py build/opstate/spec/opstate/tt --out build/opstate/opstate.spice
 	$(PY) tools/stress.py save $(STRESS_LIBS) --top xc:lira_core --out build/opstate/stress_save.spice
@@ -77,7 +77,7 @@ signoff:
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
-test: unit opstate layout signoff
+test: unit layout opstate signoff
 
 sweep-taper:
 	$(PY) tools/sweep_taper.py --jobs 3 --out docs/taper.md

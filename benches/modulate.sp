@@ -16,6 +16,11 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * the operating point starts from the commanded state: stacks off
 .include benches/opstate.spice
 .param op_on=0
+* abstol 1e-10 A (default 1e-12): the taps' holds and the regulators' references are nanoampere
+* nodes, and with the default the first step after the operating point failed in some corners and
+* designs (timestep too small at 1e-20 to 1e-14 s, "trouble with node rfin": the taper sweep's
+* xds = 0 at tt and xds = -1 at ss_hot); the bench's currents are milliamperes
+.options abstol=1e-10
 .param rate=100e6 t0=20n cph=1
 .csparam tstop={t0+16/rate+5n}
 .csparam tb={t0+16/rate}
@@ -50,6 +55,12 @@ set wr_vecnames
 alterparam cph=1
 reset
 tran 5p $&tstop 0 10p
+* a run that stopped short gives no figure (never a partial one): the post step then finds no file
+let tl = vecmax(time)
+if tl < tstop - 1e-12
+  echo "run 1 stopped at $&tl s of $&tstop s: no figures"
+  quit 1
+end
 wrdata modulate_1.txt v(RFOUT)
 let p = -(v(VDDH_S)*i(Vdh) + v(VDDL_S)*i(Vdl))
 meas tran pavg avg p from=$&ta to=$&tb
@@ -92,6 +103,11 @@ echo "tap2_shift_v = $&d2"
 alterparam cph=-1
 reset
 tran 5p $&tstop 0 10p
+let tl = vecmax(time)
+if tl < tstop - 1e-12
+  echo "run 2 stopped at $&tl s of $&tstop s: no figures"
+  quit 1
+end
 wrdata modulate_2.txt v(RFOUT)
 .endc
 .end
