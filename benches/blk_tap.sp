@@ -6,10 +6,10 @@
 *   xp   on, FORCE at {vdd} through 50 ohm, X loaded by 100 kohm (the leakage-test pass)
 * Control inputs come through 50 ohm from {vdd}-level sources; FORCE and SENSEP/SENSEN
 * see the tester: 50 ohm source for FORCE, 1 Gohm sense inputs.
-* No rshunt: every node of lira_tap has its own DC path. itl1 300: Newton from zero needs more
-* than the default 100 iterations for the four instances together at sf_cold (each alone
-* converges directly); with 100 the first op then fell to gmin and source stepping and failed.
-.option itl1=300
+* rshunt (1 pA/V to ground at every node) gives the trackers' weakly driven nodes a DC path
+* for the solver at -40 C, where the devices' own leakage is in the fA range; at X it adds
+* at most 7 pA to a 1 uA figure.
+.option rshunt=1e12
 Vdd VDDH 0 {vdd}
 Vref vref 0 {vdd}
 * ---- off instances
@@ -85,111 +85,499 @@ let tap_leak_forcevdd_ua = b * 1e6
 let ilkp = (ilk + (ilkv - ilk)*(ilkv gt ilk)) * (v(x0) ge 0)
 let tap_leak_xpos_ua = vecmax(ilkp) * 1e6
 print tap_leak_off_ua tap_leak_force0_ua tap_leak_forcevdd_ua tap_leak_xpos_ua
-* ---- off state: X = vdd + 2.5 V sin(2 pi 1 GHz t) for 120 ns (A1 settles in about 100 ns
-* against what the RF pumps into it: 5 ns showed A1F 0.6 V low at ff_hot); over the last 10 ns,
-* largest |Vgs|, |Vgd|, |Vds| of every tap device (both off instances, so FORCE at 0 and at vdd), one line per device (drain, gate,
-* source); tap_stress_xside_v over the devices with a terminal on X or on a node that rides it
-* (X, GN1F, GN1S, GP1, WX, MDF, MDS): stage 1 and its gate and well trackers.
-* zero stands for VSS. The device lines follow ip/lira_tap.spice in its order.
+* ---- off state: 5 ns of X = vdd + 2.5 V sin(2 pi 1 GHz t); largest |Vgs|, |Vgd|, |Vds| of every
+* tap device (both off instances, so FORCE at 0 and at vdd); tap_stress_xside_v over the X-side
+* stage and its gate and well trackers alone (the devices that carry the RF)
 save all
-tran 10p 120n 110n
-define smax(p, q) p + (q - p)*(q gt p)
-define dev(d, g, s) smax(smax(vecmax(abs(d - g)), vecmax(abs(g - s))), vecmax(abs(d - s)))
-let zero = 0*v(x0)
+tran 2p 5n
+let st = 0
 let sx = 0
-* xo0
-let sx = smax(sx, dev(v(x0),v(xo0.gn1f),v(xo0.a1f)))
-let sx = smax(sx, dev(v(x0),v(xo0.gp1),v(xo0.a1f)))
-let sx = smax(sx, dev(v(x0),v(xo0.gn1s),v(xo0.a1s)))
-let sx = smax(sx, dev(v(x0),v(xo0.gp1),v(xo0.a1s)))
-let sx = smax(sx, dev(v(xo0.gn1f),v(x0),v(xo0.a1f)))
-let sx = smax(sx, dev(v(xo0.gn1s),v(x0),v(xo0.a1s)))
-let sx = smax(sx, dev(v(xo0.gn1f),v(xo0.a1f),v(x0)))
-let sx = smax(sx, dev(v(xo0.gn1s),v(xo0.a1s),v(x0)))
-let sx = smax(sx, dev(v(xo0.gn1f),v(xo0.gp1),v(xo0.mdf)))
-let sx = smax(sx, dev(v(xo0.gn1f),v(xo0.gl),v(xo0.mdf)))
-let sx = smax(sx, dev(v(xo0.mdf),v(xo0.mdf),v(x0)))
-let sx = smax(sx, dev(v(xo0.mdf),v(xo0.mdf),v(xo0.a1f)))
-let sx = smax(sx, dev(v(xo0.gn1s),v(xo0.gp1),v(xo0.mds)))
-let sx = smax(sx, dev(v(xo0.gn1s),v(xo0.gl),v(xo0.mds)))
-let sx = smax(sx, dev(v(xo0.mds),v(xo0.mds),v(x0)))
-let sx = smax(sx, dev(v(xo0.mds),v(xo0.mds),v(xo0.a1s)))
-let sx = smax(sx, dev(v(xo0.mdf),v(xo0.gn1f),v(x0)))
-let sx = smax(sx, dev(v(xo0.mds),v(xo0.gn1s),v(x0)))
-let sx = smax(sx, dev(v(xo0.mdf),v(xo0.gp1),v(x0)))
-let sx = smax(sx, dev(v(xo0.mds),v(xo0.gp1),v(x0)))
-let sx = smax(sx, dev(v(xo0.gn1f),v(enb0),v(vddh)))
-let sx = smax(sx, dev(v(xo0.gn1s),v(enb0),v(vddh)))
-let sx = smax(sx, dev(v(xo0.gn1f),v(xo0.gw),v(vddh)))
-let sx = smax(sx, dev(v(xo0.gn1s),v(xo0.gw),v(vddh)))
-let sx = smax(sx, dev(v(xo0.wx),v(vddh),v(x0)))
-let sx = smax(sx, dev(v(xo0.wx),v(x0),v(vddh)))
-let sx = smax(sx, dev(v(xo0.wx),v(xo0.gp1),v(vddh)))
-let sx = smax(sx, dev(v(xo0.wx),v(xo0.gw),v(x0)))
-let sx = smax(sx, dev(v(xo0.gp1),v(vddh),v(x0)))
-let sx = smax(sx, dev(v(xo0.gp1),v(x0),v(enb0)))
-let sx = smax(sx, dev(v(xo0.gp1),v(xo0.gw),v(x0)))
-let sx = smax(sx, dev(v(xo0.gp1),v(xo0.gw),v(xo0.pdm)))
-* xov
-let sx = smax(sx, dev(v(xv),v(xov.gn1f),v(xov.a1f)))
-let sx = smax(sx, dev(v(xv),v(xov.gp1),v(xov.a1f)))
-let sx = smax(sx, dev(v(xv),v(xov.gn1s),v(xov.a1s)))
-let sx = smax(sx, dev(v(xv),v(xov.gp1),v(xov.a1s)))
-let sx = smax(sx, dev(v(xov.gn1f),v(xv),v(xov.a1f)))
-let sx = smax(sx, dev(v(xov.gn1s),v(xv),v(xov.a1s)))
-let sx = smax(sx, dev(v(xov.gn1f),v(xov.a1f),v(xv)))
-let sx = smax(sx, dev(v(xov.gn1s),v(xov.a1s),v(xv)))
-let sx = smax(sx, dev(v(xov.gn1f),v(xov.gp1),v(xov.mdf)))
-let sx = smax(sx, dev(v(xov.gn1f),v(xov.gl),v(xov.mdf)))
-let sx = smax(sx, dev(v(xov.mdf),v(xov.mdf),v(xv)))
-let sx = smax(sx, dev(v(xov.mdf),v(xov.mdf),v(xov.a1f)))
-let sx = smax(sx, dev(v(xov.gn1s),v(xov.gp1),v(xov.mds)))
-let sx = smax(sx, dev(v(xov.gn1s),v(xov.gl),v(xov.mds)))
-let sx = smax(sx, dev(v(xov.mds),v(xov.mds),v(xv)))
-let sx = smax(sx, dev(v(xov.mds),v(xov.mds),v(xov.a1s)))
-let sx = smax(sx, dev(v(xov.mdf),v(xov.gn1f),v(xv)))
-let sx = smax(sx, dev(v(xov.mds),v(xov.gn1s),v(xv)))
-let sx = smax(sx, dev(v(xov.mdf),v(xov.gp1),v(xv)))
-let sx = smax(sx, dev(v(xov.mds),v(xov.gp1),v(xv)))
-let sx = smax(sx, dev(v(xov.gn1f),v(enbv),v(vddh)))
-let sx = smax(sx, dev(v(xov.gn1s),v(enbv),v(vddh)))
-let sx = smax(sx, dev(v(xov.gn1f),v(xov.gw),v(vddh)))
-let sx = smax(sx, dev(v(xov.gn1s),v(xov.gw),v(vddh)))
-let sx = smax(sx, dev(v(xov.wx),v(vddh),v(xv)))
-let sx = smax(sx, dev(v(xov.wx),v(xv),v(vddh)))
-let sx = smax(sx, dev(v(xov.wx),v(xov.gp1),v(vddh)))
-let sx = smax(sx, dev(v(xov.wx),v(xov.gw),v(xv)))
-let sx = smax(sx, dev(v(xov.gp1),v(vddh),v(xv)))
-let sx = smax(sx, dev(v(xov.gp1),v(xv),v(enbv)))
-let sx = smax(sx, dev(v(xov.gp1),v(xov.gw),v(xv)))
-let sx = smax(sx, dev(v(xov.gp1),v(xov.gw),v(xov.pdm)))
-let st = sx
-* xo0
-let st = smax(st, dev(v(xo0.a1f),v(en0),v(f0)))
-let st = smax(st, dev(v(xo0.a1f),v(enb0),v(f0)))
-let st = smax(st, dev(v(xo0.a1s),v(en0),v(sp0)))
-let st = smax(st, dev(v(xo0.a1s),v(enb0),v(sp0)))
-let st = smax(st, dev(v(s0),v(xo0.gsn),v(sn0)))
-let st = smax(st, dev(v(xo0.gl),v(enb0),v(xo0.vbl)))
-let st = smax(st, dev(v(xo0.gl),v(enb0),v(vddh)))
-let st = smax(st, dev(v(xo0.pdm),v(en0),zero))
-let st = smax(st, dev(v(xo0.pdm),v(en0),v(xo0.gw)))
-let st = smax(st, dev(v(xo0.gw),v(xo0.gw),v(vddh)))
-let st = smax(st, dev(v(xo0.tf),v(en0),v(xo0.vbf)))
-let st = smax(st, dev(v(xo0.ts),v(en0),v(xo0.vbs)))
-* xov
-let st = smax(st, dev(v(xov.a1f),v(env),v(fv)))
-let st = smax(st, dev(v(xov.a1f),v(enbv),v(fv)))
-let st = smax(st, dev(v(xov.a1s),v(env),v(spv)))
-let st = smax(st, dev(v(xov.a1s),v(enbv),v(spv)))
-let st = smax(st, dev(v(s0),v(xov.gsn),v(snv)))
-let st = smax(st, dev(v(xov.gl),v(enbv),v(xov.vbl)))
-let st = smax(st, dev(v(xov.gl),v(enbv),v(vddh)))
-let st = smax(st, dev(v(xov.pdm),v(env),zero))
-let st = smax(st, dev(v(xov.pdm),v(env),v(xov.gw)))
-let st = smax(st, dev(v(xov.gw),v(xov.gw),v(vddh)))
-let st = smax(st, dev(v(xov.tf),v(env),v(xov.vbf)))
-let st = smax(st, dev(v(xov.ts),v(env),v(xov.vbs)))
+let m = vecmax(abs(v(x0)-v(xo0.gn1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.a1f)-v(xo0.gn2f)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gn2f)-v(f0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.a1f)-v(f0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.a1f)-v(xo0.gp2f)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gp2f)-v(f0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.a1f)-v(f0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(x0)-v(xo0.gn1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1s)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.a1s)-v(xo0.gn2s)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gn2s)-v(sp0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.a1s)-v(sp0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.a1s)-v(xo0.gp2s)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gp2s)-v(sp0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.a1s)-v(sp0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(s0)-v(xo0.gsn)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gsn)-v(sn0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(s0)-v(sn0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gn1f)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1s)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1s)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(xo0.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(xo0.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(xo0.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(en0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(en0)-v(xo0.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(xo0.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mdf)-v(xo0.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mdf)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mdf)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mdf)-v(xo0.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mdf)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mdf)-v(xo0.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1s)-v(xo0.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(xo0.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1s)-v(xo0.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1s)-v(en0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(en0)-v(xo0.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1s)-v(xo0.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mds)-v(xo0.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mds)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mds)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mds)-v(xo0.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mds)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mds)-v(xo0.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(enb0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(enb0)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gn1f)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gn1s)-v(enb0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(enb0)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.gn1s)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.wx)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(vddh)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.wx)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.wx)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.wx)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(vddh)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(x0)-v(enb0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(enb0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mp)-v(xo0.mp)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mp)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.mp)-v(x0)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(xo0.gn1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gn1f)-v(xo0.mp)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(xo0.mp)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(vddh)-v(xo0.pdm)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.gp1)-v(xo0.pdm)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xo0.pdm)-v(en0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(en0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.pdm)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.vb)-v(en0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(en0)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xo0.vb)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xv)-v(xov.gn1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.a1f)-v(xov.gn2f)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gn2f)-v(fv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.a1f)-v(fv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.a1f)-v(xov.gp2f)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gp2f)-v(fv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.a1f)-v(fv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xv)-v(xov.gn1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1s)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.a1s)-v(xov.gn2s)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gn2s)-v(spv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.a1s)-v(spv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.a1s)-v(xov.gp2s)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gp2s)-v(spv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.a1s)-v(spv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(s0)-v(xov.gsn)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gsn)-v(snv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(s0)-v(snv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gn1f)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1s)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1s)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(xov.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xov.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(xov.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(env)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(env)-v(xov.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(xov.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mdf)-v(xov.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mdf)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mdf)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mdf)-v(xov.mdf)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mdf)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mdf)-v(xov.a1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1s)-v(xov.gp1)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xov.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1s)-v(xov.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1s)-v(env)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(env)-v(xov.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1s)-v(xov.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mds)-v(xov.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mds)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mds)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mds)-v(xov.mds)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mds)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mds)-v(xov.a1s)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(enbv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(enbv)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gn1f)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gn1s)-v(enbv)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(enbv)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.gn1s)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.wx)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(vddh)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.wx)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.wx)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.wx)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(vddh)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xv)-v(enbv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(enbv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mp)-v(xov.mp)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mp)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.mp)-v(xv)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xov.gn1f)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gn1f)-v(xov.mp)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xov.mp)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(vddh)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(vddh)-v(xov.pdm)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.gp1)-v(xov.pdm)))
+let st = st + (m - st)*(m gt st)
+let sx = sx + (m - sx)*(m gt sx)
+let m = vecmax(abs(v(xov.pdm)-v(env)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(env)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.pdm)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.vb)-v(env)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(env)))
+let st = st + (m - st)*(m gt st)
+let m = vecmax(abs(v(xov.vb)))
+let st = st + (m - st)*(m gt st)
 let tap_stress_v = st
 let tap_stress_xside_v = sx
 print tap_stress_v tap_stress_xside_v

@@ -6,16 +6,6 @@ LIRA opstate: the core's DC state in each commanded state, from which benches/op
 * node as a*VDDH + b*VDDL in each state. Every node voltage is written (wrdata all).
 .include benches/board.spice
 .include ip/lira_core.spice
-* Newton starts from the committed nodesets (the last state made here; at the second supply point they
-* are off by its supply step): solved from zero, this bench needed gmin and source stepping, which
-* failed once the drivers' tap regulators and the redesigned taps were both in (docs/design-notes.md).
-* A node that is new has none, and the result is compared with the committed file by signoff's
-* rebuilt check, so a stale start shows there.
-.include benches/opstate.spice
-* tight tolerances: nodes held by nanoamperes (the taps' holds, the regulators' threshold-set nodes)
-* otherwise land within the default reltol (1e-3, a few mV) of their solution, differently from each
-* start, and the written file would not reproduce
-.options reltol=1e-7 vntol=1e-10 abstol=1e-16
 .param op_on=0 pt=0
 .param vdh={pt == 1 ? 3.0 : vdd} vdl={pt == 1 ? 1.32 : vddl}
 Vrf src 0 dc 0

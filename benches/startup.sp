@@ -27,7 +27,7 @@ LIRA startup: the level shifters settle to the safe state, then to their inputs,
 * the same run's matrix work took 57 s against 69 s with the default solver. With both and 70 ps,
 * mismatch sample 1 stopped at 1.1753 us (so did it without KLU); 60 ps ran it.
 * The operating point at t = 0 has every supply at 0 V.
-.options method=gear trtol=20 reltol=2e-3 klu
+.options method=gear trtol=20 reltol=2e-3 rshunt=1e12 klu
 .param order=1
 .param th_on={order == 1 ? 0 : 100n} tl_on={order == 1 ? 1.1u : 0}
 * commands of ON_A and ON_B: run 1 both high then low; run 2 A high, B low throughout

@@ -55,9 +55,8 @@ cw_pLA LA VSS 0.13p
 cw_pLB LB VSS 0.13p
 cw_pBA BA VSS 0.13p
 cw_pBB BB VSS 0.13p
-* the four-wire test pads FORCE, SENSEP, SENSEN, the same 80 um x 80 um: between tests the pins are
-* open (the benches hold them through 10 Mohm), and the pad is what keeps the off taps' RF ripple off
-* them (without it the ripple put the tap's stage-2 PMOS 8 mV over VDDH: p1db at tt, VDDH 3.6 V)
+* the four-wire test pads FORCE, SENSEP, SENSEN: the same 80 um x 80 um pads (between tests the pins
+* are open; the benches hold them through 10 Mohm)
 cw_pFO FORCE VSS 0.13p
 cw_pSP SENSEP VSS 0.13p
 cw_pSN SENSEN VSS 0.13p

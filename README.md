@@ -136,11 +136,23 @@ ip/). sparam and ron check the state through one sourced control file, benches/o
 ## Files
 
 - ip/: one cell a file: lira_stack, lira_drv, lira_bias, lira_ls, lira_tap (the signoff cells) and
-  lira_core, which wires them.
-- benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; blk_* block benches; opstate),
-  board.spice, the off-core hybrid, bond wires, feed inductors and supply bonds, opstate.spice (the
-  generated nodesets) and opstate.ctl (the shared operating-point control).
-- tools/: the measurement code the benches' post steps run, with its tests in tests/.
-- signoff/: lira.limits.toml (locked copy), lira.toml, pending.
-- docs/: design-notes.md (each design failure met), design-review.md (the plan's review findings
-  and the cases of its second review, each with the run that closes it), taper.md, block notes.
+  lira_core, which wires them. lira_stack takes no parameters: its sizes are literals on its device
+  lines, which the drawing script reads too.
+- layout/: lira_stack.tcl (Magic Tcl: draws one stack from the kit's generators, reading the sizes
+  from ip/lira_stack.spice), extblock.py (adds the rppd marker Magic leaves out), units.py (joins
+  Magic's fingers into the schematic's ringed units: the netlist every bench simulates), plot.py.
+  `make layout` builds them under build/layout/ (never committed).
+- benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; stack, the drawn stack alone;
+  blk_* block benches; opstate), board.spice (the off-core hybrid, bond wires, feed inductors and
+  supply bonds), opstate.spice (the generated nodesets), opstate.ctl (the shared operating-point
+  control) and stress_save.spice (the generated node list of the stress figures).
+- tools/: the measurement code the benches' post steps run (sparam, p1db, stress, modulate, ron,
+  opstate), the sweeps (sweep_taper, sweep_bias) and the crossings table, with their tests in tests/.
+- signoff/: lira.limits.toml and stack.limits.toml (locked copies), lira.toml, stack.toml (the drawn
+  stack alone: drc, lvs, pex and row 6), crossings/crossings.toml (the crossing corners, for `make
+  crossings` only), pending.
+- tests/: unit tests of the tools, tests/cases/ (inputs written here), tests/faults/ (the planted
+  faults: cc_units, a circuit fault; unit_width, a layout fault).
+- docs/: design-notes.md (each design failure met), design-review.md (every finding of the design
+  review with the run that closes it), taper.md, bias-edge.md, crossings.md (generated tables),
+  block notes, and the plots.

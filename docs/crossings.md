@@ -17,10 +17,10 @@ Each block's bench (`signoff sim signoff/crossings/crossings.toml`, nominal devi
 | lira_ls: delay at most 1 ns | blk_ls.ls_delay_rise_ns | <= 1 | 0.7419 | 0.758 | **1.072 missed** | 0.4839 |
 | lira_ls: delay at most 1 ns | blk_ls.ls_delay_fall_ns | <= 1 | 0.7887 | 0.779 | **1.15 missed** | 0.4936 |
 | lira_ls: resolves to its input, and to OUT = 0 without VDDL | blk_ls.ls_wrong_states | <= 0 | 0 | 0 | 0 | 0 |
-| lira_tap: force path at most 100 ohm at 10 mA | blk_tap.tap_r_force_ohm | <= 100 | 32.04 | 57.26 | 71.16 | 27.51 |
-| lira_tap: off capacitance at X at most 0.1 pF | blk_tap.tap_cx_off_pf | <= 0.1 | 0.03858 | 0.0378 | 0.03925 | 0.03693 |
-| lira_tap: off, nothing conducting (about 1 uA) | blk_tap.tap_leak_xpos_ua | <= 1 | 0.01985 | 0.02366 | 0.03111 | 0.01059 |
-| stress: every device's Vgs, Vgd, Vds within 3.6 V | blk_tap.tap_stress_v | <= 3.6 | **3.604 missed** | 3.168 | 3.143 | **3.603 missed** |
+| lira_tap: force path at most 100 ohm at 10 mA | blk_tap.tap_r_force_ohm | <= 100 | 53.51 | **107.5 missed** | **201.7 missed** | 45.09 |
+| lira_tap: off capacitance at X at most 0.1 pF | blk_tap.tap_cx_off_pf | <= 0.1 | 0.03418 | 0.03194 | 0.03221 | 0.0334 |
+| lira_tap: off, nothing conducting (about 1 uA) | blk_tap.tap_leak_xpos_ua | <= 1 | 0.0003748 | 0.01022 | 0.001059 | 0.0005933 |
+| stress: every device's Vgs, Vgd, Vds within 3.6 V | blk_tap.tap_stress_v | <= 3.6 | **3.658 missed** | 3.067 | 3.086 | **3.67 missed** |
 
 Misses: 
 - blk_drv.gate_rise_ns = 0.4464 at x_ss_cold_3v6 (at most 0.4)
@@ -34,5 +34,7 @@ Misses:
 - blk_bias bias_rout_cb_ns at x_ss_bcs: no figures: the simulator stopped: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"; ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"
 - blk_ls.ls_delay_rise_ns = 1.072 at x_ss_bcs (at most 1)
 - blk_ls.ls_delay_fall_ns = 1.15 at x_ss_bcs (at most 1)
-- blk_tap.tap_stress_v = 3.604 at x_ss_cold_3v6 (at most 3.6)
-- blk_tap.tap_stress_v = 3.603 at x_ff_wcs (at most 3.6)
+- blk_tap.tap_r_force_ohm = 107.5 at x_ff_hot_3v0 (at most 100)
+- blk_tap.tap_r_force_ohm = 201.7 at x_ss_bcs (at most 100)
+- blk_tap.tap_stress_v = 3.658 at x_ss_cold_3v6 (at most 3.6)
+- blk_tap.tap_stress_v = 3.67 at x_ff_wcs (at most 3.6)

@@ -455,3 +455,19 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   sf_cold, leaked 2.0 uA from X = 0 V up at ss_cold (the dead-band second solution) and 0.53 uA at
   ff_hot. Not fixed; the tap is committed with the diode. Runs: build/h3_sp_ss_cold, scratch
   copies of its deck (build/scr/spA to spI), blk_tap on the resistive variant.
+
+### The redesigned tap was not taken: the whole circuit found no operating point at sf_cold
+- Symptom: with the tap above merged (every node with a DC path), CI at commit 8f9fd13 ended
+  SIGNOFF FAIL: p1db at sf_cold and VDDH 3.0 V and ron at sf_cold found no operating point (Newton
+  from the nodesets, then gmin and source stepping, all failed; first warning a singular matrix at
+  an internal node of the A1S feed's rppd segments); sparam at sf_cold needed gmin stepping; the
+  opstate bench itself found none at sf_cold (`signoff sim signoff/lira.toml opstate --corner
+  sf_cold`). A stage-2 gate from GW (P2G) had brought the stress row to 3.57 V at tt, VDDH 3.6 V.
+- Cause: not found in the time given; tighter tolerances, abstol 1e-10, gmin 1e-11, nodesets for
+  the rppd's internal nodes and an op before the transient each still failed on a copy of CI's ron
+  deck at sf_cold.
+- Fix: lira_tap, blk_tap and docs/notes-tap.md are back to the tracker tap (commit before the
+  merge); with it sparam and ron ran by direct Newton at sf_cold, ss_cold and ff_hot, and p1db at
+  sf_cold, VDDH 3.0 V, ran. The taps' DC paths (budget_tap_dc_path) and the stress row stay open.
+- Run: CI at 8f9fd13 (fresh clone); scratch copies of its ron deck at sf_cold; signoff sim of
+  sparam and ron at sf_cold, ss_cold, ff_hot and p1db at sf_cold after the revert.

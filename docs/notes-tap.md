@@ -1,114 +1,78 @@
 # lira_tap design notes
 
 Block: `ip/lira_tap.spice`, bench: `benches/blk_tap.sp` (`signoff sim signoff/lira.toml blk_tap --corner C`).
-Ports unchanged: `.subckt lira_tap X S FORCE SENSEP SENSEN EN ENB VDDH VSS`.
+Ports unchanged: `.subckt lira_tap X S FORCE SENSEP SENSEN EN ENB VDDH GND`.
 
 ## What the circuit is
 
 - FORCE-to-X and SENSEP-to-X: two transmission-gate stages each, X to A1 (stage 1) and A1 to the pin
-  (stage 2). SENSEN-to-S: one NMOS (S stays at VSS within the stack's bond drop, so a PMOS there
+  (stage 2). SENSEN-to-S: one NMOS (S stays at GND within the stack's bond drop, so a PMOS there
   would never conduct).
 - Stage 1 carries the RF and the DC extremes of X. Its gates are not driven from EN/ENB when off;
   small tracker devices hold them on the safe side of the channel:
-  - GN1 = A1 while X is above A1 (MA), GN1 = X while X is below A1 (MX), and at most one threshold
-    above min(X, A1) (diodes MD to X and ME to A1, through the switch MS/MSP, closed off, open on);
-  - GP1 = max(VDDH, X) (MT1, MT2); P1's n-well WX = max(VDDH, X) (MW1, MW2).
+  - GN1 = A1 while X is above A1 (MA), and at most one threshold above min(X, A1) (diodes MD to X
+    and ME to A1, through a transmission-gate switch MS/MSP, gates GP1 and EN, which is closed off
+    and open on);
+  - GP1 = max(VDDH, X) (MT1, MT2 from ENB), and at most one threshold below X (diode MDP, enabled by
+    MSP whose gate is GN1F);
+  - P1's n-well WX = max(VDDH, X) (MW1, MW2).
   On: GN1 pulled to VDDH by MUP (gate ENB), GP1 pulled to 0 by the cascode MNC/MND (gate EN).
-- Stage 2 gates sit directly on EN / ENB (no series resistor, so no RF ripple on them).
-- A1 is biased from a divider through EN-gated switches SW: 0.83 GW for the force path (through
-  100 kohm), 0.92 GW for the sense path (through 500 kohm); in the on state the switches open, the
-  bias resistors carry nothing and rest at A1.
+- A1 sits at 0.62 VDDH in the off state (divider, then 500 kohm per path as five 100 kohm
+  segments); NVB grounds the divider in the on state so that A1's bias injects nothing into the
+  sense path while X is near 0 V.
+- Stage 2 gates: EN / ENB through 2 kohm rppd. Stage-2 PMOS wells at VDDH (A1 and the pins never
+  exceed VDDH; a well at A1 would forward-bias from FORCE = VDDH while A1 sits at 0.62 VDDH).
 
-## The DC path of every node (design review R1)
+### Departures from the brief, and why
 
-Each tracker pair leaves a dead zone around its switch-over point (X near VDDH for WX and GP1,
-X near A1 for GN1), where both devices sit at Vgs = 0 and the node had only junction leakage
-(femtoamperes at -40 C). The redesign gives every node a conducting device in each state:
+- No rppd ties X-side wells or gates to X. The kit's rppd model lumps half of its substrate
+  capacitance at each end, about 0.05 fF per square, so a 1 Mohm tie (3850 squares) puts about
+  90 fF at X, most of the 0.1 pF budget. Split into segments it still behaves as a distributed RC line,
+  about 4 fF and 41 kohm of loss at 1 GHz per end that moves with X. A large R also leaves the
+  well at its DC level while X swings, so the X-side p+ forward-biases at every RF peak (O4/L4
+  again, current-limited), and an R from X to a gate that must be pulled to 0 in the on state draws
+  X/R in the leakage test. The trackers hold the same levels with no resistor at X and no DC path.
+- SENSEN is one NMOS, not a transmission gate (reason above).
 
-| node | off (EN = 0) | on (EN = VDDH) |
-|---|---|---|
-| GW (hold reference) | diode MREF from VDDH, 8 uA of divider current; 1 pF to VDDH | same |
-| VBS, VBF, VBL | divider | divider |
-| TF, TS (A1 feeds) | SW to VBF, VBS | bias resistors to A1 |
-| A1F, A1S, BFk, BSk | bias resistors | stage 1 and 2 (on) |
-| WX | MW2 (X low), MHW to X (X near VDDH), MW1 (X high) | MW2 (X near 0), MWP to VDDH and MHW (X near VDDH) |
-| GP1 | MT2 (X low), MHG to X (X near VDDH), MT1 (X high) | MNC/MND to 0 |
-| PDM | MPD to GW | MND to 0 |
-| GN1F, GN1S | MUW (a few nA from VDDH), held down by MA / MX / MD / ME | MUP to VDDH |
-| MDF, MDS | MS/MSP to GN1 | ML (X near 0), MLP (X near VDDH) to X |
-| GL (MSP's gate) | MGLN to VBL | MGLP to VDDH |
-| GSN | rppd to EN | rppd to EN |
+## Figures printed by the bench (blk_tap)
 
-The holds MHW, MHG, MUW and the reference MREF: every hold is a PMOS whose gate is GW, one PMOS
-threshold below VDDH at 8 uA. With its source at VDDH (or at WX / GP1 = VDDH) a hold conducts a
-mirrored few nA and no more, whatever X does; with X above VDDH the well and gate follow X and
-the holds carry nothing. GW is decoupled (1 pF cmim): the holds' gate capacitance in series with
-the divider's kilohms cost 69 kohm of loss at X before.
+| figure | tt | ff_hot | ss_cold | limit |
+|---|---|---|---|---|
+| tap_cx_off_pf | 0.0325 | 0.0317 | 0.0325 | 0.1 |
+| tap_leak_off_ua | 0.0085 | **2.46** | 0.0022 | about 1 |
+| tap_leak_force0_ua / forcevdd_ua | 0.0085 / 0.0085 | 2.46 / 2.46 | 0.0022 / 0.0022 | |
+| tap_leak_xpos_ua (X >= 0 V only) | 0.0085 | 0.029 | 0.0022 | |
+| tap_r_force_ohm | 68.5 | 81.7 | 64.3 | 100 |
+| tap_r_sense_ohm (larger of the two) | 735 | 896 | 634 | a few kohm |
+| tap_r_sensep_ohm / sensen_ohm | 735 / 141 | 896 / 170 | 634 / 123 | |
+| tap_pass_err_v | 0.045 | 0.047 | 0.047 | 0.1 |
+| tap_stress_v (every device) | **3.361** | **3.658** | 3.146 | 3.3 |
+| tap_stress_xside_v (stage 1 and trackers) | 3.227 | 3.279 | 3.146 | 3.3 |
+| tap_rshunt_off_kohm (Re 1/Y at X, 1 GHz) | 77.8 | 79.8 | 78.8 | (no row; B1 wants taps and stack above 6 kohm) |
 
-Check (scratch sweep of X from -0.5 V to VDDH + 3.6 V, both off and both on states, every node
-compared with and without rshunt 1e12): at tt, ss_cold and sf_cold no node of the off or on
-instances moves by more than 15 mV between the two, except WX and GP1 for X between VDDH - 0.3
-and VDDH - 0.2 V (see Unmet). blk_tap runs without rshunt at every corner; its first op needs
-itl1 = 300 at sf_cold (four instances together; each alone converges directly).
+Each run takes about 7 s on one core.
 
-## Figures (blk_tap, signoff sim, runs build/h3_tap_CORNER)
+### Unmet, and why
 
-| figure | tt | ss_cold | ss_hot | sf_cold | ff_hot | before (tt / worst) | limit |
-|---|---|---|---|---|---|---|---|
-| tap_r_force_ohm | 40.0 | 36.3 | 71.2 | 30.9 | 48.0 | 68.5 / 202 (ss_hot) | 100 |
-| tap_r_sense_ohm | 727 | 629 | 1134 | 573 | 880 | 735 / 1148 (ss_hot) | about 1 kohm |
-| tap_pass_err_v | 0.036 | 0.039 | 0.052 | 0.029 | 0.037 | 0.045 / 0.064 | 0.1 |
-| tap_cx_off_pf | 0.038 | 0.038 | 0.039 | 0.038 | 0.038 | 0.033 | 0.1 |
-| tap_rshunt_off_kohm (1 GHz) | 243 | 226 | 318 | 225 | 271 | 132 / 132 | stay high |
-| tap_leak_off_ua | 0.020 | 0.015 | **1.71** | 0.016 | **1.76** | 0.008 / 2.46 (ff_hot) | about 1 |
-| tap_leak_xpos_ua (X >= 0 V) | 0.020 | 0.015 | 0.026 | 0.016 | 0.029 | 0.0006 / 0.013 | |
-| tap_stress_v (every device) | 3.303 | 3.368 | 3.146 | **3.603** | **3.604** | 3.354 / 3.657 | 3.6 (aim 3.3) |
-| tap_stress_xside_v (stage 1, trackers) | 3.196 | 3.368 | 3.146 | 3.376 | 3.093 | 3.132 / 3.388 | 3.6 (aim 3.3) |
-
-The "before" column is the previous tap in the previous bench (5 ns of RF, rshunt 1e12). That bench
-measured stress over the first 5 ns, before A1 settles: the previous tap at ff_hot run for 120 ns
-reaches 3.69 V (stage 2 and MSP, A1F pumped to 3.2 V average), not 3.65 V. The bench now runs 120 ns
-of RF and measures the last 10 ns (about 40 s a run). blk_stack at tt: tap_shunt_kohm 258 (was 78).
-
-Whole circuit at tt after `make opstate-update` (runs build/h3_sp_tt, build/h3_ron_tt): sparam il_off_db 0.517 (was 0.519), il_on_db 0.961,
-phase_err_deg 4.60; ron r4_a 1.164 ohm (the stack alone, blk_stack ron_dc_ohm: 1.163; the previous
-tap read 1.173), rez_a 1.211 ohm (unchanged), ron_err_a_pct 3.88 (was 3.18: the four-wire reading
-moved to the stack's own DC value, the 1 GHz real part did not move).
-
-## Unmet, and why
-
-- The whole core's operating point at ss_cold: sparam at ss_cold found no operating point with
-  the stacks on (the previous tap ran there directly). sparam at tt, ss_hot, sf_cold and ff_hot
-  ran (il_off_db 0.517, 0.542, 0.510, 0.510; il_on_db 0.961, 1.261, 0.878, 1.043; phase_err_deg
-  4.60, 6.39, 3.72, 2.49). On copies of the ss_cold deck the diode-made reference GW is the cause:
-  with GW from an ideal source at the same level both states converge directly. A resistive GW
-  converged in the core but weakened the holds at the cold corners (docs/design-notes.md, "Test
-  tap"). ron and startup were not run at ss_cold.
-
-- tap_stress_v at sf_cold and ff_hot, 3.603 V: stage 2 at VDDH = 3.6 V. Its gates sit on EN / ENB
-  and the pin may sit at the other rail (FORCE at 0 or at VDDH), so N2F's or P2F's |Vgs| is VDDH, as
-  in every rail-to-rail hv stage (design review P1), plus 3 mV that FORCE's 50 ohm takes of A1F's
-  ripple. The stage-2 gates' ripple is gone (3.66 V before). Getting under 3.6 V needs stage-2
-  gates that follow min/max(A1, pin), four more trackers per path.
-- tap_stress_xside_v 3.37 to 3.38 V at ss_cold and sf_cold (aim 3.3): stage 1, X - A1F at the
-  peaks. A1F's bias is one share of GW at every corner, but the RF pumps A1F up 0.3 V at the cold
-  corners and 0.8 V at ff_hot, so a higher share that helps the cold corners puts ff_hot's stage 2
-  and MSP above 3.3 V.
-- tap_leak_off_ua at ss_hot and ff_hot, 1.7 uA, all at X = -0.5 V: the n+ junctions at X
-  forward-biased by 0.5 V at 125 C (N1F is 50 um, up from 40 um for the force path at ss_hot);
-  from X = 0 V up it is 0.03 uA.
-- tap_r_sense_ohm 1134 ohm at ss_hot (about 1 kohm, "well under" not met; 1148 before).
-- The dead band of GP1 and WX: for X between VDDH - 0.3 and VDDH - 0.2 V, MT2 (Vsg = VDDH - X) and
-  MHG / MHW (Vsg = X - GW, about 0.4 V) all conduct picoamperes. Without rshunt the sweep and the
-  operating points hold at every corner; with rshunt 1e12 added (3 pA pulling GP1 down) the tt
-  sweep lands on a second solution at X = 3.1 V with GP1 at 2.1 V, P1 on and A1 at X. At the tap's
-  own states (X = VDDH off, X near 0 or at VDDH on) every node is held by nanoamperes. A stronger
-  MHG (1/0.45 um) removed the second solution at tt but raised the ff_hot leak to 2.2 uA.
+- tap_leak_off_ua at ff_hot: 2.46 uA. All of it is at the bottom of the sweep: tap_leak_xpos_ua,
+  the same sweep over X >= 0 V, is 0.029 uA. A scratch sweep of the previous netlist, which lacked
+  only ME/MSP, gave 0.98 uA at -0.44 V and 0.47 uA at -0.40 V. About 1.2 uA is the n+ junctions at X forward-biased by 0.5 V at 125 C
+  (N1F's drain alone, 40 um with X on the inner drains, is 0.8 uA). The rest is N1F carrying about 1 uA
+  from A1's bias into X: the n+ junctions of MA and MS on GN1 are forward-biased too and lift GN1 to
+  X + 0.15 V against the clamp MD, and N1F is 10 times wider than MD. A wider MD did not help: 2.40 and
+  2.61 uA at 8 and 16 um, against 2.36 uA at 4 um. X = -0.5 V is the 18 dBm trough at VDDH 3.0 V; at ff_hot (VDDH 3.6 V) the
+  trough is 0.0 V, where the tap draws nanoamps. Any 40 um NMOS at X has the junction part.
+- tap_stress_v: at tt 3.361 V and at ff_hot 3.658 V. Both come from stage 2, whose gates sit at a rail
+  while the pin (FORCE, SENSEP) is at the other rail: |Vgs| of P2F with FORCE = 0 and of N2F with
+  FORCE = VDDH is VDDH itself, plus 0.06 V of RF ripple from A1 onto the gate. The next pair is
+  P2S with SENSEP = 0. Any device gated
+  across the supply has this, and at ff_hot the supply alone is 3.6 V. The devices that take the RF
+  (stage 1 and its trackers) stay under 3.3 V and are printed as tap_stress_xside_v: 3.23 V (tt),
+  3.28 V (ff_hot). At ff_hot the largest is X - A1S, the sense path's stage 1; margin there is thin.
+  Getting stage 2 under 3.3 V with a pin at either rail would need its gates to track max(A1, pin)
+  and min(A1, pin), four more trackers per path.
 
 ## Failures met on the way (symptom, cause, fix, run)
-
-1 to 13 were met while building the tracker design; this redesign's own failures are in
-docs/design-notes.md under "Test tap".
 
 1. **Latch in the N1 gate tracker, v1.** DC sweep 59 uA at X = -0.5 V (tt, scratch bench). First trackers:
    GN1 = min(X, A1) by two NMOS (gates X and A1). With |X - A1| under a threshold both are off. GN1 then
