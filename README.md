@@ -44,41 +44,44 @@ device at the RF node, which takes 88% of the RF swing.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one run: `signoff run
-signoff/lira.toml` in CI at commit 6abce58 (`bash .ci/run` in a fresh clone with an empty HOME, 24.8
-minutes on 8 cores; it ended SIGNOFF OPEN: every item that is not met is on signoff/pending, and the
-planted fault, side B's Cc at 2 units, was caught on il_on).
+Every figure below is from one run: `bash .ci/run` (`make test`) in a fresh clone of commit 78a77ed
+with an empty HOME and ../shared beside it, 15.6 minutes on 8 cores. Every bench simulates the drawn
+lira_stack: the netlist extracted from its layout (capacitance only, Magic's fingers joined into the
+schematic's ringed units by layout/units.py; signoff notes that the other cells, lira_ls, lira_drv,
+lira_bias and lira_tap, are simulated from their schematics, as none of them is drawn). signoff's
+status column says "on the schematic" for every row. signoff/lira.toml ended SIGNOFF OPEN (every
+item that failed is on signoff/pending; the planted fault cc_units was caught); signoff/stack.toml,
+the drawn stack alone, ended SIGNOFF PASS (drc, lvs, pex, row 6 on the stack: stack_ron at most
+0.32 % over the five corners, and the planted layout fault unit_width caught by lvs).
 
-Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), with their margins:
+Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), from the run folders of that CI run:
 
 | row | bench | figure at tt | limit | margin |
 |---|---|---|---|---|
-| 1 insertion loss, stacks off | sparam | 0.519 dB | at most 2 dB | 1.48 dB |
+| 1 insertion loss, stacks off | sparam | 0.541 dB | at most 2 dB | 1.46 dB |
 | 1 insertion loss, stacks on | sparam | 0.961 dB | at most 2 dB | 1.04 dB |
-| 2 phase error, 0.9 to 1.1 GHz | sparam | 4.81 deg | at most 10 deg | 5.2 deg |
-| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.43 dBm) | p1db | 19.44 dBm | at least 15 dBm (18 stretch) | 4.4 dB |
-| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.376 ns | at most 2.5 ns | 1.12 ns |
-| 5 driver, bias and level-shifter power | modulate | 114.0 mW | at most 120 mW | 6.0 mW |
-| 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.18 % (1.173 against 1.211 ohm) | at most 20 % | 16.8 % |
-| main function, chips wrong (tt) | modulate | 0 | 0 | met |
-| power-up, wrong states (tt) | startup | 0 | 0 | met |
+| 2 phase error, 0.9 to 1.1 GHz | sparam | 5.84 deg | at most 10 deg | 4.2 deg |
+| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.06 dBm) | p1db | 19.02 dBm | at least 15 dBm (18 stretch) | 4.0 dB |
+| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.047 ns | at most 2.5 ns | 1.45 ns |
+| 5 driver, bias and level-shifter power | modulate | 83.85 mW | at most 120 mW | 36 mW |
+| 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.37 % | at most 20 % | 16.6 % |
 
 signoff's spec table of the same run (every corner; mismatch at tt, 10 samples for phase_mc and 8
-for startup_mc; a row reads "not measured" where its bench is not built yet):
+for startup_mc; a row reads "not measured" where its bench belongs to the next issue):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Insertion loss at 1 GHz, stacks off | at most 2 | 0.54406 | dB | ss_hot | 0.51144 | 0.54406 | met on the schematic |
-| Insertion loss at 1 GHz, stacks on | at most 2 | 1.2606 | dB | ss_hot | 0.8779 | 1.2606 | met on the schematic |
-| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 6.9546 | deg | ss_cold | 2.2269 | 6.9546 | met on the schematic |
-| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 4.8627 | deg | tt sample 9 | 4.7416 | 4.8627 | met on the schematic |
-| Input P1dB, stacks off, gates held by the driver | at least 15 | 18.904 | dBm | ff_hot vdd=3.0 | 18.904 | 20.728 | met on the schematic |
-| Input P1dB, stacks off (stretch) | at least 18 | 18.904 | dBm | ff_hot vdd=3.0 | 18.904 | 20.728 | met on the schematic (stretch) |
-| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.8659 | ns | ss_hot | 1.0304 | 1.8659 | met on the schematic |
-| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 2.387 | ns | ss_hot rate=200000000.0 | 1.0069 | 2.387 | met on the schematic (stretch) |
-| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 114 | mW | tt | 114 | 114 | met on the schematic |
-| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 22.723 | % | ss_cold | 1.3184 | 22.723 | missed on the schematic |
-| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 22.723 | % | ss_cold | 1.3184 | 22.723 | missed on the schematic |
+| Insertion loss at 1 GHz, stacks off | at most 2 | 0.57025 | dB | ss_hot | 0.53142 | 0.57025 | met on the schematic |
+| Insertion loss at 1 GHz, stacks on | at most 2 | 1.2602 | dB | ss_hot | 0.87783 | 1.2602 | met on the schematic |
+| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 6.6145 | deg | sf_cold | 5.2934 | 6.6145 | met on the schematic |
+| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 5.8933 | deg | tt sample 8 | 5.8072 | 5.8933 | met on the schematic |
+| Input P1dB, stacks off, gates held by the driver | at least 15 | 18.498 | dBm | ff_hot vdd=3.0 | 18.498 | 20.349 | met on the schematic |
+| Input P1dB, stacks off (stretch) | at least 18 | 18.498 | dBm | ff_hot vdd=3.0 | 18.498 | 20.349 | met on the schematic (stretch) |
+| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.4008 | ns | ss_hot | 1.0218 | 1.4008 | met on the schematic |
+| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 1.8811 | ns | sf_cold rate=200000000.0 | 0.79366 | 1.8811 | met on the schematic (stretch) |
+| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 83.85 | mW | tt | 83.85 | 83.85 | met on the schematic |
+| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0638 | % | ss_hot | 2.7598 | 5.0638 | met on the schematic |
+| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0638 | % | ss_hot | 2.7598 | 5.0638 | met on the schematic |
 | Chips demodulated wrong, whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chips demodulated wrong, whole circuit, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs in the wrong state after power-up, both supply orders | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -90,22 +93,36 @@ for startup_mc; a row reads "not measured" where its bench is not built yet):
 | Sequencer routed violations, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.33871 | V | sf_cold | 0.23858 | 0.33871 | missed on the schematic |
-| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.1567 | V | ff_hot | 0.14386 | 0.1567 | missed on the schematic |
-| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.15156 | V | ff_hot | 0.13942 | 0.15156 | missed on the schematic |
-| Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 | 2.9989 | V | ss_cold | 2.9989 | 3.5986 | met on the schematic |
+| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.27934 | V | ff_hot | 0.17576 | 0.27934 | met on the schematic |
+| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.015897 | V | ss_hot | 0.001243 | 0.015897 | met on the schematic |
+| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.020937 | V | ss_hot | 0.0020583 | 0.020937 | met on the schematic |
+| Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 | 2.9995 | V | ss_cold | 2.9995 | 3.5995 | met on the schematic |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.8512 | V | ff_hot vdd=3.6 | 3.3034 | 3.8512 | missed on the schematic |
+| As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.8512 | V | ff_hot vdd=3.6 | 3.3034 | 3.8512 | missed on the schematic (stretch) |
+
+Block budgets at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and
+passives against transistors): docs/crossings.md (`make crossings`). The stack's taper at every
+corner: docs/taper.md (`make sweep-taper`); pad B's edge rate: docs/bias-edge.md (`make sweep-bias`).
+The drawn stack: docs/lira_stack_layout.png (`make layout-png`), 51 um x 611 um.
+
+The drawn stack against its schematic (blk_stack at tt, `signoff sim signoff/lira.toml blk_stack
+--corner tt`, with and without --schematic): Ron 1.163 ohm both; off-state shunt at X 12.81 against
+11.05 kohm and C_X 1.31 against 1.15 pF: more than the 5 % asked, from the layout's extracted
+capacitance and the model's own layout estimate that the extracted devices drop, not from the units,
+whose joined netlist gives the schematic's figures to five digits when both are put back
+(docs/design-notes.md, Drawn stack). Lf was retuned to 17.5 nH for the drawn C_X.
 
 ## Status
 
-Not signed off. In the CI run named above every run of every bench gave its figures, at every corner
-and mismatch sample, and every row of the specification that has a bench was met except row 6 at
-ss_cold (ron_a and ron_b, 22.7 % against 20 %: the whole-circuit bench adds real part at 1 GHz that
-the stack alone does not show, cause not found) and the project's own rows on VDDH's droop (0.339 V
-at sf_cold against 0.3 V) and the off-level taps' rise (0.157 V at ff_hot against 0.1 V).
-signoff/pending lists each of these, every part not built yet (the model, the sequencer, the layout),
-and the open budgets: the taps' tracker nodes have no DC path but leakage (every operating point
-starts from the commanded state instead, docs/design-notes.md), and a startup run takes about 7
-minutes under CI's load, over the 4 minutes a run may take.
+Not signed off. In the CI run named above every run of every bench gave its figures, at every
+corner and mismatch sample; every row of the specification that has a bench was met, with the
+project's own rows on VDDH's droop, the off-level taps' rise and the other stack's X. One project
+row is missed: stress, the largest |Vgs|, |Vgd| or |Vds| of the stacks' and taps' devices at 15 dBm
+(3.85 V at ff_hot and 3.6 V against 3.6 V, on a tracker device of lira_tap; the stack's device 1
+reaches 3.35 V at 3.0 V). A tap with a DC path at every node met that row in the whole circuit at tt
+(3.57 V) but made the whole circuit's operating point fail at sf_cold, so it was not taken
+(docs/design-notes.md). signoff/pending lists each miss with its figure, the open block budgets, and
+every part of the next issue (the model, the sequencer and its flow, their faults, the datasheet).
 
 ## What the project needs
 
@@ -118,14 +135,16 @@ minutes under CI's load, over the 4 minutes a run may take.
 
 ## Two commands
 
-    make modulate    # the main job: the whole circuit puts the 16-chip code on the carrier at tt;
-                     # prints edge_ns, chip_errors, power_mw and writes docs/modulate_tt.png,
-                     # whatever a row says (a missed row is printed, and the plot is still made)
-    make test        # the tests: unit tests of the measurement code, the benches' starting
-                     # state (make opstate), then signoff run on each configuration in signoff/
+    make modulate    # the main job: draws the stack (make layout), then the whole circuit puts
+                     # the 16-chip code on the carrier at tt; prints edge_ns, chip_errors,
+                     # power_mw and writes docs/modulate_tt.png, whatever a row says
+    make test        # the tests: unit tests of the measurement code, the drawn stack (make
+                     # layout), the benches' starting state (make opstate), then signoff run on
+                     # each configuration in signoff/
 
-`make help` lists the rest (`make sweep-taper`, the stack's taper sweep; `make opstate-update`, after
-a change in ip/; `make pending`). One bench at one corner: `signoff sim signoff/lira.toml BENCH
+`make help` lists the rest (`make sweep-taper`, `make sweep-bias`, `make crossings`, the recorded
+sweeps; `make layout-png`; `make opstate-update`, after a change in ip/; `make pending`). The tools
+it needs beyond the two above: Magic and KLayout's Python module with the kit (make layout). One bench at one corner: `signoff sim signoff/lira.toml BENCH
 --corner tt`.
 
 Every whole-circuit bench finds its operating point by one path: Newton starts from the commanded

@@ -471,3 +471,20 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   sf_cold, VDDH 3.0 V, ran. The taps' DC paths (budget_tap_dc_path) and the stress row stay open.
 - Run: CI at 8f9fd13 (fresh clone); scratch copies of its ron deck at sf_cold; signoff sim of
   sparam and ron at sf_cold, ss_cold, ff_hot and p1db at sf_cold after the revert.
+
+## The startup bench judged a run that had stopped short
+- Symptom: mismatch sample 1 at tt stopped at 1.1753 us (time step too small, the stacks turning on
+  as VDDL rises) and the bench still printed wrong_states = 0 from the part it had run.
+- Cause: the control loop judged whatever the transient left, without checking its end time.
+- Fix: a run whose last point falls short of its end prints no figures (the row then fails); the
+  steps are capped at 60 ps (70 ps stopped that sample with and without KLU; 60 ps ran it).
+- Run: `signoff sim signoff/lira.toml startup --corner tt --samples 8`, then every corner.
+
+## modulate's first step after the operating point
+- Symptom: in the taper sweep, modulate stopped at its first step (time step too small at 1e-20 to
+  1e-14 s, trouble with node rfin) for xds = 0 at tt and xds = -1 at ss_hot, in both carrier runs.
+- Cause: with the default abstol (1e-12 A) the nanoampere nodes of the first step did not converge.
+- Fix: modulate runs with abstol 1e-10 A (its currents are milliamperes); a scratch copy of each
+  failing deck then ran its first nanosecond (reltol 1e-4 did too, at more cost). A run that stops
+  short now ends the deck with no figures.
+- Run: scratch copies of the sweep's failing modulate decks, 1 ns each.

@@ -2,8 +2,7 @@
 
 The plan's design review (LIRA design review of the plan: its three reviews, findings O1-O5, L1-L5,
 B1-B4) and the second review of the plan (the five cases filed with it), each with the test or run
-that shows where it stands, its figure, and that run. Every figure here is from the schematic (no
-layout is drawn yet), from `signoff run signoff/lira.toml` (the whole configuration, CI at commit 034b6c0,
+that shows where it stands, its figure, and that run. Figures are from the schematic unless a line names the drawn stack, from `signoff run signoff/lira.toml` (the whole configuration, CI at commit 034b6c0,
 and for the review of the first cut CI at commit 6abce58) or from `signoff sim signoff/lira.toml BENCH
 --corner C` where a line says so. The last section holds the review of the first cut (R1-R8) and of
 the plan for the rest (P1-P5).
@@ -32,8 +31,8 @@ the plan for the rest (P1-P5).
 | case | held for the plan? | where it stands | run and figure |
 |---|---|---|---|
 | 1 the lumped branch-line hybrid cannot meet rows 1 and 2 | held: with ideal terminations it lost 2.09 dB off at 1 GHz and missed 180 deg by 51 deg at 0.9 GHz | fixed: a two-winding quadrature hybrid (3.95 nH windings, k 0.95, 1.55 pF at each end) in benches/board.spice | nodal solution during design (docs/design-notes.md); sparam: il_off_db, il_on_db, phase_err_deg met at every corner (table above) |
-| 2 the benches omit the VDDH bond | held | fixed in the benches, open on chip: board.spice has the VDDH (0.25 nH), VDDL (1 nH) and common ground (0.1 nH) bonds in every bench; lira_core has 1.3 nF of VDDH decoupling (cap_cmim, 0.87 mm2); the droop is the configuration's row review_droop (at most 0.3 V), unmet by a hair at tt and listed | modulate in CI at 034b6c0: vddh_droop_v 0.3006 (tt), 0.326 (ff_hot), 0.339 (sf_cold), 0.250 (ss_cold), 0.239 (ss_hot); with 1 nF 0.42 at tt (signoff sim) |
-| 3 gate off-levels ratchet upwards | held (measured: 0.14 and 0.20 V with a 1.2 kohm divider) | improved, still open: a 600 ohm divider keeps each tap's rise to 0.15 V under continuous alternating chips, against the 0.1 V asked; the off-level margin is 1.0 V at 3.3 V, so 0.85 V stays; p1db is not yet run from the shifted levels | blk_drv in CI at 034b6c0: tap1_shift_v 0.150 (tt), 0.157 (ff_hot), tap2_shift_v 0.146 (tt), 0.152 (ff_hot); rows review_tap_shift and review_tap2_shift (at most 0.1 V), listed as unmet |
+| 2 the benches omit the VDDH bond | held | closed: the bonds are in every bench; the droop (row review_droop, at most 0.3 V) is met with B's slower make side (design review R6) and 1.3 nF of decoupling | signoff sim modulate: vddh_droop_v 0.229 (tt), 0.275 (sf_cold, drawn stack); CI at 78a77ed |
+| 3 gate off-levels ratchet upwards | held (measured: 0.14 and 0.20 V with a 1.2 kohm divider) | closed: shunt regulators hold each tap (design review R5); under 0.022 V at every corner under continuous alternating chips; at the start of a code, before the servo settles (0.3 us), modulate's 16 chips see 0.06 V | blk_drv: tap1_shift_v 0.0038 (tt), 0.0045 (ss_cold), 0.0161 (ss_hot), 0.0013 (sf_cold), 0.0044 (ff_hot), tap2_shift_v 0.0055 to 0.0215 (rows review_tap_shift, review_tap2_shift; CI at 78a77ed) |
 | 4 the sequencer has no clock for the 50 ns HIZ delay | held | not built yet: the rule is in the sequencer's pending row (CHIP as a test clock of at most 20 MHz; drop HIZ, change ON one period later, raise HIZ one period after that, at entry too; on exit drop HIZ before ON changes) | none yet |
 | 5 one shared HIZ line floats the stack that should stay biased | held | fixed: lira_bias opens only when HIZ and its own TAP are both high; the ron bench prints the other stack's X during each test; row review_other_x holds it at 2.7 V or more, met at every corner | ron in CI at 6abce58: other_x_min_a_v 3.299 (tt), 2.999 (ss_cold, ss_hot), 3.599 (sf_cold, ff_hot) |
 
@@ -41,16 +40,16 @@ the plan for the rest (P1-P5).
 
 | finding | where it stands | run and figure |
 |---|---|---|
-| R1 operating points fail at the slow corners and under mismatch | closed for every bench and corner run: each whole-circuit bench starts Newton from the commanded state (a nodeset for every node of lira_core, benches/opstate.spice, made by `make opstate` and compared by signoff's rebuilt check); the retry loops are gone (one sourced control file, benches/opstate.ctl); a state that does not hold is an error. Open at its cause: the taps' tracker nodes still have no DC path but leakage (signoff/pending, budget_tap_dc_path); the startup bench carries rshunt 1e12 (1 pA/V) for them; modulate's carrier rises over its first 2 ns | scratch op decks, 5 corners and 10 samples, both states: direct Newton in all 30, about 1 s each (docs/design-notes.md); CI at 6abce58: every run of sparam (5 corners, 10 samples), ron, p1db (both supplies), modulate (both rates) and startup (5 corners, 8 samples) gave its figures; the planted fault was judged and caught |
-| R2 CI took 66 minutes | improved, not closed: CI takes 24.8 minutes on 8 cores (180 core-minutes); sparam and ron take seconds a run (they were 15 to 30 minutes when an operating point needed its later tries); startup takes 7 minutes a run under CI's load, over the 4 minutes a run may take (signoff/pending, budget_startup_time) | CI at 6abce58, runs x mean minutes under CI's load: sparam 15 x 0.11, ron 5 x 0.47, p1db 10 x 3.49, modulate 10 x 4.55, startup 13 x 6.99 (longest 7.97, ff_hot), blk_drv 5 x 1.03, the planted fault's 5 sparam runs 6 s in all |
+| R1 operating points fail at the slow corners and under mismatch | improved, not closed at its cause: every whole-circuit bench starts Newton from the commanded state (benches/opstate.spice, `make opstate`, signoff's rebuilt check); one sourced control file (benches/opstate.ctl); a run that stops short prints no figure (startup, modulate). The taps' tracker nodes still have no DC path (signoff/pending, budget_tap_dc_path): a redesigned tap with a DC path at every node was built and met its block budgets, but the whole circuit then found no operating point at sf_cold, and it was not taken (docs/design-notes.md). The drivers' new regulators have a DC path at every node | CI at 78a77ed (README); sparam and ron at sf_cold, ss_cold, ff_hot by direct Newton after the revert (signoff sim); CI at 8f9fd13 with the redesigned tap: SIGNOFF FAIL (p1db and ron at sf_cold, no operating point) |
+| R2 CI took 66 minutes | closed: CI takes 15.6 minutes on 8 cores, 108 core-minutes of whole-circuit and block runs; the longest run 3.93 minutes (modulate) under CI's load; startup runs in two power-ups (ON_A high and ON_B low in one) with reltol 2e-3 and KLU, 3.4 minutes a run (was 7) | CI at 78a77ed (fresh clone), runs x mean minutes under CI's load: sparam 15 x 0.09, ron 5 x 0.43, p1db 10 x 2.68, modulate 10 x 3.03 (longest 3.93), startup 13 x 3.36 (longest 3.58), blk_drv 5 x 0.82; the planted fault's reruns 12 s; signoff/stack.toml about 1 minute |
 | R3 the main job fails for a new user | closed: `make modulate` finds a Python with NumPy and Matplotlib (or installs Debian's), prints the figures and plots the run whatever a row says | `make modulate` on this commit: see the closing note of the issue |
-| R4 stress beyond the plan | open (issue LIRA 2): no stress row yet; the figures are unchanged | p1db at tt: stress15_vgd1_v 3.18 V (VDDH 3.0 V), 3.40 V (3.6 V) |
-| R5 static power in the off-level dividers | open (issue LIRA 2) | modulate: power_mw 114.0 at tt |
-| R6 the bias edge's costs | open (issue LIRA 2): no sweep yet | modulate: vddh_droop_v 0.3006 V, pulse_v 3.04 V at tt |
+| R4 stress beyond the plan | a row of the project's own, stress (p1db.stress_rf_max_v at most 3.6 V, both supplies, every corner; stress_aim at 3.3 V as a stretch row), measured by tools/stress.py on every device of both stacks and both taps at the 15 dBm step; met at VDDH 3.0 V, missed at 3.6 V on the taps' tracker devices (signoff/pending, lira:spec:stress) | CI at 78a77ed: 3.30 to 3.35 V at VDDH 3.0 V (the drawn stack's device 1), 3.61 to 3.85 V at 3.6 V (lira_tap's XMSFP and XP2F; worst ff_hot) |
+| R5 static power in the off-level dividers | closed: each tap is a shunt regulator (a 120 kohm reference, an NMOS shunt whose gate is coupled to the tap, an OTA servo); the driver draws 1.57 mW between edges at tt (18 mW before); power 83.7 mW at tt against the 90 mW aimed at | signoff sim modulate at tt after the bias change: power_mw 83.70; blk_drv: tap1_shift_v 0.004 (tt) to 0.016 (ss_hot), tap2_shift_v 0.006 to 0.022 |
+| R6 the bias edge's costs | closed: sweep of B's make-side drive (tools/sweep_bias.py, make sweep-bias) against droop, pulse_v, edge_ns, chip_errors and power; chosen 40u/20u (from 300u/200u): B swings in 0.75 to 0.94 ns at tt, VDDH droops 0.23 V (tt), 0.28 V (sf_cold), 0.18 V (ss_hot); edge_ns 1.05 to 1.48 ns; pulse_v hardly moves (it is the stack's own step at X); reason in ip/lira_bias.spice | the choosing sweep's runs (schematic stack): droop 0.301, 0.287, 0.266, 0.232 V at tt for factors 1, 0.5, 0.25, 0.125 of the old widths; sf_cold 0.297, 0.276, 0.277 V at 0.25, 0.125, 0.0625; signoff sim modulate at tt on the drawn stack: vddh_droop_v 0.229 V, edge_ns 1.049 ns; docs/bias-edge.md |
 | R7 row 6 fails at ss_cold | closed: the ron bench's 1 GHz probe drove X against the board's ground, so its Z took the 0.1 nH ground bond in series, which resonates near 1 GHz with the chip's capacitance from VSS (strongest at the slow corners); the probe now returns at VSS, the stack's bottom source and the four-wire reading's other Kelvin point (docs/design-notes.md) | scratch .ac of the ron deck at ss_cold: Z against the board's ground 1.324 + j0.745 ohm at 1 GHz, between X and VSS 0.987 - j0.030 ohm; `signoff sim signoff/lira.toml ron` after the fix: ron_err_a_pct 3.34 (tt), 2.74 (ss_cold), 5.00 (ss_hot), 2.83 (sf_cold), 4.36 (ff_hot) |
-| R8 the drawn stack can change its loss through the netlist | open (issue LIRA 2): no layout yet | none |
-| P1 a stress row on every device at 3.3 V can't pass | open with R4 (issue LIRA 2) | none |
-| P2 a stack drawn before its taper is settled is drawn twice | open (issue LIRA 2) | none |
-| P3 four minutes a run doesn't make 30 minutes of CI | see R2: 180 core-minutes, 24.8 minutes on 8 cores | CI at 6abce58 |
+| R8 the drawn stack can change its loss through the netlist | closed for the units: Magic extracts each finger as a device (1080 of w = 10u), which halves the units' body resistance; layout/units.py joins them into the schematic's 540 ringed units (w = 20u, ng = 2, m = 180) with Magic's junction areas and capacitance; with the model's pre_layout = 1 and no wiring capacitance it reproduces the schematic's blk_stack to five digits. The drawn stack's own figures differ by more than 5%, from its layout (extracted overlap and wiring capacitance), not its units: stack_shunt_kohm 12.81 against 11.05, cx_off_pf 1.31 against 1.15, Ron equal; Lf retuned to 17.5 nH for it | blk_stack at tt, drawn (build/layout/lira_stack_units.spice) against --schematic; sparam phase_err_deg on the drawn stack 5.8 to 6.7 deg over the corners (Lb 2.8 nH, Lf 17.5 nH) |
+| P1 a stress row on every device at 3.3 V can't pass | as planned: the row holds 3.6 V, the 3.3 V aim is a stretch row; see R4 | as R4 |
+| P2 a stack drawn before its taper is settled is drawn twice | closed: lira_stack takes no parameters; its sizes are literals on its device lines, which layout/lira_stack.tcl reads, so a size change redraws; the taper sweep rewrites those literals in its copies and runs with --schematic at every corner (docs/taper.md): xds = -1 stays (xds = 0 puts device 1 at 3.7 to 4.2 V; xds = -2 holds it under 3.05 V, meeting the 3.3 V aim, for about 1 dB of P1dB: 18.1 dBm at ff_hot, VDDH 3.0 V) | make sweep-taper (docs/taper.md) |
+| P3 four minutes a run doesn't make 30 minutes of CI | see R2 | as R2 |
 | P4 the whole circuit with its logic depends on a flow output | open (issue LIRA 3): no sequencer yet | none |
 | P5 a model from the stack's block runs alone can't hold 0.3 dB | open (issue LIRA 3): no model yet | none |
