@@ -49,7 +49,7 @@ the plan for the rest (P1-P5).
 | R7 row 6 fails at ss_cold | closed: the ron bench's 1 GHz probe drove X against the board's ground, so its Z took the 0.1 nH ground bond in series, which resonates near 1 GHz with the chip's capacitance from VSS (strongest at the slow corners); the probe now returns at VSS, the stack's bottom source and the four-wire reading's other Kelvin point (docs/design-notes.md) | scratch .ac of the ron deck at ss_cold: Z against the board's ground 1.324 + j0.745 ohm at 1 GHz, between X and VSS 0.987 - j0.030 ohm; `signoff sim signoff/lira.toml ron` after the fix: ron_err_a_pct 3.34 (tt), 2.74 (ss_cold), 5.00 (ss_hot), 2.83 (sf_cold), 4.36 (ff_hot) |
 | R8 the drawn stack can change its loss through the netlist | closed for the units: Magic extracts each finger as a device (1080 of w = 10u), which halves the units' body resistance; layout/units.py joins them into the schematic's 540 ringed units (w = 20u, ng = 2, m = 180) with Magic's junction areas and capacitance; with the model's pre_layout = 1 and no wiring capacitance it reproduces the schematic's blk_stack to five digits. The drawn stack's own figures differ by more than 5%, from its layout (extracted overlap and wiring capacitance), not its units: stack_shunt_kohm 12.81 against 11.05, cx_off_pf 1.31 against 1.15, Ron equal; Lf retuned to 17.5 nH for it | blk_stack at tt, drawn (build/layout/lira_stack_units.spice) against --schematic; sparam phase_err_deg on the drawn stack 5.8 to 6.7 deg over the corners (Lb 2.8 nH, Lf 17.5 nH) |
 | P1 a stress row on every device at 3.3 V can't pass | as planned: the row holds 3.6 V, the 3.3 V aim is a stretch row; see R4 | as R4 |
-| P2 a stack drawn before its taper is settled is drawn twice | closed: lira_stack takes no parameters; its sizes are literals on its device lines, which layout/lira_stack.tcl reads, so a size change redraws; the taper sweep rewrites those literals in its copies and runs with --schematic at every corner (docs/taper.md): xds = -1 stays (xds = 0 puts device 1 at 3.7 to 4.2 V; xds = -2 holds it under 3.05 V, meeting the 3.3 V aim, for about 1 dB of P1dB: 18.1 dBm at ff_hot, VDDH 3.0 V) | make sweep-taper (docs/taper.md) |
+| P2 a stack drawn before its taper is settled is drawn twice | closed: lira_stack takes no parameters; its sizes are literals on its device lines, which layout/lira_stack.tcl reads, so a size change redraws; the taper sweep rewrites those literals in its copies and runs with --schematic at every corner (docs/taper.md): xds = -1 stays (xds = 0 puts device 1 at 3.7 to 4.2 V; xds = -2 holds it under 3.05 V, meeting the 3.3 V aim, for about 1 dB of P1dB: 18.1 dBm at ff_hot, VDDH 3.0 V) | docs/taper.md, from one run of tools/sweep_taper.py on 2026-12-23 (08:14 to 09:40 UTC) while the working tree changed: each point copied it when it started, so the tt, ss_cold and ss_hot points carry the first cut's driver and tap and the later points the new driver, and the ff_hot points' stress figure failed on a stale node list; three modulate points stopped at their first step, before modulate's abstol fix. Not rerun on the final commit; the choice rests on the stack's own figures there (P1dB and device 1's gate-drain voltage) |
 | P3 four minutes a run doesn't make 30 minutes of CI | see R2 | as R2 |
 | P4 the whole circuit with its logic depends on a flow output | open (issue LIRA 3): no sequencer yet | none |
 | P5 a model from the stack's block runs alone can't hold 0.3 dB | open (issue LIRA 3): no model yet | none |
