@@ -52,19 +52,18 @@ def read_block_run(folder):
     """Figures of one block bench's run folder: its run.log, and its post.log where the bench has a
     post step; a missing run.log, or one in which the simulator found no operating point or stopped
     on its time step, fails."""
-    text = ""
     path = os.path.join(folder, "run.log")
     if not os.path.isfile(path):
         raise SweepError("no run.log in %s" % folder)
     with open(path, errors="replace") as f:
-        for line in f:
-            if any(s in line for s in STOPPED):
-                raise SweepError("the simulator stopped: %s" % line.strip()[:120])
-    for name in ("run.log", "post.log"):
-        path = os.path.join(folder, name)
-        if os.path.isfile(path):
-            with open(path) as f:
-                text += f.read() + "\n"
+        text = f.read()
+    for line in text.splitlines():
+        if any(s in line for s in STOPPED):
+            raise SweepError("the simulator stopped: %s" % line.strip()[:120])
+    post = os.path.join(folder, "post.log")
+    if os.path.isfile(post):
+        with open(post) as f:
+            text += "\n" + f.read()
     return parse_figures(text, folder)
 
 

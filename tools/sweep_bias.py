@@ -97,5 +97,6 @@ def main(argv=None):
                         "Bias edge sweep of lira_bias (drawn stack, the other cells on the schematic)",
                         intro, table(rows), rows)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -206,5 +206,6 @@ def write_report(path, generator, title, intro, body, rows):
     print(body)
     return 1 if any("failed" in r for r in rows) else 0
 
+
 if __name__ == "__main__":
     sys.exit(main())
