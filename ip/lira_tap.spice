@@ -64,6 +64,15 @@ XMW2 WX X VDDH WX sg13_hv_pmos w=1u l=0.45u ng=1
 * ties GP1 to ENB = 0, on the pull-down's side)
 XMT1 GP1 VDDH X WX sg13_hv_pmos w=1u l=0.45u ng=1
 XMT2 GP1 X ENB WX sg13_hv_pmos w=1u l=0.45u ng=1
+* CBT: GP1 rides with X at RF. MT2 alone let GP1 lag X's peaks by 0.3 V (ff_hot, VDDH 3.6 V, 15 dBm),
+* enough for P1 to pump A1F from its 2.23 V bias to 3.27 V mean (3.84 V peak, past stage 2's 3.6 V);
+* 15 fF (3.1 um square of MIM, next to GP1's 40 fF of gate) keeps GP1 within 0.1 V of X's peak
+* and its trough above VDDH - 0.6 V: A1F 2.57 V mean. 30 fF pulled GP1's trough to 2.6 V and put
+* 3.47 V on P1S; the trackers still set GP1's DC level (design notes, "Test tap": third attempt).
+* Its plus pin (the model's 55 mohm series R) is at X: on GP1, which the trackers hold by leakage
+* at DC, that R made an 18 S pair of nearly floating nodes and the core's operating point failed
+* at sf_cold and ss_cold
+XCBT X GP1 cap_cmim w=3.1u l=3.1u
 * MDP (diode from X) through MSP: GP1 never more than a threshold below X, for the dead zone of
 * MT1/MT2 around X = VDDH; MSP's gate is GN1F (at most A1 when off, VDDH when on: open)
 XMDP MP MP X WX sg13_hv_pmos w=1u l=0.45u ng=1
@@ -82,8 +91,14 @@ XND PDM EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * static; a small resistor keeps the gate on its rail against the A1 ripple)
 XRN2F EN GN2F VSS rppd w=0.5u l=3.6u
 XRP2F ENB GP2F VSS rppd w=0.5u l=3.6u
+* RP2Fd, RP2Sd: the stage-2 PMOS gates sit 2% below ENB when off (2 kohm over 100 kohm), so that
+* |Vgs| with the pin at 0 V stays 70 mV under VDDH (3.60 V plus the gates' ripple before, at
+* VDDH 3.6 V); with a pin at VDDH (the other stack's leakage test) the 72 mV opens P2 to 2.9 nA at
+* ff_hot (0.8 nA at the rail). 36 uA each at VDDH 3.6 V while off; nothing when on (ENB = 0)
+XRP2Fd GP2F VSS VSS rppd w=0.5u l=192u
 XRN2S EN GN2S VSS rppd w=0.5u l=3.6u
 XRP2S ENB GP2S VSS rppd w=0.5u l=3.6u
+XRP2Sd GP2S VSS VSS rppd w=0.5u l=192u
 * ---------------- A1 bias: VB = 0.62 VDDH (38 k / 62 k) off; NVB grounds it on, so that in the
 * on state A1 draws nothing at X near 0 V (no sense error) and VDDH / 500 kohm at X = VDDH
 XRTOP VDDH VB VSS rppd w=0.5u l=72.8u

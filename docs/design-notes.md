@@ -488,3 +488,34 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   failing deck then ran its first nanosecond (reltol 1e-4 did too, at more cost). A run that stops
   short now ends the deck with no figures.
 - Run: scratch copies of the sweep's failing modulate decks, 1 ns each.
+
+## The stress row at VDDH 3.6 V: the third attempt (lira_tap)
+- Symptom: p1db's stress row at VDDH 3.6 V read 3.61 to 3.85 V (CI at commit 78a77ed), on lira_tap:
+  XMSFP (gate EN = 0) carried GN1F up to 3.85 V at ff_hot; stage 2 saw A1F at 3.8 V; P2F and P2S,
+  gates at VDDH with their pins at 0 V, 3.60 V plus ripple.
+- Cause: P1F pumped A1F from its 2.23 V bias to 3.27 V mean: its gate GP1, held at max(VDDH, X) by
+  the trackers MT1 and MT2 alone, lagged X's peaks by 0.3 V, so P1F conducted into A1F at each peak
+  (a scratch deck of the tap alone, the devices removed one at a time: only without P1F did A1F stay
+  at its bias).
+- Fix: a 15 fF MIM (XCBT) from X to GP1, so GP1 rides with X (A1F 2.57 V mean, ff_hot, tap alone);
+  P2F's and P2S's gates 2% below ENB when off (2 kohm over 100 kohm). The row is met at every corner
+  at 3.6 V: 3.556 to 3.582 V, now on the drawn stack's device 1 (the taps' worst 3.53 V); 3.302 V at
+  3.0 V, ff_hot. Power at tt 84.29 mW (83.85 before). Details and the variants tried:
+  docs/notes-tap.md, "Third attempt at the stress row".
+- Runs: scratch decks (tap alone, 200 ns); `signoff sim signoff/lira.toml p1db --corner C --at
+  vdd=3.6` at the five corners, p1db at ff_hot and 3.0 V, sparam and ron at ss_cold and sf_cold,
+  modulate and blk_tap (every corner).
+
+## A capacitor's series resistor on a tracker-held node stopped the operating point
+- Symptom: with XCBT's plus pin on GP1, p1db (VDDH 3.6 V) and ron at sf_cold and ss_cold, and sparam
+  at sf_cold, found no operating point (Newton from the nodesets, dynamic and true gmin stepping,
+  source stepping, then 'Transient op failed').
+- Cause: the kit's cap_cmim puts 55 mohm between its plus pin and the capacitor. At DC GP1 is held
+  by the trackers' leakage alone (femtosiemens at -40 C; budget_tap_dc_path), so GP1 and the
+  model's internal node made a pair joined by 18 S and held to everything else by next to nothing: a
+  nearly singular matrix. On a scratch copy of ron's deck at sf_cold (op only): the capacitor removed,
+  Newton converged; the stage-2 dividers removed instead, it did not.
+- Fix: the plus pin at X, which the board holds at DC: the same copy converged directly (2 s), and
+  p1db, ron and sparam then ran at both cold corners.
+- Runs: copies of ron's deck at sf_cold (build/t3_ron_sf, scratch); signoff sim of p1db, ron and
+  sparam at ss_cold and sf_cold after the fix.

@@ -38,19 +38,20 @@ Ports unchanged: `.subckt lira_tap X S FORCE SENSEP SENSEN EN ENB VDDH GND`.
 
 | figure | tt | ff_hot | ss_cold | limit |
 |---|---|---|---|---|
-| tap_cx_off_pf | 0.0325 | 0.0317 | 0.0325 | 0.1 |
-| tap_leak_off_ua | 0.0085 | **2.46** | 0.0022 | about 1 |
-| tap_leak_force0_ua / forcevdd_ua | 0.0085 / 0.0085 | 2.46 / 2.46 | 0.0022 / 0.0022 | |
-| tap_leak_xpos_ua (X >= 0 V only) | 0.0085 | 0.029 | 0.0022 | |
+| tap_cx_off_pf | 0.0373 | 0.0359 | 0.0378 | 0.1 |
+| tap_leak_off_ua | 0.0084 | **2.46** | 0.0003 | about 1 |
+| tap_leak_xpos_ua (X >= 0 V only) | 0.0007 | 0.013 | 0.0003 | |
 | tap_r_force_ohm | 68.5 | 81.7 | 64.3 | 100 |
 | tap_r_sense_ohm (larger of the two) | 735 | 896 | 634 | a few kohm |
 | tap_r_sensep_ohm / sensen_ohm | 735 / 141 | 896 / 170 | 634 / 123 | |
-| tap_pass_err_v | 0.045 | 0.047 | 0.047 | 0.1 |
-| tap_stress_v (every device) | **3.361** | **3.658** | 3.146 | 3.3 |
-| tap_stress_xside_v (stage 1 and trackers) | 3.227 | 3.279 | 3.146 | 3.3 |
-| tap_rshunt_off_kohm (Re 1/Y at X, 1 GHz) | 77.8 | 79.8 | 78.8 | (no row; B1 wants taps and stack above 6 kohm) |
+| tap_pass_err_v | 0.045 | 0.048 | 0.048 | 0.1 |
+| tap_stress_v (every device) | **3.365** | **3.662** | 3.231 | 3.3 |
+| tap_stress_xside_v (stage 1 and trackers) | 3.223 | 3.298 | 3.231 | 3.3 |
+| tap_rshunt_off_kohm (Re 1/Y at X, 1 GHz) | 110.3 | 112.3 | 117.0 | (no row; B1 wants taps and stack above 6 kohm) |
 
-Each run takes about 7 s on one core.
+`signoff sim signoff/lira.toml blk_tap --corner C` on the tap with CBT and the stage-2 dividers (the
+third attempt at the stress row, below); ss_hot: force path 202 ohm, leak 1.41 uA; sf_cold:
+tap_stress_v 3.665 V. Each run takes about 7 s on one core.
 
 ### Unmet, and why
 
@@ -62,15 +63,44 @@ Each run takes about 7 s on one core.
   X + 0.15 V against the clamp MD, and N1F is 10 times wider than MD. A wider MD did not help: 2.40 and
   2.61 uA at 8 and 16 um, against 2.36 uA at 4 um. X = -0.5 V is the 18 dBm trough at VDDH 3.0 V; at ff_hot (VDDH 3.6 V) the
   trough is 0.0 V, where the tap draws nanoamps. Any 40 um NMOS at X has the junction part.
-- tap_stress_v: at tt 3.361 V and at ff_hot 3.658 V. Both come from stage 2, whose gates sit at a rail
-  while the pin (FORCE, SENSEP) is at the other rail: |Vgs| of P2F with FORCE = 0 and of N2F with
-  FORCE = VDDH is VDDH itself, plus 0.06 V of RF ripple from A1 onto the gate. The next pair is
-  P2S with SENSEP = 0. Any device gated
-  across the supply has this, and at ff_hot the supply alone is 3.6 V. The devices that take the RF
-  (stage 1 and its trackers) stay under 3.3 V and are printed as tap_stress_xside_v: 3.23 V (tt),
-  3.28 V (ff_hot). At ff_hot the largest is X - A1S, the sense path's stage 1; margin there is thin.
-  Getting stage 2 under 3.3 V with a pin at either rail would need its gates to track max(A1, pin)
-  and min(A1, pin), four more trackers per path.
+- tap_stress_v: 3.365 V at tt, 3.662 V at ff_hot, 3.665 V at sf_cold. The bench's window is 5 ns of
+  RF with FORCE at 0 V (instance xo0) and at VDDH (xov). The largest is N2F in xov: its gate at EN = 0,
+  its source at FORCE = VDDH, plus the RF ripple. That state (a pin held at VDDH while RF is on X)
+  is not one the product is used in: RF only comes in normal mode, where the pins are not driven.
+  The whole circuit's stress row (p1db, pins through 10 Mohm and their pads) sees the taps at 3.53 V
+  at most at VDDH 3.6 V. The devices that take the RF (stage 1 and its trackers) stay under 3.35 V and are
+  printed as tap_stress_xside_v: 3.22 V (tt), 3.30 V (ff_hot), 3.35 V (sf_cold).
+
+## Third attempt at the stress row: GP1 bootstrapped, stage-2 PMOS gates 2% below VDDH
+
+The whole circuit's stress row read 3.61 to 3.85 V at VDDH 3.6 V (p1db, CI at commit 78a77ed), all of
+it on this tap. A scratch deck of the tap alone (X = VDDH + 2.5 V sin at 1 GHz, the pins through
+10 Mohm and 0.26 pF, 200 ns, ff_hot at 3.6 V; the last 10 ns) gave the same picture: A1F at 3.23 V
+mean against its 2.23 V bias, so XMSFP (gate EN = 0, GN1F up to A1F) reached 3.69 V and stage 2
+3.65 V; P2S and P2F, gates at VDDH with the pin at 0 V, 3.60 V.
+- The pump is P1F. With P1F removed A1F sat at 2.26 V. Removing MA, ME, MSFP or MUPF did not lower it.
+  GP1, held at max(VDDH, X) by MT1 and MT2 alone, lagged X's peaks by 0.3 V, so P1F conducted
+  from X into A1F at each peak.
+- MT2 4 um instead of 1 um: A1F 3.21 V; no use. A capacitor from X to GP1: 30 fF gave A1F 2.26 V, but
+  GP1 then fell to 2.6 V at X's troughs (3.47 V on P1S); 15 fF gave A1F 2.49 V, GP1 3.04 to 6.03 V,
+  every device of the tap under 3.39 V except stage 2's PMOS. Taken as a 3.1 um square of MIM (XCBT).
+- P2F and P2S: their gates are now 2 kohm from ENB and 100 kohm to VSS (2% below VDDH when off;
+  0 V when on). With a pin at VDDH (the other stack's leakage test) that opens P2 to 2.9 nA at
+  ff_hot, 0.8 nA at the rail before. Each divider draws 36 uA at 3.6 V while off: modulate's power at
+  tt 84.29 mW (83.85 before).
+- In the whole circuit the stress row is then met at every corner at VDDH 3.6 V: 3.564 V (tt), 3.578
+  (ss_cold), 3.582 (ss_hot), 3.563 (sf_cold), 3.556 (ff_hot), all on the drawn stack's device 1
+  (|Vgd|); the taps' worst is P2F at 3.53 V. At 3.0 V, ff_hot: 3.302 V (p1db_18 18.51 dBm). Runs:
+  `signoff sim signoff/lira.toml p1db --corner C --at vdd=3.6`.
+- The MIM's model puts 55 mohm in series with its plus pin. With that pin on GP1, whose trackers hold
+  it by leakage alone at DC, the core's operating point failed at sf_cold and ss_cold (p1db, ron,
+  sparam: Newton from the nodesets, then gmin and source stepping; a copy of ron's deck with the
+  capacitor removed converged, with the dividers removed it did not). GP1 and the internal node
+  formed a pair joined by 18 S and held to the rest by femtosiemens. With the plus pin at X, which the
+  board holds, the same copy converged directly in 2 s, and sparam, ron and p1db ran at both
+  cold corners. The redesigned tap of the second attempt may have failed the same way: its first
+  warning named an internal node of an rppd on the A1S feed (docs/design-notes.md, Test tap); that
+  was not rerun.
 
 ## Failures met on the way (symptom, cause, fix, run)
 
