@@ -56,9 +56,9 @@ alterparam cph=1
 reset
 tran 5p $&tstop 0 10p
 * a run that stopped short gives no figure (never a partial one): the post step then finds no file
-let tl = vecmax(time)
-if tl < tstop - 1e-12
-  echo "run 1 stopped at $&tl s of $&tstop s: no figures"
+let tran_end = tstop
+source benches/tranend.ctl
+if tran_short
   quit 1
 end
 wrdata modulate_1.txt v(RFOUT)
@@ -103,9 +103,9 @@ echo "tap2_shift_v = $&d2"
 alterparam cph=-1
 reset
 tran 5p $&tstop 0 10p
-let tl = vecmax(time)
-if tl < tstop - 1e-12
-  echo "run 2 stopped at $&tl s of $&tstop s: no figures"
+let tran_end = tstop
+source benches/tranend.ctl
+if tran_short
   quit 1
 end
 wrdata modulate_2.txt v(RFOUT)

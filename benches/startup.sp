@@ -66,9 +66,9 @@ foreach r 1 2
     reset
     tran 10n $&tend 0 60p
     * a run that stopped short judged only its first part: no figure then (never a partial 0)
-    let tl = vecmax(time)
-    if tl < tend - 1e-9
-      echo "run $r stopped at $&tl s of $&tend s"
+    let tran_end = tend
+    source benches/tranend.ctl
+    if tran_short
       set stopped = 1
     end
     linearize v(cmda) v(cmdb) v(VDDH_S) v(VDDL_S) v(VSS) v(xc.ona) v(xc.onb) v(xc.hizh) v(xc.tpa) v(xc.tpb)
