@@ -1,7 +1,11 @@
 blk_bias: lira_bias block bench (25 MHz switching into Lf and a stack model; R_out, Re Z(B), open-state leakage)
 * xm: ON toggles at 25 MHz (period 40 ns, first edge at 5 ns); B drives Lf (11 nH, series R = w*L/30 at
-*     1 GHz = 2.304 ohm) to X; X has 2.4 pF to GND and a stack switch model (sg13_hv_nmos 3000u/0.45u,
-*     X to GND) whose gate follows ON (its own source, 10 ohm, so its 7 pF gate moves in about 0.1 ns).
+*     1 GHz = 2.304 ohm) to X; X has 2.4 pF to GND and a stack switch model (X to GND) that follows ON:
+*     a conductance rising linearly with its control above a 0.7 V threshold, like a MOS in triode, to
+*     1/1.2 ohm (lira_stack's Ron) at VDDH, and 1/180 kohm off (the stack's R_ds chain). Not one hv
+*     NMOS: a single device takes all of VDDH as Vds, where the kit's PSP charges have a pole (drain
+*     transcapacitance to +-4 nF at Vgs 1.45 V, Vds 3.08 V, ss 125 C) that stopped the run at ss_hot.
+* Every cell starts Newton at its commanded state (bst below: nodesets on its driven nodes).
 * xu: as xm with nothing on B (the cell's own power: Cb, gates, predriver).
 * Static instances, inputs held: xr1 ON = 0 (B driven to VDDH), xr0 ON = 1 (B driven to GND),
 *     xrh ON = 0 with HIZ = 1 and TAP = 0 (the stack not under test: must stay driven), and the open
@@ -9,6 +13,18 @@ blk_bias: lira_bias block bench (25 MHz switching into Lf and a stack model; R_o
 * Every input is driven through 50 ohm from a {vdd}-level source with 0.1 ns edges.
 .param tp=40n tr=0.1n
 .param rlf={2*3.14159265*1e9*11e-9/30}
+.param ron_sw=1.2 roff_sw=180k vt_sw=0.7
+.param ksw={0.05/(ron_sw*(vdd - vt_sw))}
+* lira_bias started at its commanded state: st_on = ON, st_open = 1 for HIZ = TAP = 1 (then ON = 0).
+* The NAND stacks' inner nodes (x1 to x5) are left to Newton: in some states they are held by leakage only.
+.subckt bst on onb hz hzb tp tpb b vh st_on=0 st_open=0
+x on onb hz hzb tp tpb b vh 0 lira_bias
+.nodeset v(x.openb)={vdd*(1-st_open)} v(x.pn)={vdd*max(st_on,st_open)} v(x.p1)={vdd*(1-max(st_on,st_open))}
+.nodeset v(x.pg)={vdd*max(st_on,st_open)} v(x.pgl)={vdd*(1-max(st_on,st_open))} v(x.pgh)={vdd*max(st_on,st_open)}
+.nodeset v(x.nn)={vdd*(1-st_on*(1-st_open))} v(x.n1)={vdd*st_on*(1-st_open)} v(x.n2)={vdd*(1-st_on*(1-st_open))}
+.nodeset v(x.ng)={vdd*st_on*(1-st_open)} v(x.s3)={vdd*(1-st_on*(1-st_open))} v(x.s4)={vdd*st_on*(1-st_open)}
+.nodeset v(x.ngl)={vdd*(1-st_on*(1-st_open))}
+.ends bst
 * --- switching instance
 vhm vhm 0 {vdd}
 von son 0 pulse(0 {vdd} 5n {tr} {tr} {tp/2-tr} {tp})
@@ -19,16 +35,15 @@ rhz 0 hz 50
 rhzb vhm hzb 50
 rtp 0 tpm 50
 rtpb vhm tpmb 50
-xm on onb hz hzb tpm tpmb b vhm 0 lira_bias
+xm on onb hz hzb tpm tpmb b vhm bst st_on=0
 lf b lfm 11n
 rlf lfm x {rlf}
 cx x 0 2.4p
-vsw ssw 0 pulse(0 {vdd} 5n {tr} {tr} {tp/2-tr} {tp})
-rsw ssw gsw 10
-xsw x gsw 0 0 sg13_hv_nmos w=3000u l=0.45u ng=300
+vsw gsw 0 pulse(0 {vdd} 5n {tr} {tr} {tp/2-tr} {tp})
+bsw x 0 i = v(x)*({1/roff_sw} + {ksw}*ln(1 + exp((v(gsw) - {vt_sw})/0.05)))
 * the same switching with B unloaded (Cb alone): the cell's own share of the power
 vhu vhu 0 {vdd}
-xu on onb hz hzb tpm tpmb bu vhu 0 lira_bias
+xu on onb hz hzb tpm tpmb bu vhu bst st_on=0
 * --- static instances on their own supply
 vhs vhs 0 {vdd}
 r1a 0 r1on 50
@@ -37,7 +52,7 @@ r1c 0 r1hz 50
 r1d vhs r1hzb 50
 r1e 0 r1tp 50
 r1f vhs r1tpb 50
-xr1 r1on r1onb r1hz r1hzb r1tp r1tpb br1 vhs 0 lira_bias
+xr1 r1on r1onb r1hz r1hzb r1tp r1tpb br1 vhs bst st_on=0
 ir1 0 br1 dc 0 ac 1
 r0a vhs r0on 50
 r0b 0 r0onb 50
@@ -45,7 +60,7 @@ r0c 0 r0hz 50
 r0d vhs r0hzb 50
 r0e 0 r0tp 50
 r0f vhs r0tpb 50
-xr0 r0on r0onb r0hz r0hzb r0tp r0tpb br0 vhs 0 lira_bias
+xr0 r0on r0onb r0hz r0hzb r0tp r0tpb br0 vhs bst st_on=1
 ir0 0 br0 dc 0 ac 1
 rha 0 rhon 50
 rhb vhs rhonb 50
@@ -53,7 +68,7 @@ rhc vhs rhhz 50
 rhd 0 rhhzb 50
 rhe 0 rhtp 50
 rhf vhs rhtpb 50
-xrh rhon rhonb rhhz rhhzb rhtp rhtpb brh vhs 0 lira_bias
+xrh rhon rhonb rhhz rhhzb rhtp rhtpb brh vhs bst st_on=0
 irh 0 brh dc 0 ac 1
 * open state: ON = 0, HIZ = TAP = 1, B held by a source
 .subckt opn b vh
@@ -63,7 +78,7 @@ rc vh hz 50
 rd 0 hzb 50
 re vh tp 50
 rf 0 tpb 50
-x on onb hz hzb tp tpb b vh 0 lira_bias
+x on onb hz hzb tp tpb b vh bst st_open=1
 .ends opn
 vz0 bz0 0 0
 xz0 bz0 vhs opn

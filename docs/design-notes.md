@@ -519,3 +519,45 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   p1db, ron and sparam then ran at both cold corners.
 - Runs: copies of ron's deck at sf_cold (build/t3_ron_sf, scratch); signoff sim of p1db, ron and
   sparam at ss_cold and sf_cold after the fix.
+
+## blk_bias found no operating point at the cold crossing and stopped on its switch model when hot
+- Symptom: blk_bias at the crossing x_ss_cold_3v6 (ss, -40 C, VDDH 3.6 V): dynamic and true gmin
+  stepping, source stepping and the transient op all failed ('Transient op failed, timestep too
+  small', trouble with node xm.pgh); at ss_cold the same (trouble with node on). At x_ss_bcs and at
+  ss_hot (ss, 125 C, VDDH 3.0 V) the transient stopped at 5.046 ns: 'Timestep too small ... trouble
+  with node "gsw"', the gate of the bench's stack switch. Only the .ac figures were printed.
+- Cause, operating point: the bench had no nodesets, so each of its nine lira_bias instances started
+  Newton with every node at 0 V. Each instance alone converged only by gmin stepping (direct Newton
+  failed for all but xr0 and xrh); together every homotopy failed at the slow cold corners. The cell
+  has no latch (with its inputs held, the interlock loop is broken by ON or openb), but its NAND
+  stacks' inner nodes (x1 to x5) are held in some states by leakage alone, femtoamperes at -40 C,
+  and the kit's PSP devices (OSDI) put no gmin across their junctions: in the failed iterations
+  x2, x3 and x4 sat at -0.6 to -1.9 V. With nodesets on every driven node from the commanded state the
+  whole deck converged by direct Newton (scratch op, build/scr/c1); rshunt 1e12 alone got no further
+  than source stepping.
+- Cause, time step: the switch model was one sg13_hv_nmos 3000u/0.45u with all of VDDH across it,
+  its gate stepped by a 0.1 ns pulse through 10 ohm. At Vds near 3 V and above, the kit's hv PSP
+  drain charge has a pole in Vgs: dQd/dVg (.ac of the device alone) rose to +4 nF at Vgs 1.450 V and
+  jumped to 88 pF at 1.452 V (Vds 3.08 V, ss, 125 C; at Vds 3.6 V the pole sits at Vgs 0.73 V; none
+  below 2.5 V), against about 5 pF of gate. The trapezoidal step through it could not converge. The
+  device alone (its gate pulse, Lf, 2.4 pF at X, B held at VDDH) stopped at 5.047 ns at ss 125 C
+  and ran at ss 27 C, tt and ff, with gear, or with a 1 ns gate edge. lira_stack never puts VDDH
+  across one device (three in series, DC shares 1:2:3).
+- Fix (bench only, ip/ unchanged): benches/blk_bias.sp wraps the cell in `bst` (ON = st_on, open when
+  st_open = 1), whose nodesets start pn, p1, pg, pgl, pgh, nn, n1, n2, ng, s3, s4, ngl and openb at
+  the commanded state (the stacks' inner nodes are left to Newton); every instance uses it. The
+  switch is a conductance from X to GND that rises linearly with its control above 0.7 V, like a MOS
+  in triode, to 1/1.2 ohm (lira_stack's Ron) at VDDH, with 180 kohm off (the stack's R_ds chain),
+  driven by the same 0.1 ns pulse. Every operating point of the seven runs (tran and the three .ac)
+  now converges by direct Newton, no stepping.
+- Figures (before, after): Cb, R_out, Re Z(B), R_out*Cb, the ring limit and the open-state currents
+  come from the static instances and did not move where they ran before; the switching figures move
+  with the switch (Ron 1.2 ohm against about 0.5 ohm): bias_power_mw 27.97 -> 28.95 (tt), 33.51 ->
+  34.79 (ff_hot), 31.31 -> 32.12 (sf_cold); bias_b_min_v -1.18 -> -1.20 (tt), -1.40 -> -1.45
+  (ff_hot), -0.73 -> -0.76 (sf_cold). New at ss_cold, ss_hot, x_ss_cold_3v6, x_ss_bcs: Re Z(B)
+  0.736, 0.931, 0.697, 0.971 ohm; Cb 65.3, 65.6, 65.3, 55.6 pF; R_out*Cb 0.053, 0.071, 0.049,
+  0.060 ns; open leakage within the rails 0.0000005, 0.131, 0.0000027, 0.131 uA.
+- Runs: signoff sim signoff/crossings/crossings.toml blk_bias --corner x_ss_cold_3v6 and x_ss_bcs, and
+  signoff sim signoff/lira.toml blk_bias at tt, ss_cold, ss_hot, sf_cold, ff_hot, before (HEAD c1c8ef6;
+  sf_cold from a scratch copy of its deck) and after; scratch decks build/scr/c1 (op per instance,
+  nodesets, rshunt), build/scr/c2 (the switch alone, corners and edges; .ac of its charges).
