@@ -32,7 +32,14 @@ Run b (VDDL first, VDDH held at 0 V for 1 us): the commanded state at every samp
 edge is excused (the delay budget). A check of the checker: the same cell with its hold removed
 gives ls_wrong_states_a = 176 at tt (build run, not kept).
 
-### blk_bias (lira_bias, ON at 25 MHz, B into Lf 11 nH + 2.304 ohm, X with 2.4 pF and the 3000u switch)
+### blk_bias (lira_bias, ON at 25 MHz, B into Lf 11 nH + 2.304 ohm, X with 2.4 pF and a stack switch)
+
+The table below is the first cut's (the bench's switch then one 3000u hv NMOS; the make side before
+design review R6 set it to 40u/20u). At commit 584d167 (the switch a conductance of 1.2 ohm on,
+180 kohm off; every instance started at its commanded state; `signoff sim signoff/lira.toml blk_bias
+--corner C`): bias_b_min_v -1.198 V (tt), -1.838 (ss_hot), -1.453 (ff_hot); bias_power_mw 28.95,
+26.36, 34.79 (unloaded 23.15, 20.05, 26.60); Re Z(B), Cb and R_out*Cb as in the table. B's ring below
+ground is open (signoff/pending, budget_bias_ring).
 
 | figure | tt | ss_hot | ff_hot |
 |---|---|---|---|
