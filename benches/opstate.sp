@@ -2,12 +2,13 @@ LIRA opstate: the core's DC state in each commanded state, from which benches/op
 * Run by `make opstate` at tt (signoff sim signoff/lira.toml opstate --corner tt); no row reads it.
 * It prints stack A's X in each state at the corner's supplies (x_state0_v, x_state1_v).
 * Normal mode (HIZ, TAP_A, TAP_B low), stacks off (op_on = 0) and on (op_on = 1), each at the
-* corner's supplies and again at VDDH 3.0 V, VDDL 1.32 V, so that tools/opstate.py can write each
-* node as a*VDDH + b*VDDL in each state. Every node voltage is written (wrdata all).
+* corner's supplies and again at VDDH 3.0 V and 3.6 V with VDDL 1.32 V (three points not on one line),
+* so that tools/opstate.py can write each node as a*VDDH + b*VDDL + c in each state. Every node
+* voltage is written (wrdata all).
 .include benches/board.spice
 .include ip/lira_core.spice
 .param op_on=0 pt=0
-.param vdh={pt == 1 ? 3.0 : vdd} vdl={pt == 1 ? 1.32 : vddl}
+.param vdh={pt == 1 ? 3.0 : (pt == 2 ? 3.6 : vdd)} vdl={pt == 0 ? vddl : 1.32}
 Vrf src 0 dc 0
 Rs src RFIN 50
 RL RFOUT 0 50
@@ -39,6 +40,10 @@ foreach st 0 1
   reset
   op
   wrdata opstate_{$st}_b.txt all
+  alterparam pt=2
+  reset
+  op
+  wrdata opstate_{$st}_c.txt all
 end
 .endc
 .end

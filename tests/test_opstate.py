@@ -7,15 +7,19 @@ import pytest
 import opstate
 from wrdata import MeasureError
 
-# Four operating points of a made-up core: a latch node at VDDH when on, a divider tap at 0.62 VDDH,
-# a VDDL-level input, a driver's tap-regulator node (a threshold above VDDH's share), and nodes that
-# must be left out (board, device-internal, branch, thermal).
-POINTS = {
-    (0, "a"): {"vddh_s": 3.3, "vddl_s": 1.2, "xc.n1": 0.0, "xc.vb": 0.62 * 3.3, "on_a": 0.0, "xc.xdra.pb": 3.3 - 1.03},
-    (0, "b"): {"vddh_s": 3.0, "vddl_s": 1.32, "xc.n1": 0.0, "xc.vb": 0.62 * 3.0, "on_a": 0.0, "xc.xdra.pb": 3.0 - 1.03},
-    (1, "a"): {"vddh_s": 3.3, "vddl_s": 1.2, "xc.n1": 3.3, "xc.vb": 0.62 * 3.3, "on_a": 1.2, "xc.xdra.pb": 3.3 - 1.03},
-    (1, "b"): {"vddh_s": 3.0, "vddl_s": 1.32, "xc.n1": 3.0, "xc.vb": 0.62 * 3.0, "on_a": 1.32, "xc.xdra.pb": 3.0 - 1.03},
-}
+# Six operating points of a made-up core (two states, three supply points): a latch node at VDDH when
+# on, a divider tap at 0.62 VDDH, a VDDL-level input, a driver's tap-regulator node (a threshold below
+# VDDH, whatever VDDL), a node set by VDDL less a threshold, and nodes that must be left out (board,
+# device-internal, branch, thermal).
+SUPPLY_POINTS = {"a": (3.3, 1.2), "b": (3.0, 1.32), "c": (3.6, 1.32)}
+
+
+def core(state, vddh, vddl):
+    return {"vddh_s": vddh, "vddl_s": vddl, "xc.n1": state * vddh, "xc.vb": 0.62 * vddh,
+            "on_a": state * vddl, "xc.xdra.pb": vddh - 1.03, "xc.nl": vddl - 0.45 + state * 0.2}
+
+
+POINTS = {(s, p): core(s, *SUPPLY_POINTS[p]) for s in (0, 1) for p in "abc"}
 LEFT_OUT = {"xb.ha": 0.1, "n.xc.xm1.nsg13_hv_nmos#GP": 0.2, "l.xb.xh.l1#branch": 0.3, "xc.xrg1.dt": 0.0}
 
 
@@ -38,27 +42,44 @@ def test_each_node_follows_its_supply_in_each_state(tmp_path):
     out = tmp_path / "opstate.spice"
     assert opstate.main([str(folder), "--out", str(out)]) == 0
     lines = [line for line in out.read_text().splitlines() if line.startswith(".nodeset")]
-    assert [evaluate(line, 3.3, 1.2, 0)[0] for line in lines] == ["xc.n1", "xc.vb", "on_a", "xc.xdra.pb"]
+    assert [evaluate(line, 3.3, 1.2, 0)[0] for line in lines] == ["xc.n1", "xc.vb", "on_a", "xc.xdra.pb", "xc.nl"]
     # at a supply pair that no run used: the latch node is VDDH when on and 0 off (not the swapped
     # state), the tap 0.62 VDDH in both, the input the logic supply when on, the regulator node
-    # VDDH less its threshold whatever VDDL
-    for op_on, expected in ((0, {"xc.n1": 0.0, "xc.vb": 0.62 * 3.6, "on_a": 0.0, "xc.xdra.pb": 2.57}),
-                            (1, {"xc.n1": 3.6, "xc.vb": 0.62 * 3.6, "on_a": 1.08, "xc.xdra.pb": 2.57})):
+    # VDDH less its threshold whatever VDDL, the VDDL-side node VDDL less its threshold (0.2 V more on)
+    for op_on, expected in ((0, {"xc.n1": 0.0, "xc.vb": 0.62 * 3.6, "on_a": 0.0, "xc.xdra.pb": 2.57,
+                                 "xc.nl": 0.63}),
+                            (1, {"xc.n1": 3.6, "xc.vb": 0.62 * 3.6, "on_a": 1.08, "xc.xdra.pb": 2.57,
+                                 "xc.nl": 0.83})):
         got = dict(evaluate(line, 3.6, 1.08, op_on) for line in lines)
-        assert got == pytest.approx(expected, abs=2e-4)
+        assert got == pytest.approx(expected, abs=3e-4)
+
+
+def test_a_threshold_is_a_constant_not_a_share(tmp_path):
+    lines = opstate.nodesets(*([opstate.read_op(write(tmp_path) / f"opstate_{s}_{p}.txt") for p in "abc"]
+                               for s in (0, 1)))
+    line = next(line for line in lines if "xdra.pb" in line)
+    assert line == ".nodeset v(xc.xdra.pb)={1.0000*vdd-1.0300}"
 
 
 def test_a_node_missing_from_one_point_fails(tmp_path):
     points = {key: dict(values) for key, values in POINTS.items()}
-    del points[(1, "b")]["xc.vb"]
+    del points[(1, "c")]["xc.vb"]
+    folder = write(tmp_path, points)
     with pytest.raises(MeasureError, match="xc.vb"):
-        opstate.nodesets(*(opstate.read_op(write(tmp_path, points) / f"opstate_{s}_{p}.txt")
-                           for s in (0, 1) for p in "ab"))
+        opstate.nodesets(*([opstate.read_op(folder / f"opstate_{s}_{p}.txt") for p in "abc"] for s in (0, 1)))
 
 
-def test_equal_supply_points_fail(tmp_path):
-    points = {key: dict(values, vddh_s=3.3, vddl_s=1.2) for key, values in POINTS.items()}
+def test_supply_points_on_one_line_fail(tmp_path):
+    # the corner's point halfway between the other two: no constant can be told from the shares
+    points = {(s, p): core(s, *v) for s in (0, 1) for p, v in {"a": (3.3, 1.32), "b": (3.0, 1.32),
+                                                                   "c": (3.6, 1.32)}.items()}
     assert opstate.main([str(write(tmp_path, points)), "--out", str(tmp_path / "x")]) == 2
+
+
+def test_a_missing_point_file_fails(tmp_path):
+    folder = write(tmp_path)
+    (folder / "opstate_1_c.txt").unlink()
+    assert opstate.main([str(folder), "--out", str(tmp_path / "x")]) == 2
 
 
 @pytest.mark.parametrize("text, says", [

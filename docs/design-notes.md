@@ -157,7 +157,7 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   homotopy from zero lands or not by chance. The taps are not redesigned in this change.
 - Fix: every whole-circuit bench starts Newton from the commanded state. benches/opstate.spice
   (made by tools/opstate.py from the opstate bench at tt, `make opstate`) gives a nodeset for every
-  node of lira_core, each as a multiple of VDDH and VDDL with the stacks off or on (param op_on); the
+  node of lira_core, each as a share of VDDH and VDDL with the stacks off or on (param op_on); the
   latch nodes are among them. sparam and ron find and check the state through one sourced control
   file (benches/opstate.ctl), and each .ac solves its operating point again from the same nodesets.
   The four-way retry loops are gone: a state that does not hold is an error, never a zero. signoff's
@@ -389,6 +389,11 @@ rest at tt (blk_drv: drv_rest_mw), and the taps' mean shift is 4 to 21 mV at the
   too.
 - Runs: signoff sim sparam at each corner and at tt with 10 samples, before and after; op-only
   scratch copies of the ss_cold and sample-3 decks.
+- Since then: the special case (nodes picked by name) is gone. benches/opstate.sp solves each state at
+  a third supply point (VDDH 3.6 V, VDDL 1.32 V, off the line through the other two), and
+  tools/opstate.py writes every node as a*VDDH + b*VDDL + c, so a threshold is a constant wherever it
+  sits. sparam then found both states by direct Newton at the four other corners (nominal) and at tt
+  with its 10 samples (signoff sim sparam, build/t7_sp_C); CI at the commit that made the change.
 
 ### The OTA tail nodes stopped modulate's inverted-carrier run at its first step
 - Symptom: with the nodesets above, modulate at tt ran its first run (carrier cos) and stopped the
