@@ -157,7 +157,7 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   homotopy from zero lands or not by chance. The taps are not redesigned in this change.
 - Fix: every whole-circuit bench starts Newton from the commanded state. benches/opstate.spice
   (made by tools/opstate.py from the opstate bench at tt, `make opstate`) gives a nodeset for every
-  node of lira_core, each as a share of VDDH and VDDL with the stacks off or on (param op_on); the
+  node of lira_core, each as shares of VDDH and VDDL plus a constant with the stacks off or on (param op_on); the
   latch nodes are among them. sparam and ron find and check the state through one sourced control
   file (benches/opstate.ctl), and each .ac solves its operating point again from the same nodesets.
   The four-way retry loops are gone: a state that does not hold is an error, never a zero. signoff's
