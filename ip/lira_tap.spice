@@ -6,11 +6,13 @@
 *     GP1 = max(VDDH, X), and never less than a threshold below X (clamp MDP);
 *     P1's n-well WX = max(VDDH, X).
 *     So stage 1 blocks any X from -0.5 V to VDDH + 3.6 V at DC with nothing but junction
-*     leakage, and in RF its gates follow the swing, so it takes the RF with |V| < 3.3 V.
-*   Stage 2 (A1 to the pin): plain transmission gate, gates at EN / ENB through rppd; it only
-*     ever blocks A1 (0.62 VDDH, a little RF) against a pin between 0 and VDDH.
+*     leakage, and in RF its gates follow the swing (GP1 also through CBT from X), so it takes the
+*     RF with |V| under 3.35 V.
+*   Stage 2 (A1 to the pin): plain transmission gate, gates at EN / ENB through rppd (the PMOS
+*     gates 2% below ENB when off); it only ever blocks A1 (0.62 VDDH, a little RF) against a pin
+*     between 0 and VDDH.
 *   A1 is held at 0.62 VDDH in the off state through 500 kohm, so stage 1 takes the RF swing
-*     about its own DC share: X - A1 stays under 3.3 V (3.28 V at 15 dBm, ff_hot, VDDH 3.6 V).
+*     about its own DC share: X - A1 stays under 3.35 V (blk_tap tap_stress_xside_v, every corner).
 * EN / ENB: VDDH-level complementary control from lira_ls, EN = 1: on.
 * Sizes: the force path is 40 um + 60 um of NMOS for <100 ohm at 10 mA with X near 0; its PMOS
 * (10 um + 10 um) pass VDDH at tens of uA; the sense paths carry no current and are small.
