@@ -251,6 +251,43 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   chain into 0.3 pF is (hv stages about 35% slower at ss_hot than at ss_cold).
 - Not taken: the cell is unchanged; the budget stays on signoff/pending (attempt 1).
 
+## lira_ls at ss_hot, attempt 2: the output chain and a boost of the slow latch edge
+- Symptom: as attempt 1 (blk_ls at ss_hot: 1.072, 1.150, 1.019, 1.167 ns rise, fall, OUTB rise,
+  OUTB fall, build/base_sshot; x_ss_bcs identical, build/base_xssbcs).
+- Where the time goes (node crossings, scratch deck at ss_hot, build/scr/d): OUT rise = n2 fall
+  0.15 + a1 0.34 + a2 0.30 + OUT 0.27 ns; OUT fall = n1 fall 0.21 + n2 rise 0.34 + a1 0.19 + a2
+  0.23 + OUT 0.17 ns. Each path holds one slow PMOS edge: the latch's rise, or the chain's first
+  stage skewed against it. A PMOS gate only acts once its node is below about 1 V at 125 C.
+- Tried: (a) chain taper, a coordinate search of the twelve chain widths (steps of 30%): at best
+  1.134 ns (from 1.155 in the scratch deck); the taper is at its optimum. (b) An extra pull-up on
+  each latch node, two 1.5-2u PMOS in series, one gated by the other latch node, one by the node's
+  own second chain stage (on only while the node is to rise, so the contention at sf_cold is
+  unchanged); with the first stages resized, at best 1.04 to 1.06 ns. Enable device next to VDDH
+  was worse (1.19 to 1.31 ns): its source node shares charge with the falling node. (c) Capacitive
+  feed-forward, IN to n1 and inb to n2 (10 to 80 fF): 1.45 to 2.5 ns, the node load wins.
+- Cost of (b): 4 PMOS, 6-8 um of width, no static current. Not taken: about 1.05 ns is still over.
+- Run: build/scr/d (opt_chain.log, opt_cond.log, t1.py).
+
+## lira_ls at ss_hot, attempt 3: bypass the slow latch edge into the first stages
+- Cause (from attempt 2): whatever the sizes, one path per output waits for the weak latch PMOS.
+- Fix: each output chain's first stage also falls through an hv NMOS driven from the VDDL side,
+  xa1d (a1, gate inb) and xb1d (b1, gate IN, source c2 so the cut device gates it like xmn2). Only
+  the latch's fast NMOS edge is left on each path; xa1d/xb1d fight only the 2u first-stage PMOS
+  while the latch flips, and never with VDDL absent (inb is 0 V; xmc2 is off). The first stages are
+  skewed the other way (PMOS 2.0-2.2u, NMOS 0.3-0.6u), the lv inverter made 5.5u/0.96u, the OUT
+  driver 32u/15u (sizes picked by a scan at ss_hot in build/scr/d, t5.py case c4).
+- Result (blk_ls, rise / fall / OUTB rise / OUTB fall ns; wrong states; idle uA):
+  ss_hot 0.985 / 0.976 / 0.982 / 0.975, 0, 0.84; x_ss_bcs the same; tt 0.618 / 0.551 / 0.622 /
+  0.549, 0, 1.50; ss_cold 0.716 / 0.781 / 0.744 / 0.731, 0, 1.41; sf_cold 0.612 / 0.657 / 0.602 /
+  0.640, 0, 2.36; ff_hot 0.605 / 0.469 / 0.590 / 0.500, 0, 1.53; x_ss_cold_3v6 0.684 / 0.775 /
+  0.709 / 0.723, 0; x_ff_hot_3v0 0.683 / 0.483 / 0.667 / 0.510, 0; x_ff_wcs 0.441 / 0.353 / 0.437 /
+  0.357, 0. Hold release (VDDL) unchanged (0.86 V at ss_hot, 0.946 V at sf_cold).
+- Cost: device width 180.7 to 207.4 um hv, 4.5 to 6.5 um lv; idle current unchanged; VDDH charge
+  per IN cycle 3.12 to 3.30 pC (ss_hot, 0.3 pF on each output), VDDL 33 to 65 fC; IN's load about
+  34 to 66 fF (xb1d's gate).
+- Margin: 15 ps at ss_hot. Runs: build/a3_sshot, a3_tt, a3_sscold, a3_sfcold, a3_ffhot, a3_xssbcs,
+  a3_xsscold36, a3_xffhot30, a3_xffwcs.
+
 ## Drawn stack
 
 ### The first drawing failed DRC on Metal2 and Metal3 areas
