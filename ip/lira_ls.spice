@@ -1,7 +1,8 @@
 * lira_ls: level shifter VDDL -> VDDH for one control line of the LIRA core.
 * Cross-coupled hv PMOS pair over hv NMOS pull-downs, three-stage buffered complementary outputs
-* (each for up to 0.3 pF) whose first stages are also pulled down straight from the VDDL side, and a VDDL-absent detector that holds OUT = 0, OUTB = VDDH while VDDL
-* is missing, whatever IN does, in either supply order. No static current but the detector's
+* (each for up to 0.3 pF) whose first stages are also pulled down straight from the VDDL side,
+* and a VDDL-absent detector that holds OUT = 0, OUTB = VDDH while VDDL is missing, whatever IN
+* does, in either supply order. No static current but the detector's
 * keeper (about 1.5 uA from VDDH while VDDL is up).
 *
 *   IN -> xmn2 (through xmc2) pulls n2 low        IN high: n2 low, n1 high, OUT high
@@ -10,7 +11,7 @@
 *   IN low:  inb -> xa1d pulls a1 low at once    (OUT falls without waiting for n2 to rise)
 *   IN high: IN -> xb1d (through xmc2) pulls b1 low (OUTB falls without waiting for n1 to rise)
 *
-* Why this shape (delay at most 1 ns into 0.3 pF at ss_cold, contention won at sf_cold):
+* Why this shape (delay at most 1 ns into 0.3 pF at every corner, contention won at sf_cold):
 * - A latch node falls fast (NMOS) and rises slowly (the PMOS pair is kept weak so the VDDL-gated
 *   pull-downs win at sf_cold). IN drives xmn2 directly (no lv stage), inb drives xmn1 (one stage).
 * - Three output stages: from a light latch node to 0.3 pF (fan-out about 60) at fan-out about 4.
@@ -24,7 +25,7 @@
 *   low: n2 high, OUT = 0, OUTB = VDDH. When VDDL comes up, det falls and en rises: the latch then
 *   follows the level of IN (no reset pulse needed).
 *
-* Nodes: inb inverted input (VDDL level); n1, n2 latch nodes; c2 xmn2's source; a1, a2 and b1, b2
+* Nodes: inb inverted input (VDDL level); n1, n2 latch nodes; c2 xmn2's and xb1d's source; a1, a2 and b1, b2
 * buffer midpoints of OUT and OUTB; d1 raw detector node, s1 its replica load's source;
 * en (high when VDDL is up); det (high when VDDL is absent).
 .subckt lira_ls IN OUT OUTB VDDL VDDH VSS
