@@ -8,18 +8,21 @@ Cells: `ip/lira_ls.spice`, `ip/lira_bias.spice`. Benches: `benches/blk_ls.sp`, `
 
 ### blk_ls (lira_ls, 0.3 pF on OUT and on OUTB, IN through 50 ohm, 0.1 ns edges)
 
-| figure | tt | sf_cold | ss_cold | ff_hot | ss_hot (not asked; for information) |
+| figure | tt | sf_cold | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|
-| ls_delay_rise_ns (IN to OUT) | 0.670 | 0.638 | 0.767 | 0.662 | 1.048 |
-| ls_delay_fall_ns (IN to OUT) | 0.698 | 0.653 | 0.838 | 0.660 | 1.116 |
-| ls_delay_outb_rise_ns | 0.639 | 0.615 | 0.763 | 0.610 | 1.002 |
-| ls_delay_outb_fall_ns | 0.715 | 0.662 | 0.827 | 0.699 | 1.142 |
+| ls_delay_rise_ns (IN to OUT) | 0.618 | 0.612 | 0.716 | 0.605 | 0.985 |
+| ls_delay_fall_ns (IN to OUT) | 0.551 | 0.657 | 0.781 | 0.469 | 0.976 |
+| ls_delay_outb_rise_ns | 0.622 | 0.602 | 0.744 | 0.590 | 0.982 |
+| ls_delay_outb_fall_ns | 0.549 | 0.640 | 0.731 | 0.500 | 0.975 |
 | ls_idle_uA (VDDH + VDDL, worse input state) | 1.50 | 2.36 | 1.40 | 1.50 | 0.84 |
 | ls_release_vddl_v (VDDL at which the hold let go, in run a) | 0.868 | 0.945 | 0.911 | 0.837 | 0.861 |
 | ls_wrong_states (a + b) | 0 | 0 | 0 | 0 | 0 |
 | samples: a / a with VDDL absent / b | 315/166/115 | 321/177/121 | 307/163/107 | 321/169/121 | 307/163/107 |
 
-With mismatch (`--samples 8`): ss_cold and sf_cold, 8 samples each, ls_wrong_states = 0 in every
+Delays from `signoff sim signoff/lira.toml blk_ls --corner C` at commit 101caac (the first output
+stages pulled down from the VDDL side; design notes, attempt 3 on lira_ls's delay); the idle current
+and the release level were rerun there at ss_hot, sf_cold and ss_cold and did not move; the other
+rows are the first cut's. Before that change, with mismatch (`--samples 8`): ss_cold and sf_cold, 8 samples each, ls_wrong_states = 0 in every
 sample; ls_release_vddl_v 0.911 to 0.915 V (ss_cold) and 0.939 to 0.987 V (sf_cold); delays within
 about 20 ps of the nominal ones.
 
