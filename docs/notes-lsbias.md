@@ -22,7 +22,8 @@ Cells: `ip/lira_ls.spice`, `ip/lira_bias.spice`. Benches: `benches/blk_ls.sp`, `
 Delays from `signoff sim signoff/lira.toml blk_ls --corner C` at commit 101caac (the first output
 stages pulled down from the VDDL side; design notes, attempt 3 on lira_ls's delay); the idle current
 and the release level were rerun there at ss_hot, sf_cold and ss_cold and did not move; the other
-rows are the first cut's. Before that change, with mismatch (`--samples 8`): ss_cold and sf_cold, 8 samples each, ls_wrong_states = 0 in every
+rows are the first cut's. With mismatch at ss_hot (`--samples 8`, the same commit): delays 0.965 to
+0.992 ns, ls_wrong_states 0 in every sample. Before that change, with mismatch (`--samples 8`): ss_cold and sf_cold, 8 samples each, ls_wrong_states = 0 in every
 sample; ls_release_vddl_v 0.911 to 0.915 V (ss_cold) and 0.939 to 0.987 V (sf_cold); delays within
 about 20 ps of the nominal ones.
 
