@@ -2,7 +2,8 @@ LIRA blk_drv: gate driver with its stack: gate edges and the off-level taps unde
 * lira_ls -> lira_drv -> lira_stack, the stack's X held at VDDH through 1 kohm with 2 pF as in the
 * off state (the block bench has no bias network to take X to 0 V when on). CHIP alternates at 100 Mchip/s (50 MHz, the most edges a code can have) for
 * 2 us after 200 ns of rest. Prints: the 10-90% time of each device gate on the first edges
-* (gate_rise_ns: worst of the three gates; gate_fall_ns: gate 3, the full swing to VSS; gates 1
+* (gate_rise_ns: worst of the three gates, to the 90% crossing after which the gate stays up: gates
+* 1 and 2 can pass 90% and dip back when X falls; gate_fall_ns: gate 3, the full swing to VSS; gates 1
 * and 2, which ride with their channel as X rises after the off-edge, are printed as their height
 * above their taps 5 ns after the edge), and each tap's mean shift over the
 * last 200 ns against its level at rest (tap1_shift_v, tap2_shift_v; second review, case 3), and
@@ -51,11 +52,11 @@ let b2 = lo2 + 0.9*(vddv-lo2)
 let a3 = 0.1*vddv
 let b3 = 0.9*vddv
 meas tran r1a when v(gg1)=$&a1 rise=1 from=195n
-meas tran r1b when v(gg1)=$&b1 rise=1 from=195n
+meas tran r1b when v(gg1)=$&b1 rise=last from=195n to=$&tf
 meas tran r2a when v(gg2)=$&a2 rise=1 from=195n
-meas tran r2b when v(gg2)=$&b2 rise=1 from=195n
+meas tran r2b when v(gg2)=$&b2 rise=last from=195n to=$&tf
 meas tran r3a when v(gg3)=$&a3 rise=1 from=195n
-meas tran r3b when v(gg3)=$&b3 rise=1 from=195n
+meas tran r3b when v(gg3)=$&b3 rise=last from=195n to=$&tf
 meas tran f3a when v(gg3)=$&b3 fall=1 from=$&tf
 meas tran f3b when v(gg3)=$&a3 fall=1 from=$&tf
 let gr = max(max(r1b-r1a, r2b-r2a), r3b-r3a)*1e9

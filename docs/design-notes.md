@@ -68,6 +68,38 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   fell in 0.27 ns (blk_drv, gate_rise_ns, gate_fall_ns).
 - Run: blk_drv at tt.
 
+## The gates' rise at ss_hot (plan budget 0.4 ns 10-90%)
+- Symptom: blk_drv gate_rise_ns 0.68 ns at ss_hot and x_ss_bcs, 0.45 to 0.54 ns at tt, ss_cold,
+  ff_hot, x_ss_cold_3v6 and x_ff_hot_3v0, always gate 1 (gates 2 and 3: 0.54 and 0.46 ns at
+  ss_hot); gate_fall_ns 0.21 to 0.35 ns, met.
+- Cause: not the predriver alone. PUB fell in 0.39 ns, but the gates' last 10% comes after the
+  stack turns on: X falls by VDDH and the sources of devices 1 and 2 with it, which pulls GG1 back
+  by up to 0.8 V (GG2 by 0.3 V) just as its boost PMOS reaches its linear region (Vsd under 1 V),
+  so the end of the edge is an R_on*C_g tail (about 0.16 ns at ss_hot with 660u). Gate 1 is the
+  slowest: its PMOS starts with only VDDH - T1 of Vsd and its dip is the deepest.
+- Attempt 1, the predriver alone (NAND NMOS 6u to 24u, Mp2 60u to 240u, Mn3 140u to 600u, Mn2 and
+  Mp3 2x and 1.5x): PUB falls in 0.18 ns; rise 0.60 ns at ss_hot, 0.40 at tt, 0.47 at
+  x_ff_hot_3v0: the tail is untouched. Cost: 14 to 26 pC more per on-edge, most of it in the
+  window's end, where the skewed-small Mn2 lets pu1 fall slowly through Mp3 and Mn3 (crowbar).
+- Attempt 2, with it 1000u boost PMOS at L = 0.4u (the kit's minimum for hv PMOS): 0.42 ns at
+  ss_hot, 0.20 to 0.33 ns elsewhere; peak VDDH current per on-edge 1.6x (275 against 168 mA at
+  ss_hot, 782 against 488 mA at x_ff_wcs).
+- Attempt 3 (taken): the PMOS sized to each gate's tail, 1300u, 1100u, 800u at L = 0.4u, with
+  attempt 1's predriver: 0.38 ns at ss_hot and x_ss_bcs, 0.19 to 0.30 ns at the other corners
+  and crossings; fall, tap shifts (at most 21 mV) and rest power (1.15 to 2.10 mW) as before.
+  Cost: peak 1.6x as attempt 2 (272 mA at ss_hot, 482 at tt, 554 at ff_hot, 778 at x_ff_wcs), and
+  charge per on-edge 1.22 to 1.27x (125 against 101 pC at tt, 150 against 118 pC at ff_hot);
+  drv_run_mw 21.6 against 17.6 mW at tt. Not yet checked: the whole circuit's VDDH droop row
+  (modulate vddh_droop_v, 0.28 V against 0.3 V at ff_hot before), which this extra charge loads.
+- Found with it: blk_drv took the first 90% crossing, and with wider PMOS gate 1 passes 90%
+  before X falls and then dips back (0.11 ns printed for a gate that settled in 0.38 ns); the bench
+  now takes the last 90% crossing before the off-edge (the first cut's figures do not change).
+  Stronger pull-ups before Mn2 (Mp1a, Mp1b 24u, Mn2 120u) cut the window's end from 19 to 15 pC at
+  tt with the same rise (scratch run, not taken).
+- Run: signoff sim blk_drv at the five corners and four crossings, build/base_* (first cut) and
+  build/drv_a3, build/drv_a3_* (attempt 3); attempts 1 and 2 and every peak and charge figure in
+  scratch copies of those decks over the first edges (build/scr/runs, not committed).
+
 ## Off-level taps rose under a long code
 - Symptom: blk_drv under continuous alternating chips (50 M off-edges/s): T1 and T2 rose by 0.14
   and 0.20 V with a 1.2 kohm divider.
