@@ -100,20 +100,15 @@ XMd1n D dl VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMd3p DB D VDDH VDDH sg13_hv_pmos w=4u l=0.45u
 XMd3n DB D VSS VSS sg13_hv_nmos w=2u l=0.45u
 
-* ---- PUB = NAND(IN, DB) buffered by two inverters into the three boost PMOS (3200u at L = 0.4u).
-* Only PUB's fall (pu0 falls, pu1 rises, PUB falls) makes the on-edge; its rise ends the boost
-* window 2.5 ns later and waits for nothing, so the chain is skewed toward the on-edge: the NAND's
-* series NMOS, Mp2 and Mn3 are 4x the first cut's, the other devices 1.5 to 2x. PUB then falls in
-* 0.22 ns 10-90% at ss_hot (0.39 ns with the first cut's 6u/60u/140u), 0.31 ns earlier after IN
-* (scratch runs a1_ss_hot, a3_ss_hot in build/scr/runs; design notes, "The gates' rise at ss_hot").
+* ---- PUB = NAND(IN, DB) buffered by two inverters (fan-out about 6 a stage into 3 x 660u PMOS)
 XMp1a pu0 IN VDDH VDDH sg13_hv_pmos w=6u l=0.45u
 XMp1b pu0 DB VDDH VDDH sg13_hv_pmos w=6u l=0.45u
-XMn1a pu0 IN pus VSS sg13_hv_nmos w=24u l=0.45u ng=3   $ two in series pull pu0 down: 6u took 0.43 ns into pu1's 84u at ss_hot
-XMn1b pus DB VSS VSS sg13_hv_nmos w=24u l=0.45u ng=3
-XMp2 pu1 pu0 VDDH VDDH sg13_hv_pmos w=240u l=0.45u ng=24   $ raises pu1 into Mn3 + Mp3 (1140u), fan-out under 5
-XMn2 pu1 pu0 VSS VSS sg13_hv_nmos w=48u l=0.45u ng=5   $ ends the window only: skewed small
-XMp3 PUB pu1 VDDH VDDH sg13_hv_pmos w=540u l=0.45u ng=54   $ ends the window: turns 3200u of boost PMOS off within 6.4 ns of the on-edge at ss_hot
-XMn3 PUB pu1 VSS VSS sg13_hv_nmos w=600u l=0.45u ng=60   $ the on-edge: pulls PUB (about 7 pF of boost gates) down in 0.22 ns at ss_hot
+XMn1a pu0 IN pus VSS sg13_hv_nmos w=6u l=0.45u
+XMn1b pus DB VSS VSS sg13_hv_nmos w=6u l=0.45u
+XMp2 pu1 pu0 VDDH VDDH sg13_hv_pmos w=60u l=0.45u ng=6
+XMn2 pu1 pu0 VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2
+XMp3 PUB pu1 VDDH VDDH sg13_hv_pmos w=360u l=0.45u ng=36
+XMn3 PUB pu1 VSS VSS sg13_hv_nmos w=140u l=0.45u ng=14
 
 * ---- N1 = NAND(INB, D); PD1B = buffered N1 (into an 800u PMOS); PD = buffered !N1 (into 500u NMOS)
 XMq1a n1 INB VDDH VDDH sg13_hv_pmos w=6u l=0.45u
@@ -130,20 +125,14 @@ XMq5 PD n1c VDDH VDDH sg13_hv_pmos w=120u l=0.45u ng=12
 XMm5 PD n1c VSS VSS sg13_hv_nmos w=48u l=0.45u ng=5
 
 * ---- boost stages (tri-state between edges; their off devices see the riding gate's swing,
-* within 3.3 V of every terminal). Pull-ups: each gate takes about 30 pC per on-edge. The last
-* 10% of each rise comes after the stack turns on: X falls by VDDH and the sources of devices 1
-* and 2 fall with it, which pulls GG1 and GG2 back by up to 0.8 V (through Cgd and the channel)
-* just as their PMOS reach their linear region (Vsd under 1 V), so the recharge is an R_on*C_g
-* tail; gate 1, whose PMOS starts with only VDDH - T1 of Vsd, is slowest. 660u each (330u gave
-* 1.7 ns) rose in 0.68, 0.54 and 0.46 ns at ss_hot (blk_drv); the widths now follow each gate's
-* tail, at the kit's minimum hv PMOS length, 0.4u (10% more current and less gate for PUB):
-* 0.38, 0.32 and 0.31 ns at ss_hot (build/drv_a3_ss_hot). The cost: the peak VDDH current per
-* on-edge rises 1.6x (168 to 272 mA at ss_hot, 298 to 482 mA at tt) and its charge 1.2x (86 to
-* 105 pC at ss_hot, 101 to 125 pC at tt, with the predriver's), and GG1 to GG3 carry 1.2 to 2x the
-* first cut's PMOS drain capacitance (with the pull-downs').
-XMbu1 GG1 PUB VDDH VDDH sg13_hv_pmos w=1300u l=0.4u ng=130   $ gate 1: deepest dip, least Vsd
-XMbu2 GG2 PUB VDDH VDDH sg13_hv_pmos w=1100u l=0.4u ng=110   $ gate 2: dips by 0.3 V, full Vsd
-XMbu3 GG3 PUB VDDH VDDH sg13_hv_pmos w=800u l=0.4u ng=80   $ gate 3: source at VSS, no dip
+* within 3.3 V of every terminal). Pull-ups: 660u PMOS each: a gate takes up to 28 pC (8.5 pF
+* from 0 to 3.3 V) and an hv PMOS saturates near 0.1 mA/um, so 330u gave 1.7 ns 10-90% (blk_drv);
+* 660u halves it. Gate 1 still rises in 0.68 ns at ss_hot against the plan's 0.4 ns: 1300u, 1100u
+* and 800u at l = 0.4u with a stronger predriver met it everywhere but broke the VDDH droop row
+* (modulate at ff_hot 0.318 V; design notes, "The gates' rise at ss_hot"), so these stay.
+XMbu1 GG1 PUB VDDH VDDH sg13_hv_pmos w=660u l=0.45u ng=66
+XMbu2 GG2 PUB VDDH VDDH sg13_hv_pmos w=660u l=0.45u ng=66
+XMbu3 GG3 PUB VDDH VDDH sg13_hv_pmos w=660u l=0.45u ng=66
 * gate 1 pulls down to T1 (1.75 V at 3.3 V) through a PMOS: an NMOS there would have only
 * VDDH - T1 = 1.55 V of gate drive. 800u: Vsg falls from 3.3 to 1.75 V over the edge.
 XMbd1 GG1 PD1B T1 VDDH sg13_hv_pmos w=800u l=0.45u ng=80

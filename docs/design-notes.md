@@ -84,21 +84,26 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
 - Attempt 2, with it 1000u boost PMOS at L = 0.4u (the kit's minimum for hv PMOS): 0.42 ns at
   ss_hot, 0.20 to 0.33 ns elsewhere; peak VDDH current per on-edge 1.6x (275 against 168 mA at
   ss_hot, 782 against 488 mA at x_ff_wcs).
-- Attempt 3 (taken): the PMOS sized to each gate's tail, 1300u, 1100u, 800u at L = 0.4u, with
+- Attempt 3 (not taken): the PMOS sized to each gate's tail, 1300u, 1100u, 800u at L = 0.4u, with
   attempt 1's predriver: 0.38 ns at ss_hot and x_ss_bcs, 0.19 to 0.30 ns at the other corners
   and crossings; fall, tap shifts (at most 21 mV) and rest power (1.15 to 2.10 mW) as before.
   Cost: peak 1.6x as attempt 2 (272 mA at ss_hot, 482 at tt, 554 at ff_hot, 778 at x_ff_wcs), and
   charge per on-edge 1.22 to 1.27x (125 against 101 pC at tt, 150 against 118 pC at ff_hot);
-  drv_run_mw 21.6 against 17.6 mW at tt. Not yet checked: the whole circuit's VDDH droop row
-  (modulate vddh_droop_v, 0.28 V against 0.3 V at ff_hot before), which this extra charge loads.
+  drv_run_mw 21.6 against 17.6 mW at tt. It breaks the whole circuit's droop row: modulate at
+  ff_hot printed vddh_droop_v 0.318 V against 0.3 V (0.28 V with the first cut), VDDH's lowest
+  1.4 ns after the on-edge at 130 ns, where both drivers charge their gates at once. The cell stays
+  at the first cut; attempt 3 (Mbu1..3 1300u, 1100u, 800u at l = 0.4u; Mn1a, Mn1b 24u ng = 3,
+  Mp2 240u, Mn2 48u, Mp3 540u, Mn3 600u) waits for more VDDH decoupling in lira_core or a
+  stagger of the two drivers' edges, or for the budget to move.
 - Found with it: blk_drv took the first 90% crossing, and with wider PMOS gate 1 passes 90%
   before X falls and then dips back (0.11 ns printed for a gate that settled in 0.38 ns); the bench
   now takes the last 90% crossing before the off-edge (the first cut's figures do not change).
   Stronger pull-ups before Mn2 (Mp1a, Mp1b 24u, Mn2 120u) cut the window's end from 19 to 15 pC at
   tt with the same rise (scratch run, not taken).
 - Run: signoff sim blk_drv at the five corners and four crossings, build/base_* (first cut) and
-  build/drv_a3, build/drv_a3_* (attempt 3); attempts 1 and 2 and every peak and charge figure in
-  scratch copies of those decks over the first edges (build/scr/runs, not committed).
+  build/drv_a3, build/drv_a3_* (attempt 3); signoff sim modulate at ff_hot,
+  build/drv_a3_mod_ff_hot; attempts 1 and 2 and every peak and charge figure in scratch copies of
+  those decks over the first edges (build/scr/runs, not committed).
 
 ## Off-level taps rose under a long code
 - Symptom: blk_drv under continuous alternating chips (50 M off-edges/s): T1 and T2 rose by 0.14
