@@ -127,7 +127,9 @@ XMm5 PD n1c VSS VSS sg13_hv_nmos w=48u l=0.45u ng=5
 * ---- boost stages (tri-state between edges; their off devices see the riding gate's swing,
 * within 3.3 V of every terminal). Pull-ups: 660u PMOS each: a gate takes up to 28 pC (8.5 pF
 * from 0 to 3.3 V) and an hv PMOS saturates near 0.1 mA/um, so 330u gave 1.7 ns 10-90% (blk_drv);
-* 660u halves it.
+* 660u halves it. Gate 1 still rises in 0.68 ns at ss_hot against the plan's 0.4 ns: 1300u, 1100u
+* and 800u at l = 0.4u with a stronger predriver met it everywhere but broke the VDDH droop row
+* (modulate at ff_hot 0.318 V; design notes, "The gates' rise at ss_hot"), so these stay.
 XMbu1 GG1 PUB VDDH VDDH sg13_hv_pmos w=660u l=0.45u ng=66
 XMbu2 GG2 PUB VDDH VDDH sg13_hv_pmos w=660u l=0.45u ng=66
 XMbu3 GG3 PUB VDDH VDDH sg13_hv_pmos w=660u l=0.45u ng=66
