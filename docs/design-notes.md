@@ -81,7 +81,7 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   Mp3 2x and 1.5x): PUB falls in 0.18 ns; rise 0.60 ns at ss_hot, 0.40 at tt, 0.47 at
   x_ff_hot_3v0: the tail is untouched. Cost: 14 to 26 pC more per on-edge, most of it in the
   window's end, where the skewed-small Mn2 lets pu1 fall slowly through Mp3 and Mn3 (crowbar).
-- Attempt 2, with it 1000u boost PMOS at L = 0.4u (the kit's minimum for hv PMOS): 0.42 ns at
+- Attempt 2, with it 1000u boost PMOS at L = 0.4u (the kit's minimum for hv PMOS, rule Gat.a4): 0.42 ns at
   ss_hot, 0.20 to 0.33 ns elsewhere; peak VDDH current per on-edge 1.6x (275 against 168 mA at
   ss_hot, 782 against 488 mA at x_ff_wcs).
 - Attempt 3 (not taken): the PMOS sized to each gate's tail, 1300u, 1100u, 800u at L = 0.4u, with
