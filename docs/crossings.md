@@ -7,34 +7,26 @@ Each block's bench (`signoff sim signoff/crossings/crossings.toml`, nominal devi
 |---|---|---|---|---|---|---|
 | lira_stack: Ron at most 2.5 ohm at the slow corners | blk_stack.ron_dc_ohm | <= 2.5 | 0.9522 | 1.567 | 1.798 | 0.8358 |
 | row 1 budget: off-state shunt at X at least 6 kohm | blk_stack.stack_shunt_kohm | >= 6 | 12.99 | 12.53 | 11.56 | 14.14 |
-| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_rise_ns | <= 0.4 | **0.4464 missed** | **0.5443 missed** | **0.6772 missed** | 0.3314 |
-| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_fall_ns | <= 0.4 | 0.2481 | 0.3141 | 0.352 | 0.2137 |
-| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap1_shift_v | <= 0.1 | 0.003098 | 0.005686 | 0.006994 | 0.002526 |
-| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap2_shift_v | <= 0.1 | 0.004537 | 0.008068 | 0.009489 | 0.00378 |
-| lira_bias: Re Z(B) at 1 GHz at most 1 ohm | blk_bias.bias_rez_b_ohm | <= 1 | failed | 0.8667 | failed | 0.4844 |
-| lira_bias: Cb at least 50 pF | blk_bias.bias_cb_pf | >= 50 | failed | 55.88 | failed | 65.57 |
-| lira_bias: R_out*Cb at most 0.5 ns | blk_bias.bias_rout_cb_ns | <= 0.5 | failed | 0.05249 | failed | 0.03289 |
-| lira_ls: delay at most 1 ns | blk_ls.ls_delay_rise_ns | <= 1 | 0.7419 | 0.758 | **1.072 missed** | 0.4839 |
-| lira_ls: delay at most 1 ns | blk_ls.ls_delay_fall_ns | <= 1 | 0.7887 | 0.779 | **1.15 missed** | 0.4936 |
+| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_rise_ns | <= 0.4 | **0.4471 missed** | **0.5449 missed** | **0.678 missed** | 0.3316 |
+| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_fall_ns | <= 0.4 | 0.2479 | 0.3142 | 0.3519 | 0.2139 |
+| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap1_shift_v | <= 0.1 | 0.003099 | 0.005611 | 0.006929 | 0.002514 |
+| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap2_shift_v | <= 0.1 | 0.004537 | 0.008008 | 0.00946 | 0.003769 |
+| lira_bias: Re Z(B) at 1 GHz at most 1 ohm | blk_bias.bias_rez_b_ohm | <= 1 | 0.697 | 0.8667 | 0.9711 | 0.4844 |
+| lira_bias: Cb at least 50 pF | blk_bias.bias_cb_pf | >= 50 | 65.32 | 55.88 | 55.65 | 65.57 |
+| lira_bias: R_out*Cb at most 0.5 ns | blk_bias.bias_rout_cb_ns | <= 0.5 | 0.04937 | 0.05249 | 0.05995 | 0.03289 |
+| lira_ls: delay at most 1 ns | blk_ls.ls_delay_rise_ns | <= 1 | 0.6835 | 0.6834 | 0.9845 | 0.4406 |
+| lira_ls: delay at most 1 ns | blk_ls.ls_delay_fall_ns | <= 1 | 0.7745 | 0.4834 | 0.976 | 0.3528 |
 | lira_ls: resolves to its input, and to OUT = 0 without VDDL | blk_ls.ls_wrong_states | <= 0 | 0 | 0 | 0 | 0 |
 | lira_tap: force path at most 100 ohm at 10 mA | blk_tap.tap_r_force_ohm | <= 100 | 53.51 | **107.5 missed** | **201.7 missed** | 45.09 |
-| lira_tap: off capacitance at X at most 0.1 pF | blk_tap.tap_cx_off_pf | <= 0.1 | 0.03418 | 0.03194 | 0.03221 | 0.0334 |
-| lira_tap: off, nothing conducting (about 1 uA) | blk_tap.tap_leak_xpos_ua | <= 1 | 0.0003748 | 0.01022 | 0.001059 | 0.0005933 |
-| stress: every device's Vgs, Vgd, Vds within 3.6 V | blk_tap.tap_stress_v | <= 3.6 | **3.658 missed** | 3.067 | 3.086 | **3.67 missed** |
+| lira_tap: off capacitance at X at most 0.1 pF | blk_tap.tap_cx_off_pf | <= 0.1 | 0.03857 | 0.03584 | 0.03605 | 0.03791 |
+| lira_tap: off, nothing conducting (about 1 uA) | blk_tap.tap_leak_xpos_ua | <= 1 | 0.0003824 | 0.01034 | 0.001072 | 0.0006042 |
+| stress: every device's Vgs, Vgd, Vds within 3.6 V | blk_tap.tap_stress_v | <= 3.6 | **3.668 missed** | 3.124 | 3.151 | **3.68 missed** |
 
 Misses: 
-- blk_drv.gate_rise_ns = 0.4464 at x_ss_cold_3v6 (at most 0.4)
-- blk_drv.gate_rise_ns = 0.5443 at x_ff_hot_3v0 (at most 0.4)
-- blk_drv.gate_rise_ns = 0.6772 at x_ss_bcs (at most 0.4)
-- blk_bias bias_rez_b_ohm at x_ss_cold_3v6: no figures: the simulator stopped: Error: Transient op failed, timestep too small; ngspice: Error: Transient op failed, timestep too small
-- blk_bias bias_rez_b_ohm at x_ss_bcs: no figures: the simulator stopped: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"; ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"
-- blk_bias bias_cb_pf at x_ss_cold_3v6: no figures: the simulator stopped: Error: Transient op failed, timestep too small; ngspice: Error: Transient op failed, timestep too small
-- blk_bias bias_cb_pf at x_ss_bcs: no figures: the simulator stopped: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"; ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"
-- blk_bias bias_rout_cb_ns at x_ss_cold_3v6: no figures: the simulator stopped: Error: Transient op failed, timestep too small; ngspice: Error: Transient op failed, timestep too small
-- blk_bias bias_rout_cb_ns at x_ss_bcs: no figures: the simulator stopped: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"; ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.04645e-09, timestep = 6.25e-23: trouble with node "gsw"
-- blk_ls.ls_delay_rise_ns = 1.072 at x_ss_bcs (at most 1)
-- blk_ls.ls_delay_fall_ns = 1.15 at x_ss_bcs (at most 1)
+- blk_drv.gate_rise_ns = 0.4471 at x_ss_cold_3v6 (at most 0.4)
+- blk_drv.gate_rise_ns = 0.5449 at x_ff_hot_3v0 (at most 0.4)
+- blk_drv.gate_rise_ns = 0.678 at x_ss_bcs (at most 0.4)
 - blk_tap.tap_r_force_ohm = 107.5 at x_ff_hot_3v0 (at most 100)
 - blk_tap.tap_r_force_ohm = 201.7 at x_ss_bcs (at most 100)
-- blk_tap.tap_stress_v = 3.658 at x_ss_cold_3v6 (at most 3.6)
-- blk_tap.tap_stress_v = 3.67 at x_ff_wcs (at most 3.6)
+- blk_tap.tap_stress_v = 3.668 at x_ss_cold_3v6 (at most 3.6)
+- blk_tap.tap_stress_v = 3.68 at x_ff_wcs (at most 3.6)
