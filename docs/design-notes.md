@@ -640,3 +640,17 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   signoff sim signoff/lira.toml blk_bias at tt, ss_cold, ss_hot, sf_cold, ff_hot, before (HEAD c1c8ef6;
   sf_cold from a scratch copy of its deck) and after; scratch decks build/scr/c1 (op per instance,
   nodesets, rshunt), build/scr/c2 (the switch alone, corners and edges; .ac of its charges).
+
+## The faster level shifter moved pad B's edge against the gates' (modulate's edge at tt)
+- Symptom: after lira_ls's attempt 3, modulate at tt printed edge_ns 1.213 ns (the falling phase
+  transition; the rising one 0.946) against 1.046 ns before; still within row 4's 2.5 ns.
+- Cause, as far as it was followed: with the new cell every control edge reaches the core earlier,
+  and the bias path more so than the gates: in a copy of modulate's first run at tt, stack A's gate 1
+  moved 0.03 to 0.06 ns earlier, pad B's 50% crossing 0.10 to 0.18 ns earlier (its off-edge most),
+  and OUT and OUTB of the ON_A shifter swapped their order (OUTB 0.05 to 0.1 ns after OUT before,
+  now with or before it). The phase transition at RFOUT is the sum of the stack's switching and B's
+  swing through Lf, so the edge depends on how far B lags the gates; that was not tuned again.
+- Fix: none; the row is met (CI figures in the README).
+- Run: `signoff sim signoff/lira.toml modulate --corner tt` before and after (build/t6_mod, build/t9_mod);
+  copies of its run 1 with the old and the new lira_ls, control edges, gate 1 and pad B timed
+  (scratch).
