@@ -647,8 +647,9 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
 - Cause, as far as it was followed: with the new cell every control edge reaches the core earlier,
   and the bias path more so than the gates: in a copy of modulate's first run at tt, stack A's gate 1
   moved 0.03 to 0.06 ns earlier, pad B's 50% crossing 0.10 to 0.18 ns earlier (its off-edge most),
-  and OUT and OUTB of the ON_A shifter swapped their order (OUTB 0.05 to 0.1 ns after OUT before,
-  now with or before it). The phase transition at RFOUT is the sum of the stack's switching and B's
+  and the ON_A shifter's outputs changed their order: on a rising control edge OUTB followed OUT by
+  0.1 ns and now switches with it; on a falling one OUTB led OUT by 0.05 ns and now follows it by
+  0.11 ns. The phase transition at RFOUT is the sum of the stack's switching and B's
   swing through Lf, so the edge depends on how far B lags the gates; that was not tuned again.
 - Fix: none; the row is met (CI figures in the README).
 - Run: `signoff sim signoff/lira.toml modulate --corner tt` before and after (build/t6_mod, build/t9_mod);
