@@ -282,6 +282,20 @@ def test_command_failures(tmp_path, tool):
     assert code == 2 and "--min-amp" in err
 
 
+def test_command_prints_no_edge_reading_for_an_edge_that_did_not_finish(tmp_path, tool):
+    # the rise at chip 4 takes 12.5 ns and ends in chip 5: its time is a bound, so a row on edge_ns
+    # or edge_rise_ns must get no figure; the falls all finished and keep theirs
+    code = "0000111100001111"
+    paths = write_runs(tmp_path, make_runs(code=code, ramp={"default": 2e-9, 4: 12.5e-9}))
+    status, figures, err = tool("modulate", paths[0], paths[1], "--code", code, "--t-start", T_START,
+                                "--min-amp", 0.2)
+    assert status == 0, err
+    assert figures["edge_complete"] == 0
+    assert "edge_ns" not in figures and "edge_rise_ns" not in figures
+    assert figures["edge_ns_at_least"] == figures["edge_rise_ns_at_least"] > 5
+    assert figures["edge_fall_ns"] < 2.5
+
+
 def test_short_coarse_and_nan_files_fail(tmp_path, tool):
     runs = make_runs(extra=0.3e-9)  # ends 0.3 ns after the code; half a period is needed
     paths = write_runs(tmp_path, runs)

@@ -22,7 +22,10 @@ Method (architecture.md, "Edge measurement"; design-review.md O3):
     does not leave its 10% level counts the whole chip, one that did not sit beyond its 10% level
     in the previous chip's last 40% counts from there; each of these sets edge_complete = 0.
 Figures: edge_ns (worst edge), edge_rise_ns, edge_fall_ns (worst of each kind), edge_complete,
-chip_errors, pulse_v, settled_amp_v.
+chip_errors, pulse_v, settled_amp_v. The command prints a worst edge only where every edge it covers
+finished: an incomplete edge's time is a bound, not a reading, so for that kind (and for edge_ns)
+it prints edge_ns_at_least (edge_rise_ns_at_least, edge_fall_ns_at_least) instead, and a row on
+edge_ns then has no figure.
 
     python3 tools/modulate.py RUN1 RUN2 --code 0110... --t-start SECONDS --min-amp VOLTS
                               [--rate 100e6] [--f0 1e9] [--col v(rfout)]
@@ -192,7 +195,13 @@ def measure(run1, run2, code, t_start, min_amp, rate=100e6, f0=1e9, column="v(rf
     result = analyse(one.expect_scale("time"), one.real(column), two.expect_scale("time"), two.real(column),
                      code, t_start, min_amp, rate, f0, (one.path, two.path))
     order = ["edge_ns", "edge_complete", "chip_errors", "pulse_v", "settled_amp_v", "edge_rise_ns", "edge_fall_ns"]
-    return {name: result.figures[name] for name in order}
+    done = {kind: all(e[3] for e in result.edges if e[1] == kind) for kind in ("rise", "fall")}
+    done["edge"] = done["rise"] and done["fall"]
+    printed = {}
+    for name in order:
+        kind = {"edge_ns": "edge", "edge_rise_ns": "rise", "edge_fall_ns": "fall"}.get(name)
+        printed[name if kind is None or done[kind] else f"{name}_at_least"] = result.figures[name]
+    return printed
 
 
 def main(argv=None):

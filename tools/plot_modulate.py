@@ -45,7 +45,8 @@ def main(argv=None):
     ax2.set_xlabel("time (ns)")
     ax2.legend(loc="lower right", fontsize=8)
     f = r.figures
-    ax2.text(0.01, 0.04, "edge %.2f ns, chip errors %d, pulse %.2f V" % (f["edge_ns"], f["chip_errors"], f["pulse_v"]),
+    edge = ("edge %.2f ns" if f["edge_complete"] else "edge at least %.2f ns (one did not finish)") % f["edge_ns"]
+    ax2.text(0.01, 0.04, "%s, chip errors %d, pulse %.2f V" % (edge, f["chip_errors"], f["pulse_v"]),
              transform=ax2.transAxes, fontsize=8)
     fig.tight_layout()
     fig.savefig(a.out, dpi=90)
