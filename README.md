@@ -44,26 +44,28 @@ device at the RF node, which takes 88% of the RF swing.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` (`make test`) in a fresh clone of commit 78a77ed
-with an empty HOME and ../shared beside it, 15.6 minutes on 8 cores. Every bench simulates the drawn
+Every figure below is from one run: `bash .ci/run` (`make test`) in a fresh clone of commit 6e0c1b1
+with an empty HOME and ../shared beside it, 17.8 minutes on 8 cores. Every bench simulates the drawn
 lira_stack: the netlist extracted from its layout (capacitance only, Magic's fingers joined into the
 schematic's ringed units by layout/units.py; signoff notes that the other cells, lira_ls, lira_drv,
 lira_bias and lira_tap, are simulated from their schematics, as none of them is drawn). signoff's
 status column says "on the schematic" for every row. signoff/lira.toml ended SIGNOFF OPEN (every
 item that failed is on signoff/pending; the planted fault cc_units was caught); signoff/stack.toml,
-the drawn stack alone, ended SIGNOFF PASS (drc, lvs, pex, row 6 on the stack: stack_ron at most
-0.32 % over the five corners, and the planted layout fault unit_width caught by lvs).
+the drawn stack alone, ended SIGNOFF PASS (drc, lvs, pex, row 6 on the stack, and the planted layout
+fault unit_width caught by lvs). The commits after 6e0c1b1 change docs, signoff/pending and the way
+tools/modulate.py prints an edge that did not finish (none did in that run); CI on the last of them
+is in the closing note of the issue.
 
 Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), from the run folders of that CI run:
 
 | row | bench | figure at tt | limit | margin |
 |---|---|---|---|---|
-| 1 insertion loss, stacks off | sparam | 0.541 dB | at most 2 dB | 1.46 dB |
-| 1 insertion loss, stacks on | sparam | 0.961 dB | at most 2 dB | 1.04 dB |
-| 2 phase error, 0.9 to 1.1 GHz | sparam | 5.84 deg | at most 10 deg | 4.2 deg |
-| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.06 dBm) | p1db | 19.02 dBm | at least 15 dBm (18 stretch) | 4.0 dB |
-| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.047 ns | at most 2.5 ns | 1.45 ns |
-| 5 driver, bias and level-shifter power | modulate | 83.85 mW | at most 120 mW | 36 mW |
+| 1 insertion loss, stacks off | sparam | 0.543 dB | at most 2 dB | 1.46 dB |
+| 1 insertion loss, stacks on | sparam | 0.962 dB | at most 2 dB | 1.04 dB |
+| 2 phase error, 0.9 to 1.1 GHz | sparam | 5.98 deg | at most 10 deg | 4.0 deg |
+| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.07 dBm) | p1db | 19.03 dBm | at least 15 dBm (18 stretch) | 4.0 dB |
+| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.213 ns | at most 2.5 ns | 1.29 ns |
+| 5 driver, bias and level-shifter power | modulate | 84.21 mW | at most 120 mW | 35.8 mW |
 | 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.37 % | at most 20 % | 16.6 % |
 
 signoff's spec table of the same run (every corner; mismatch at tt, 10 samples for phase_mc and 8
@@ -71,17 +73,17 @@ for startup_mc; a row reads "not measured" where its bench belongs to the next i
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Insertion loss at 1 GHz, stacks off | at most 2 | 0.57025 | dB | ss_hot | 0.53142 | 0.57025 | met on the schematic |
-| Insertion loss at 1 GHz, stacks on | at most 2 | 1.2602 | dB | ss_hot | 0.87783 | 1.2602 | met on the schematic |
-| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 6.6145 | deg | sf_cold | 5.2934 | 6.6145 | met on the schematic |
-| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 5.8933 | deg | tt sample 8 | 5.8072 | 5.8933 | met on the schematic |
-| Input P1dB, stacks off, gates held by the driver | at least 15 | 18.498 | dBm | ff_hot vdd=3.0 | 18.498 | 20.349 | met on the schematic |
-| Input P1dB, stacks off (stretch) | at least 18 | 18.498 | dBm | ff_hot vdd=3.0 | 18.498 | 20.349 | met on the schematic (stretch) |
-| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.4008 | ns | ss_hot | 1.0218 | 1.4008 | met on the schematic |
-| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 1.8811 | ns | sf_cold rate=200000000.0 | 0.79366 | 1.8811 | met on the schematic (stretch) |
-| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 83.85 | mW | tt | 83.85 | 83.85 | met on the schematic |
-| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0638 | % | ss_hot | 2.7598 | 5.0638 | met on the schematic |
-| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0638 | % | ss_hot | 2.7598 | 5.0638 | met on the schematic |
+| Insertion loss at 1 GHz, stacks off | at most 2 | 0.57209 | dB | ss_hot | 0.53307 | 0.57209 | met on the schematic |
+| Insertion loss at 1 GHz, stacks on | at most 2 | 1.2721 | dB | ss_hot | 0.87828 | 1.2721 | met on the schematic |
+| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 6.7581 | deg | sf_cold | 5.3652 | 6.7581 | met on the schematic |
+| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 6.0133 | deg | tt sample 4 | 5.9471 | 6.0133 | met on the schematic |
+| Input P1dB, stacks off, gates held by the driver | at least 15 | 18.511 | dBm | ff_hot vdd=3.0 | 18.511 | 20.362 | met on the schematic |
+| Input P1dB, stacks off (stretch) | at least 18 | 18.511 | dBm | ff_hot vdd=3.0 | 18.511 | 20.362 | met on the schematic (stretch) |
+| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.2441 | ns | ff_hot | 0.98942 | 1.2441 | met on the schematic |
+| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 2.5343 | ns | ss_hot rate=200000000.0 | 0.88862 | 2.5343 | missed on the schematic (stretch) |
+| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 84.206 | mW | tt | 84.206 | 84.206 | met on the schematic |
+| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0686 | % | ss_hot | 2.7623 | 5.0686 | met on the schematic |
+| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0686 | % | ss_hot | 2.7623 | 5.0686 | met on the schematic |
 | Chips demodulated wrong, whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chips demodulated wrong, whole circuit, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs in the wrong state after power-up, both supply orders | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -93,12 +95,12 @@ for startup_mc; a row reads "not measured" where its bench belongs to the next i
 | Sequencer routed violations, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.27934 | V | ff_hot | 0.17576 | 0.27934 | met on the schematic |
-| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.015897 | V | ss_hot | 0.001243 | 0.015897 | met on the schematic |
-| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.020937 | V | ss_hot | 0.0020583 | 0.020937 | met on the schematic |
+| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.27994 | V | sf_cold | 0.17216 | 0.27994 | met on the schematic |
+| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.015757 | V | ss_hot | 0.001247 | 0.015757 | met on the schematic |
+| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.020887 | V | ss_hot | 0.0020641 | 0.020887 | met on the schematic |
 | Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 | 2.9995 | V | ss_cold | 2.9995 | 3.5995 | met on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.8512 | V | ff_hot vdd=3.6 | 3.3034 | 3.8512 | missed on the schematic |
-| As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.8512 | V | ff_hot vdd=3.6 | 3.3034 | 3.8512 | missed on the schematic (stretch) |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.5824 | V | ss_hot vdd=3.6 | 3.302 | 3.5824 | met on the schematic |
+| As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.5824 | V | ss_hot vdd=3.6 | 3.302 | 3.5824 | missed on the schematic (stretch) |
 
 Block budgets at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and
 passives against transistors): docs/crossings.md (`make crossings`). The stack's taper at every
@@ -118,13 +120,13 @@ whose joined netlist gives the schematic's figures to five digits when both are 
 
 Not signed off. In the CI run named above every run of every bench gave its figures, at every
 corner and mismatch sample; every row of the specification that has a bench was met, with the
-project's own rows on VDDH's droop, the off-level taps' rise and the other stack's X. One project
-row is missed: stress, the largest |Vgs|, |Vgd| or |Vds| of the stacks' and taps' devices at 15 dBm
-(3.85 V at ff_hot and 3.6 V against 3.6 V, on a tracker device of lira_tap; the stack's device 1
-reaches 3.35 V at 3.0 V). A tap with a DC path at every node met that row in the whole circuit at tt
-(3.57 V) but made the whole circuit's operating point fail at sf_cold, so it was not taken
-(docs/design-notes.md). signoff/pending lists each miss with its figure, the open block budgets, and
-every part of the next issue (the model, the sequencer and its flow, their faults, the datasheet).
+project's own rows on VDDH's droop, the off-level taps' rise, the other stack's X and device stress
+(3.58 V at most at VDDH 3.6 V, on the drawn stack's device 1, against 3.6 V: lira_tap's third
+attempt, docs/notes-tap.md). Two stretch rows are missed: stress_aim (3.3 V aimed at) and the
+200 Mchip/s edge at ss_hot (2.53 ns against 2.5 ns, four chips wrong). signoff/pending lists each
+miss with its figure, the open block budgets (among them the taps' tracker nodes with no DC path,
+design review R1, and the drawn stack's off state against its schematic, R8), and every part of
+the next issue (the model, the sequencer and its flow, their faults, the datasheet).
 
 ## What the project needs
 
