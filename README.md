@@ -168,7 +168,8 @@ ip/). sparam and ron check the state through one sourced control file, benches/o
 - benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; stack, the drawn stack alone;
   blk_* block benches; opstate), board.spice (the off-core hybrid, bond wires, feed inductors and
   supply bonds), opstate.spice (the generated nodesets), opstate.ctl (the shared operating-point
-  control) and stress_save.spice (the generated node list of the stress figures).
+  control), tranend.ctl (the shared check that a transient reached its end) and stress_save.spice
+  (the generated node list of the stress figures).
 - tools/: the measurement code the benches' post steps run (sparam, p1db, stress, modulate, ron,
   opstate), the sweeps (sweep_taper, sweep_bias) and the crossings table, with their tests in tests/.
 - signoff/: lira.limits.toml and stack.limits.toml (locked copies), lira.toml, stack.toml (the drawn

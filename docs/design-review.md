@@ -3,7 +3,7 @@
 The plan's design review (LIRA design review of the plan: its three reviews, findings O1-O5, L1-L5,
 B1-B4) and the second review of the plan (the five cases filed with it), each with the test or run
 that shows where it stands, its figure, and that run. Figures are from the schematic unless a line names the drawn stack, from `signoff run signoff/lira.toml` (the whole configuration, CI at commit 034b6c0,
-and for the review of the first cut CI at commit 6abce58) or from `signoff sim signoff/lira.toml BENCH
+and for the review of the first cut CI at commits 6abce58, 78a77ed and 6e0c1b1 as each line says) or from `signoff sim signoff/lira.toml BENCH
 --corner C` where a line says so. The last section holds the review of the first cut (R1-R8) and of
 the plan for the rest (P1-P5).
 
@@ -14,12 +14,12 @@ the plan for the rest (P1-P5).
 | O1 pad B is not an RF ground | closed at tt, sf_cold and ff_hot, open at the slow corners: Cb 50.1 pF on chip in lira_bias, R_out 0.66/0.70 ohm (pull-up/down), Re Z(B) aimed at 1 ohm or less; it reaches 1.10 ohm (off) at ss_cold and 1.28 ohm at ss_hot in the whole circuit, where the block bench gave 0.93 ohm; Lf sized in the whole circuit against C_X, Cb and the pad (sparam tuning) | sparam in CI at 034b6c0: rezb_on_ohm 0.743, rezb_off_ohm 0.675 at tt; 0.925/1.101 (ss_cold), 1.279/1.277 (ss_hot), 0.583/0.490 (sf_cold), 0.832/0.598 (ff_hot); blk_bias: bias_rez_b_ohm 0.659 (tt), 0.928 (ss_hot), 0.785 (ff_hot) (docs/notes-lsbias.md) |
 | O2 the gate branch loses most where it is placed | closed: every gate rides (omega*R_g*C_g(off) = 130, 66, 44) and the boost stage drives it only during edges; the gate branches' share of the off-state loss is printed | blk_stack at tt: gates_shunt_kohm 41.7 (as a shunt at X), stack_shunt_kohm 11.1 |
 | O3 each edge pushes Cc*VDDH through the hybrid | measured and removed from the edge: modulate runs twice with the carrier inverted; the carrier-independent pulse is printed on its own; tools/modulate.py has a known-answer test with a pulse added (tests/test_modulate.py). The pulse itself (3.0 V peak at RFOUT at tt) is not reduced: a PA input sees it | modulate: pulse_v 3.04 V at tt, edge_ns 1.376 ns |
-| O4 the test switches' PMOS have no workable body | closed in lira_tap: each stage-1 PMOS well follows max(VDDH, X) through tracker devices (not a large rppd: the kit's rppd adds 90 fF at X for 1 Mohm); the tap loads X in p1db and modulate | blk_tap: tap_leak_xpos_ua 0.0085 (tt), 0.029 (ff_hot) from X = 0 to VDDH + 3.6 V; tap_cx_off_pf 0.032 (docs/notes-tap.md) |
+| O4 the test switches' PMOS have no workable body | closed in lira_tap: each stage-1 PMOS well follows max(VDDH, X) through tracker devices (not a large rppd: the kit's rppd adds 90 fF at X for 1 Mohm); the tap loads X in p1db and modulate | blk_tap after the third attempt at the stress row: tap_leak_xpos_ua 0.0007 (tt), 0.013 (ff_hot) from X = 0 to VDDH + 3.6 V; tap_cx_off_pf 0.037 (docs/notes-tap.md) |
 | O5 the top device's gate oxide over its rating | improved, not closed: each gate has its own off level (T1 = 0.533 VDDH, T2 = 0.2 VDDH, 0) from lira_drv's divider; with bulk pinning device 1's gate (gate-to-substrate capacitance in accumulation) its |Vgd| still reaches 3.18 V at 15 dBm and 3.0 V, 3.40 V at 3.6 V, over the 3.3 V budget and the model cards' 3.0 V | p1db: stress15_vgd1_v 3.18 (tt, VDDH 3.0 V), 3.40 (tt, 3.6 V), 3.43 (ss_hot, 3.6 V) |
 | L1 the same at its limit (ff_hot, no RF; Vds of device 1) | as O5; device 1's DC share is 0.17 of VDDH, its Vds at 15 dBm 2.79 V (tt, 3.3 V) | p1db: dc_share1, stress15_vds1_v |
-| L2 pad B rings below ground | closed in the driven states: R_out under 1/4 of sqrt(Lf/Cb); the test-mode ordering of HIZ is the sequencer's (not built yet, on the pending list) | modulate: b_min_v -0.164 V at tt; blk_bias: bias_b_min_v -0.187 (tt), -0.347 (ss_hot) |
+| L2 pad B rings below ground | open: R_out is under 1/4 of sqrt(Lf/Cb), yet B rings below ground in the whole circuit and more in blk_bias, where the stack switch model shorts X 0.1 ns after ON (signoff/pending, budget_bias_ring); the test-mode ordering of HIZ is the sequencer's (not built yet) | modulate at tt: b_min_v -0.30 V (100 Mchip/s), -0.66 V (200 Mchip/s) (signoff sim, build/t3_mod_tt); blk_bias at commit 584d167: bias_b_min_v -1.20 (tt), -1.84 (ss_hot); the first cut's -0.164 and -0.187 V at tt |
 | L3 power-up leaves the level shifters random | closed: lira_ls holds OUT = 0 while VDDL is absent (a VDDL-absent detector, and n2 held high), both supply orders, 15 dBm applied, samples every 10 ns from VDDH passing 2.5 V | startup: wrong_states 0 at tt; other corners and 8 mismatch samples in the run's table |
-| L4 the test PMOS conduct above VDDH | closed as O4 | blk_tap: tap_leak_xpos_ua as above; tap_stress_xside_v 3.23 (tt) |
+| L4 the test PMOS conduct above VDDH | closed as O4 | blk_tap: tap_leak_xpos_ua as above; tap_stress_xside_v 3.22 (tt), 3.35 (sf_cold) |
 | L5 the level shifter's worst case outside the corners | closed: sf_cold is a corner of the locked limits; lira_ls sized there | blk_ls at sf_cold: ls_delay_rise_ns 0.638, ls_delay_fall_ns 0.653, ls_wrong_states 0 |
 | B1 the off-state shunt budget was spent twice | closed at tt: each part's shunt at X printed on its own | blk_stack at tt: stack_shunt_kohm 11.1, tap_shunt_kohm 78.4; sparam: il_off_db 0.519 dB at tt |
 | B2 stacking barely divides the swing in bulk | confirmed and designed for: device 1 takes 88% of the RF and 17% of the DC; the taper sweep records P1dB, edge and device 1's stress against x | p1db at tt: rf_share1 0.88, dc_share1 0.17; docs/taper.md |
@@ -40,14 +40,14 @@ the plan for the rest (P1-P5).
 
 | finding | where it stands | run and figure |
 |---|---|---|
-| R1 operating points fail at the slow corners and under mismatch | improved, not closed at its cause: every whole-circuit bench starts Newton from the commanded state (benches/opstate.spice, `make opstate`, signoff's rebuilt check); one sourced control file (benches/opstate.ctl); a run that stops short prints no figure (startup, modulate). The taps' tracker nodes still have no DC path (signoff/pending, budget_tap_dc_path): a redesigned tap with a DC path at every node was built and met its block budgets, but the whole circuit then found no operating point at sf_cold, and it was not taken (docs/design-notes.md). The drivers' new regulators have a DC path at every node | CI at 78a77ed (README); sparam and ron at sf_cold, ss_cold, ff_hot by direct Newton after the revert (signoff sim); CI at 8f9fd13 with the redesigned tap: SIGNOFF FAIL (p1db and ron at sf_cold, no operating point) |
-| R2 CI took 66 minutes | closed: CI takes 15.6 minutes on 8 cores, 108 core-minutes of whole-circuit and block runs; the longest run 3.93 minutes (modulate) under CI's load; startup runs in two power-ups (ON_A high and ON_B low in one) with reltol 2e-3 and KLU, 3.4 minutes a run (was 7) | CI at 78a77ed (fresh clone), runs x mean minutes under CI's load: sparam 15 x 0.09, ron 5 x 0.43, p1db 10 x 2.68, modulate 10 x 3.03 (longest 3.93), startup 13 x 3.36 (longest 3.58), blk_drv 5 x 0.82; the planted fault's reruns 12 s; signoff/stack.toml about 1 minute |
+| R1 operating points fail at the slow corners and under mismatch | improved, not closed at its cause: every whole-circuit bench starts Newton from the commanded state (benches/opstate.spice: every node of lira_core as shares of VDDH and VDDL plus a constant, from three supply points, no node picked by name; `make opstate`, signoff's rebuilt check); one sourced control file (benches/opstate.ctl); a run that stops short prints no figure (startup, modulate, through one sourced check, benches/tranend.ctl). blk_bias starts each instance at its commanded state and now runs at the five corners and at the two crossings where it had stopped (docs/design-notes.md). The taps' tracker nodes still have no DC path (signoff/pending, budget_tap_dc_path): at X = VDDH, the normal off state, every max(VDDH, X) tracker sits at its crossover, where a tracker made of switches has no conductance, and a resistor there draws from X over the off state's DC range and loads X at RF; a redesigned tap with a DC path at every node failed the whole circuit's operating point at sf_cold and was not taken; a capacitor's 55 mohm series resistor on such a node stopped the whole circuit's operating point at the cold corners too, and is now on the X side (docs/design-notes.md) | CI at 6e0c1b1 (README): every run of every bench gave its figures; sparam at the four other corners (nominal) and at tt with 10 samples by direct Newton after the nodesets' change (build/t7_sp_C); CI at 8f9fd13 with the redesigned tap: SIGNOFF FAIL (p1db and ron at sf_cold, no operating point) |
+| R2 CI took 66 minutes | closed: CI takes 17.8 minutes on 8 cores, 122 core-minutes of whole-circuit and block runs; startup runs in two power-ups (ON_A high and ON_B low in one) with reltol 2e-3 and KLU | CI at 6e0c1b1 (fresh clone), runs x mean minutes under CI's load: sparam 15 x 0.13, ron 5 x 0.50, p1db 10 x 3.36, modulate 10 x 3.63 (longest 4.96, ss_hot at 200 Mchip/s), startup 13 x 3.31 (longest 3.48), blk_drv 5 x 0.91; the planted fault's reruns 13 s; signoff/stack.toml about 1 minute |
 | R3 the main job fails for a new user | closed: `make modulate` finds a Python with NumPy and Matplotlib (or installs Debian's), prints the figures and plots the run whatever a row says | `make modulate` on this commit: see the closing note of the issue |
-| R4 stress beyond the plan | a row of the project's own, stress (p1db.stress_rf_max_v at most 3.6 V, both supplies, every corner; stress_aim at 3.3 V as a stretch row), measured by tools/stress.py on every device of both stacks and both taps at the 15 dBm step; met at VDDH 3.0 V, missed at 3.6 V on the taps' tracker devices (signoff/pending, lira:spec:stress) | CI at 78a77ed: 3.30 to 3.35 V at VDDH 3.0 V (the drawn stack's device 1), 3.61 to 3.85 V at 3.6 V (lira_tap's XMSFP and XP2F; worst ff_hot) |
+| R4 stress beyond the plan | closed for the row: stress (p1db.stress_rf_max_v at most 3.6 V, both supplies, every corner), measured by tools/stress.py on every device of both stacks and both taps at the 15 dBm step, is met: lira_tap's third attempt (GP1 rides with X through a 15 fF MIM, so P1 no longer pumps A1; stage 2's PMOS gates 2% below VDDH) left the drawn stack's device 1 as the worst device; the stretch row stress_aim (3.3 V) is missed (signoff/pending) | CI at 6e0c1b1: 3.30 to 3.35 V at VDDH 3.0 V, 3.56 to 3.58 V at 3.6 V (device 1's Vgd; the taps at 3.53 V at most); before it, CI at 78a77ed: 3.61 to 3.85 V at 3.6 V on lira_tap's XMSFP and XP2F |
 | R5 static power in the off-level dividers | closed: each tap is a shunt regulator (a 120 kohm reference, an NMOS shunt whose gate is coupled to the tap, an OTA servo); the driver draws 1.57 mW between edges at tt (18 mW before); power 83.7 mW at tt against the 90 mW aimed at | signoff sim modulate at tt after the bias change: power_mw 83.70; blk_drv: tap1_shift_v 0.004 (tt) to 0.016 (ss_hot), tap2_shift_v 0.006 to 0.022 |
 | R6 the bias edge's costs | closed: sweep of B's make-side drive (tools/sweep_bias.py, make sweep-bias) against droop, pulse_v, edge_ns, chip_errors and power; chosen 40u/20u (from 300u/200u): B swings in 0.75 to 0.94 ns at tt, VDDH droops 0.23 V (tt), 0.28 V (sf_cold), 0.18 V (ss_hot); edge_ns 1.05 to 1.48 ns; pulse_v hardly moves (it is the stack's own step at X); reason in ip/lira_bias.spice | the choosing sweep's runs (schematic stack): droop 0.301, 0.287, 0.266, 0.232 V at tt for factors 1, 0.5, 0.25, 0.125 of the old widths; sf_cold 0.297, 0.276, 0.277 V at 0.25, 0.125, 0.0625; signoff sim modulate at tt on the drawn stack: vddh_droop_v 0.229 V, edge_ns 1.049 ns; docs/bias-edge.md |
 | R7 row 6 fails at ss_cold | closed: the ron bench's 1 GHz probe drove X against the board's ground, so its Z took the 0.1 nH ground bond in series, which resonates near 1 GHz with the chip's capacitance from VSS (strongest at the slow corners); the probe now returns at VSS, the stack's bottom source and the four-wire reading's other Kelvin point (docs/design-notes.md) | scratch .ac of the ron deck at ss_cold: Z against the board's ground 1.324 + j0.745 ohm at 1 GHz, between X and VSS 0.987 - j0.030 ohm; `signoff sim signoff/lira.toml ron` after the fix: ron_err_a_pct 3.34 (tt), 2.74 (ss_cold), 5.00 (ss_hot), 2.83 (sf_cold), 4.36 (ff_hot) |
-| R8 the drawn stack can change its loss through the netlist | closed for the units: Magic extracts each finger as a device (1080 of w = 10u), which halves the units' body resistance; layout/units.py joins them into the schematic's 540 ringed units (w = 20u, ng = 2, m = 180) with Magic's junction areas and capacitance; with the model's pre_layout = 1 and no wiring capacitance it reproduces the schematic's blk_stack to five digits. The drawn stack's own figures differ by more than 5%, from its layout (extracted overlap and wiring capacitance), not its units: stack_shunt_kohm 12.81 against 11.05, cx_off_pf 1.31 against 1.15, Ron equal; Lf retuned to 17.5 nH for it | blk_stack at tt, drawn (build/layout/lira_stack_units.spice) against --schematic; sparam phase_err_deg on the drawn stack 5.8 to 6.7 deg over the corners (Lb 2.8 nH, Lf 17.5 nH) |
+| R8 the drawn stack can change its loss through the netlist | closed for the units, open for the 5 %: Magic extracts each finger as a device (1080 of w = 10u), which halves the units' body resistance; layout/units.py joins them into the schematic's 540 ringed units (w = 20u, ng = 2, m = 180) with Magic's junction areas and capacitance; with the model's pre_layout = 1 and no wiring capacitance it reproduces the schematic's blk_stack to five digits. The drawn stack's own figures differ by more than 5%, from its layout (extracted overlap and wiring capacitance), not its units: stack_shunt_kohm 12.81 against 11.05, cx_off_pf 1.31 against 1.15, Ron equal (signoff/pending, budget_drawn_offstate); Lf retuned to 17.5 nH for it | blk_stack at tt, drawn (build/layout/lira_stack_units.spice) against --schematic; sparam phase_err_deg on the drawn stack 5.4 to 6.8 deg over the corners (CI at 6e0c1b1) |
 | P1 a stress row on every device at 3.3 V can't pass | as planned: the row holds 3.6 V, the 3.3 V aim is a stretch row; see R4 | as R4 |
 | P2 a stack drawn before its taper is settled is drawn twice | closed: lira_stack takes no parameters; its sizes are literals on its device lines, which layout/lira_stack.tcl reads, so a size change redraws; the taper sweep rewrites those literals in its copies and runs with --schematic at every corner (docs/taper.md): xds = -1 stays (xds = 0 puts device 1 at 3.7 to 4.2 V; xds = -2 holds it under 3.05 V, meeting the 3.3 V aim, for about 1 dB of P1dB: 18.1 dBm at ff_hot, VDDH 3.0 V) | docs/taper.md, from one run of tools/sweep_taper.py on 2026-12-23 (08:14 to 09:40 UTC) while the working tree changed: each point copied it when it started, so the tt, ss_cold and ss_hot points carry the first cut's driver and tap and the later points the new driver, and the ff_hot points' stress figure failed on a stale node list; three modulate points stopped at their first step, before modulate's abstol fix. Not rerun on the final commit; the choice rests on the stack's own figures there (P1dB and device 1's gate-drain voltage) |
 | P3 four minutes a run doesn't make 30 minutes of CI | see R2 | as R2 |
