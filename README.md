@@ -106,8 +106,8 @@ Block budgets at the crossings of the ranges (slow and cold at 3.6 V, fast and h
 passives against transistors): docs/crossings.md (`make crossings`). The stack's taper at every
 corner: docs/taper.md (`make sweep-taper`); pad B's edge rate: docs/bias-edge.md (`make sweep-bias`).
 The drawn stack: docs/lira_stack_layout.png (`make layout-png`), 51 um x 611 um. The main job's
-plot, docs/modulate_tt.png: `make modulate` at commit 46435a9 (the drawn stack, tt; edge_ns 1.047,
-no chip wrong, power 83.85 mW, the same figures as CI's run).
+plot, docs/modulate_tt.png: `make modulate` at commit 397dfa7 in 3 m 42 s (the drawn stack, tt;
+edge_ns 1.213, no chip wrong, power 84.21 mW, the same figures as CI's run at 6e0c1b1).
 
 The drawn stack against its schematic (blk_stack at tt, `signoff sim signoff/lira.toml blk_stack
 --corner tt`, with and without --schematic): Ron 1.163 ohm both; off-state shunt at X 12.81 against
