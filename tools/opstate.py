@@ -24,6 +24,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from wrdata import MeasureError
 
 PINS = ("rfa", "rfb", "la", "lb", "ba", "bb", "on_a", "on_b", "hiz", "tap_a", "tap_b",
@@ -74,24 +76,14 @@ def core_node(name):
     return name.startswith("xc.") or name in PINS
 
 
-def per_supply(points, name):
-    """(a, b, c) with a*VDDH + b*VDDL + c equal to the node at each of the three points."""
-    rows = [(p["vddh_s"], p["vddl_s"], 1.0) for p in points]
-    (a1, b1, c1), (a2, b2, c2), (a3, b3, c3) = rows
-    det = a1 * (b2 * c3 - b3 * c2) - b1 * (a2 * c3 - a3 * c2) + c1 * (a2 * b3 - a3 * b2)
-    if abs(det) < 1e-6:
+def supply_fit(points):
+    """The matrix that turns a node's values at the three points into (a, b, c) with
+    a*VDDH + b*VDDL + c equal to the node at each point (one per state, shared by every node)."""
+    m = np.array([[p["vddh_s"], p["vddl_s"], 1.0] for p in points])
+    if abs(np.linalg.det(m)) < 1e-6:
         raise MeasureError("the three supply points lie on one line: each node's share of VDDH and VDDL "
                            "and its constant cannot be told apart")
-    v = [p[name] for p in points]
-
-    def replaced(k):
-        m = [list(r) for r in rows]
-        for i in range(3):
-            m[i][k] = v[i]
-        (x1, y1, z1), (x2, y2, z2), (x3, y3, z3) = m
-        return x1 * (y2 * z3 - y3 * z2) - y1 * (x2 * z3 - x3 * z2) + z1 * (x2 * y3 - x3 * y2)
-
-    return tuple(replaced(k) / det for k in range(3))
+    return np.linalg.inv(m)
 
 
 def linear(a, b, c):
@@ -110,9 +102,11 @@ def nodesets(off, on):
     for state in list(off[1:]) + list(on):
         if missing := [name for name in nodes if name not in state]:
             raise MeasureError(f"{missing[0]} is in one operating point and not in another")
+    fit_off, fit_on = supply_fit(off), supply_fit(on)
     lines = []
     for name in nodes:
-        x0, x1 = per_supply(off, name), per_supply(on, name)
+        x0 = fit_off @ [p[name] for p in off]
+        x1 = fit_on @ [p[name] for p in on]
         off_text, on_text = linear(*x0), linear(*(b - a for a, b in zip(x0, x1)))
         lines.append(f".nodeset v({name})={{{off_text}" + (f"+op_on*({on_text})" if on_text != "0" else "") + "}")
     return lines
