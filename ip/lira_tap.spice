@@ -70,7 +70,8 @@ XMT2 GP1 X ENB WX sg13_hv_pmos w=1u l=0.45u ng=1
 * enough for P1 to pump A1F from its 2.23 V bias to 3.27 V mean (3.84 V peak, past stage 2's 3.6 V);
 * 15 fF (3.1 um square of MIM, next to GP1's 40 fF of gate) keeps GP1 within 0.1 V of X's peak
 * and its trough above VDDH - 0.6 V: A1F 2.57 V mean. 30 fF pulled GP1's trough to 2.6 V and put
-* 3.47 V on P1S; the trackers still set GP1's DC level (design notes, "Test tap": third attempt).
+* 3.47 V on P1S; the trackers still set GP1's DC level (docs/notes-tap.md, "Third attempt at the
+* stress row").
 * Its plus pin (the model's 55 mohm series R) is at X: on GP1, which the trackers hold by leakage
 * at DC, that R made an 18 S pair of nearly floating nodes and the core's operating point failed
 * at sf_cold and ss_cold
