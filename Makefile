@@ -3,7 +3,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate test unit opstate opstate-update layout layout-png signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
@@ -13,6 +13,7 @@ help:
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
 	@echo "make layout       the drawn stack from ip/lira_stack.spice's sizes: build/layout/lira_stack.gds"
 	@echo "make layout-png   its picture, docs/lira_stack_layout.png"
+	@echo "make sparam-rc    the whole circuit's sparam at tt and ss_hot on the stack extracted with resistance, docs/sparam-rc.md"
 	@echo "make sweep-taper  the stack's taper sweep at every corner (P1dB, edge, stress against x), docs/taper.md"
 	@echo "make sweep-bias   pad B's edge rate against droop, pulse, edge, chip errors and power, docs/bias-edge.md"
 	@echo "make crossings    each block's bench at the crossings against its budgets, docs/crossings.md"
@@ -63,8 +64,19 @@ build/layout/lira_stack.gds: layout/lira_stack.tcl layout/extblock.py ip/lira_st
 	$(KLPY) layout/extblock.py build/layout/lira_stack_magic.gds $@
 
 build/layout/lira_stack_units.spice: build/layout/lira_stack.gds layout/units.py
-	signoff extract -D units_netlist= signoff/stack.toml lira_stack --to build/layout/magic --out build/layout/extract
+	signoff extract -D stack_netlist= signoff/lira.toml lira_stack --to build/layout/magic --out build/layout/extract
 	$(PY) layout/units.py ip/lira_stack.spice build/layout/magic/lira_stack.spice $@
+
+# Magic's extraction with resistance (signoff/stack.toml's netlist), for the recorded whole-circuit run
+build/layout/rc/lira_stack.spice: build/layout/lira_stack.gds
+	signoff extract signoff/stack.toml lira_stack --to build/layout/rc --out build/layout/extract_rc
+
+# The recorded run: the whole circuit's sparam at tt and ss_hot with the drawn stack extracted with
+# resistance, beside the capacitance-only netlist that every bench of make test simulates
+sparam-rc: layout build/layout/rc/lira_stack.spice
+	signoff sim -D stack_netlist=build/layout/rc/lira_stack.spice signoff/lira.toml sparam --corner tt,ss_hot --samples 0 --out build/sparam-rc
+	signoff sim signoff/lira.toml sparam --corner tt,ss_hot --samples 0 --out build/sparam-c
+	$(PY) tools/sparam_rc.py build/sparam-rc build/sparam-c --out docs/sparam-rc.md
 
 layout-png: build/layout/lira_stack.gds
 	$(KLPY) layout/plot.py $< docs/lira_stack_layout.png
