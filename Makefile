@@ -84,10 +84,15 @@ layout-png: build/layout/lira_stack.gds
 unit:
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
+# Each configuration runs side by side with the others (the drawn stack's extraction with resistance
+# takes minutes of one core while the whole circuit's runs take the rest); each one's output is printed
+# whole once it ends, and any that did not end in PASS or OPEN fails the target.
 signoff:
-	@set -e; for c in signoff/*.toml; do \
+	@mkdir -p build; pids=""; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	  n=$$(basename $$c .toml); signoff run $$c >build/signoff-$$n.log 2>&1 & pids="$$pids $$!:$$c"; done; \
+	st=0; for p in $$pids; do c=$${p#*:}; n=$$(basename $$c .toml); \
+	  wait $${p%%:*} || st=1; echo "== signoff run $$c"; cat build/signoff-$$n.log; done; exit $$st
 
 test: unit layout opstate signoff
 
