@@ -40,9 +40,15 @@
 *  - servo: a 5-transistor OTA (PMOS pair, 10 uA tail) compares the tap, filtered by 25 kohm and
 *    0.4 pF (10 ns, so it sees the mean of the per-edge steps), with its reference and charges S:
 *    it moves the shunt's standing current to whatever the returned charge needs, so the tap's mean
-*    stays on its reference whatever the rate of edges. Loop: Gm/(Cc + Cgs) = 140 uS/5.5 pF = 25
-*    Mrad/s at tt, under the tap's own pole (shunt gm over 27 pF, about 140 Mrad/s at the quiescent
-*    0.2 mA) and the filter's (100 Mrad/s); it settles in about 0.3 us, with no overshoot at
+*    stays on its reference whatever the rate of edges. Loop (the servo bench, each loop broken at
+*    its OTA's input gate; schematic, every corner at 03121da): 65 dB at DC and one dominant pole,
+*    Cc across the shunt's gain acting as a Miller integrator, so it crosses 0 dB at the pair's Gm
+*    over Cc, 31 uS/(2 pi 5.4 pF): 0.85 MHz at tt, 0.54 (ss_hot) to 1.23 MHz (sf_cold). The tap's
+*    own pole (shunt gm 2.7 mS at 0.2 mA over 27 pF) and the filter's, both near 16 MHz, take about
+*    7 deg there: phase margin 82.2 deg at least (sf_cold, loop T1, no edges; row stability, 45),
+*    gain margin 27.6 dB at 17.6 MHz. The mean return of alternating 200 Mchip/s chips (10 to 12 pC
+*    into T1 and 19 to 24 pC into T2 per off-edge, 1.0 to 1.3 and 1.9 to 2.4 mA) raises the shunt's
+*    gm and each margin by about 2.5 deg. It settles in about 0.3 us, with no overshoot at
 *    sf_cold, where its gain is highest (blk_drv waveforms). A 5 uA tail and 0.1 mA quiescent
 *    settled too slowly at ss_hot (tap shifts 0.042 and 0.057 V after 0.6 us, against 0.016 and
 *    0.021 V now).
@@ -59,7 +65,7 @@ XRB R1 R2 VSS rppd w=1u l={1u*(tp1 - tp2)*rt/rsq} b=0
 XRC R2 VSS VSS rppd w=1u l={1u*tp2*rt/rsq} b=0
 XCR1 R1 VSS cap_cmim w=26u l=26u   $ 1 pF: the references take VDDH's mean (30 and 19 ns), as the taps' filters do
 XCR2 R2 VSS cap_cmim w=26u l=26u
-* OTA tail bias: 26 uA at 3.3 V from a 100 kohm rppd; each tail mirrors 1:5
+* OTA tail bias: 26 uA at 3.3 V from a 100 kohm rppd; each tail mirrors it 4u:10u (9.3 uA at tt, servo)
 XMbias PB PB VDDH VDDH sg13_hv_pmos w=10u l=1u
 XRbias PB VSS VSS rppd w=1u l={1u*100k/rsq} b=0
 * -- tap T1
@@ -71,7 +77,7 @@ XRf1 T1 F1 VSS rppd w=1u l={1u*25k/rsq} b=0   $ filter: 25 kohm, 0.4 pF, 10 ns
 XCf1 F1 VSS cap_cmim w=16u l=16u
 XMt1 O1 PB VDDH VDDH sg13_hv_pmos w=4u l=1u   $ tail, 10 uA (slews S 0.2 V in about 0.1 us)
 XCO1 O1 VDDH cap_cmim w=8u l=8u   $ 0.1 pF to the tail's own rail: with only its devices' fF the tail node stopped modulate's inverted-carrier run at its first step
-XMia1 M1 F1 O1 VDDH sg13_hv_pmos w=4u l=1u   $ pair, weak inversion: Gm 140 uS; L = 1u for offset
+XMia1 M1 F1 O1 VDDH sg13_hv_pmos w=4u l=1u   $ pair: Gm 31 uS at 4.7 uA a side (servo, tt), the loop's crossover with Cc; L = 1u for offset
 XMib1 S1 R1 O1 VDDH sg13_hv_pmos w=4u l=1u
 XMla1 M1 M1 VSS VSS sg13_hv_nmos w=2u l=2u   $ mirror load, long for its output resistance
 XMlb1 S1 M1 VSS VSS sg13_hv_nmos w=2u l=2u
