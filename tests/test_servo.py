@@ -139,6 +139,23 @@ def test_margins_three_poles_gain_margin():
     assert m["pm_deg"] < 0 and m["gm_db"] == pytest.approx(20 * math.log10(8 / 20), abs=0.01)
 
 
+@pytest.mark.parametrize("worst_at", [2, 3])
+def test_margins_least_of_several_crossings(worst_at):
+    # |T| crosses 0 dB three times (down near 10^4.6, up near 10^5.5, down near 10^6.25 Hz), with a
+    # flat phase at each: margins 80, then 20 and 60 deg, or 60 and 20
+    freq = np.logspace(0, 9, 9001)
+    x = np.log10(freq)
+    mag = np.interp(x, [0, 3, 5, 6, 7, 9], [40, 40, -10, 10, -30, -60])
+    second, third = (-160, -120) if worst_at == 2 else (-120, -160)
+    phase = np.interp(x, [0, 3, 4.4, 4.8, 5.3, 5.7, 6.0, 6.5, 9],
+                      [0, -10, -100, -100, second, second, third, third, -170])
+    t = 10 ** (mag / 20) * np.exp(1j * np.radians(phase))
+    m = servo.margins(freq, t)
+    assert m["pm_deg"] == pytest.approx(20.0, abs=1e-6)
+    fc = 10 ** (5 + 10 / 20) if worst_at == 2 else 10 ** (6 + 10 / 40)
+    assert m["ugf_hz"] == pytest.approx(fc, rel=1e-3)
+
+
 def test_margins_refuse_what_is_not_a_regulating_loop():
     t = poles(sweep(), 1000.0, 1e3, 1e6)
     with pytest.raises(MeasureError, match="not near 0"):
