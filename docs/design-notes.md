@@ -433,6 +433,16 @@ rest at tt (blk_drv: drv_rest_mw), and the taps' mean shift is 4 to 21 mV at the
 - Run: signoff sim blk_drv at ss_hot and tt, one run per setting; blk_drv at sf_cold with the
   taps saved (scratch copy of signoff's deck).
 
+### The servo's loop was estimated ten times faster than it is (design review R11)
+- Symptom: lira_drv's header put the taps' loop crossover at 25 Mrad/s from a 140 uS pair; the
+  servo bench, the first to break the loop, reads 0.85 MHz (5.3 Mrad/s) at tt, 0.54 MHz at ss_hot
+  to 1.23 MHz at sf_cold.
+- Cause: the 4u/1u PMOS pair at 4.7 uA a side is not in weak inversion: its Gm is 31 uS. Cc across
+  the shunt acts as a Miller integrator, so the loop crosses 0 dB at Gm/(2 pi Cc).
+- Fix: none needed: phase margin 82.2 deg at least (sf_cold, loop T1, no edges; row stability
+  45 deg), gain margin 27.6 dB; the header gives the measured figures.
+- Run: `signoff sim signoff/lira.toml servo --corner tt,ss_cold,ss_hot,sf_cold,ff_hot` at 03121da.
+
 ### Before the servo catches up, the taps still rise at the start of a code
 - Symptom: modulate at tt prints the taps' mean shift over its 16 chips: 0.065 and 0.066 V at
   100 Mchip/s, 0.135 and 0.136 V at 200 Mchip/s (blk_drv's rows measure after 0.6 us of chips).
