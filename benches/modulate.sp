@@ -10,7 +10,9 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * The deck prints power_mw (VDDH and VDDL sources, averaged over the 16 chips of run 1), pad BA's
 * and BB's lowest and highest voltage, B's 10-90% edge times (the first fall and rise of BA:
 * b_fall_ns, b_rise_ns; design review R6), VDDH's lowest at the pin and its droop below {vdd}, and
-* the off-level taps' mean shift.
+* the off-level taps' mean shift. b_excursion_v: how far pads BA and BB leave the chip's own rails
+* (VSS and VDDH at lira_core's pins), instant by instant, over both runs (benches/bexcursion.ctl),
+* with the on-chip VDDH's highest beside it (vddh_max_v).
 .include benches/board.spice
 .include ip/lira_core.spice
 * the operating point starts from the commanded state: stacks off
@@ -51,6 +53,8 @@ Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL V
 .control
 set wr_singlescale
 set wr_vecnames
+set bex = -1e9
+set vdhx = -1e9
 * ---- run 1: carrier cos
 alterparam cph=1
 reset
@@ -62,6 +66,7 @@ if tran_short
   quit 1
 end
 wrdata modulate_1.txt v(RFOUT)
+source benches/bexcursion.ctl
 let p = -(v(VDDH_S)*i(Vdh) + v(VDDL_S)*i(Vdl))
 meas tran pavg avg p from=$&ta to=$&tb
 let pmw = pavg*1e3
@@ -109,5 +114,8 @@ if tran_short
   quit 1
 end
 wrdata modulate_2.txt v(RFOUT)
+source benches/bexcursion.ctl
+echo "b_excursion_v = $bex"
+echo "vddh_max_v = $vdhx"
 .endc
 .end
