@@ -89,6 +89,10 @@ xzn bzn vhs opn
 vzp bzp 0 {vdd+0.5}
 xzp bzp vhs opn
 .save v(b) v(x) v(on) v(bu) i(vhm) i(vhu) i(vz0) i(vzh) i(vzn) i(vzp) v(br1) v(br0) v(brh)
+* gear: with lira_bias's NMOS made faster (design review R10), the trapezoidal rule stopped on a
+* time step at the first edges (tt at 126 ns, ff_hot at 6 ns, "trouble with node vzp#branch": the open
+* instances' forward-biased output junctions); modulate, the same cell, runs without it
+.options method=gear
 .csparam vddc={vdd}
 .control
 tran 0.05n 205n

@@ -5,7 +5,9 @@
 * state is both off. The two gate drivers are interlocked (break before make): the NMOS gate may rise
 * only once pg is sensed high (PMOS off), the PMOS gate may fall only once ng is sensed low (NMOS off).
 * So the 8000u/2000u output pair does not conduct from VDDH through B to VSS: at most 9 mA (PMOS,
-* while B falls) and 4 mA (NMOS, while B rises) against 0.5 to 0.9 A of edge current, at all five corners.
+* while B falls) and 4 mA (NMOS, while B rises) against 0.5 to 0.9 A of edge current, at all five
+* corners, with xngp at 20u. With xngp at 150u both devices carry at most 10 mA at once, at sf_cold
+* (2.8 mA at tt; 1.8 mA at sf_cold with 20u): copies of blk_bias with each device's current read.
 * Cb (50 pF: 37 cap_cmim units of 30u x 30u in parallel, 1.5 mohm of series resistance) is inside.
 *
 * Sizes come from the budget at ss_hot (highest R_out): Re Z(B) at 1 GHz = R/(1+(w R C)^2) at most
@@ -29,6 +31,17 @@
 *   1.48 ns, no chip wrong, pulse_v 2.96, 3.14, 2.21 V and power as before (114.0 mW at tt). Half as
 *   wide again (20u/10u) gained no droop at sf_cold (0.277 V) and slowed the phase edge at ss_hot to
 *   1.53 ns. The break side (xp1n, xpg, xngn) stays wide, so the interlock still opens fast.
+* Pad B within the rails (design review R10): B may float only while X stays put. At each on-edge the
+*   PMOS lets go of B (pg at mid-rail 1.45 ns after ON_A, modulate at ss_hot) about 0.4 ns before
+*   the stack shorts X (its gates at 1.9 ns). With the NMOS's make (xngp) at 20u, ng reached
+*   mid-rail only at 5.1 ns: Cb, charged to VDDH, rang through Lf into the shorted X, B fell to
+*   -0.69 V before the NMOS took it (modulate b_min_v at ss_hot). At 150u ng is at mid-rail by about
+*   2.5 ns and B stays within 0.2 V of the chip's own rails at every corner at 100 Mchip/s
+*   (b_excursion_v; docs/notes-lsbias.md). B's fall draws nothing from VDDH (Cb empties into VSS on
+*   chip), so this make side, unlike xpgn, leaves VDDH's droop where it was. (160u did as well in
+*   modulate, but stopped the opstate bench's bare operating point, stacks on at VDDH 3.0 V.) What
+*   is left is B floating in the interlock's dead time, about 1 ns at the on-edge and 2 ns at the
+*   off-edge (the sense chain and pg's slow make), against Lf's leftover current and the carrier at X.
 * HIZB and TAPB are not needed. Each input used loads its level shifter with at most 0.25 pF.
 * Nodes: openb; pn, p1, pg (PMOS gate chain); nn, n1, n2, ng (NMOS gate chain); pgl, pgh, ngl (interlock
 * senses); s3, s4 (ng sense buffer); x1 to x5 inside NAND stacks.
@@ -64,7 +77,7 @@ xn1p n1 nn VDDH VDDH sg13_hv_pmos w=40u l=0.45u ng=8     $ make
 xn1n n1 nn VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8       $ break
 xn2p n2 n1 VDDH VDDH sg13_hv_pmos w=100u l=0.45u ng=20   $ break
 xn2n n2 n1 VSS VSS sg13_hv_nmos w=80u l=0.45u ng=16      $ make
-xngp ng n2 VDDH VDDH sg13_hv_pmos w=20u l=0.45u ng=2     $ make, B's fall rate (header: B's edge rate)
+xngp ng n2 VDDH VDDH sg13_hv_pmos w=150u l=0.45u ng=15   $ make: B's fall (header: pad B within the rails)
 xngn ng n2 VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20     $ break: about 60 mA
 cw_ng ng VSS 0.1p   $ ng spans the 2000u NMOS array: about 0.5 mm of metal at 0.2 fF/um
 * --- interlock senses, at the far ends of the gate nets, each buffered to drive its NAND3 input

@@ -20,7 +20,7 @@ import sys
 from sweep_taper import SweepError, bench_figures, copy_project, edit_file, write_report
 
 FIGURES = ["b_fall_ns", "b_rise_ns", "vddh_droop_v", "pulse_v", "edge_ns", "chip_errors", "power_mw"]
-MAKE = {"xpgn": 40.0, "xngp": 20.0}  # the committed make-side widths (um) that factor 1 must find
+MAKE = {"xpgn": 40.0, "xngp": 150.0}  # the committed make-side widths (um) that factor 1 must find
 FINGER = 10.0  # um
 
 
@@ -87,7 +87,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(a.jobs) as ex:
         rows = list(ex.map(lambda w: run_point(root, w[0], w[1], a.reuse), work))
     intro = ("Each point is the whole circuit with the make side of lira_bias's last gate drivers "
-             "(xpgn, 40 um, and xngp, 20 um, at factor 1) scaled by the factor, run through the "
+             "(xpgn, 40 um, and xngp, 150 um, at factor 1) scaled by the factor, run through the "
              "modulate bench with `signoff sim` and the drawn stack's extracted netlist (nominal devices, "
              "no mismatch samples). b_fall_ns and b_rise_ns are pad BA's first 10-90% fall and rise; "
              "vddh_droop_v the droop at the VDDH pin (row review_droop: at most 0.3 V); pulse_v the "
