@@ -146,3 +146,59 @@ benches above through signoff.
   build sweep), not at the output devices' thresholds: an inverter that switched there would need a
   device weak enough to take nanoseconds. The margin is the delay of the chain behind each sense,
   checked by the shoot-through run above (at most 9 mA and 4 mA at all five corners).
+
+## Pad B within the rails (design review R10)
+
+modulate prints b_excursion_v: the largest over both runs, both pads, of max(v(VSS) - v(B), v(B) -
+v(VDDH)) instant by instant, with VSS and VDDH at lira_core's pins (benches/bexcursion.ctl), and
+vddh_max_v beside it. Whole circuit, drawn stack (capacitance only), other cells on the schematic.
+
+- Symptom: modulate b_min_v -0.69 V at ss_hot (100 Mchip/s, build/m_sshot at 18aeace), -0.70 V at
+  200 Mchip/s; blk_bias bias_b_min_v -1.20 V (tt), -1.84 V (ss_hot).
+- What rang, read from the currents in a copy of run 1 at ss_hot (Lf's current, the bias's gates,
+  the stack's gates, B and X): at each on-edge pg reached mid-rail 1.45 ns after ON_A (the PMOS let
+  go of B), the stack's gates and X crossed mid-rail at 1.9 ns, and ng only at 5.1 ns. For 3.6 ns B
+  was held by nothing: Cb, charged to VDDH, discharged through Lf into the shorted X (Lf's current
+  to 0.14 A), B fell through VSS to -0.67 V at 4.2 ns, then the NMOS took it. Cause: the NMOS's make
+  (xngp, 20u) slowed with the PMOS's by the bias edge sweep (design review R6), though B's fall
+  draws nothing from VDDH (Cb empties into VSS on chip) and so does not droop it.
+- Fix: xngp 150u. ng reaches mid-rail about 1 ns after pg; Lf's peak current at the on-edge is
+  0.11 A and it flows through the NMOS.
+- What is left (the same copy): B floats in the interlock's dead time, about 1 ns at the on-edge
+  (B up to 0.14 V over the on-chip VDDH while the gates' boost droops the rail) and 2 ns at the
+  off-edge (the ng sense chain, then pg's slow make, xpgn 40u, kept for the droop), while Lf still
+  carries the on-edge current's tail (about 5 mA at 10 ns, 50 mA at 5 ns: time constant about 2.5
+  ns through Lf's 3.7 ohm, the NMOS and the stack) and X swings with the carrier once the stack
+  opens: B down to -0.19 V at 100 Mchip/s and -0.47 V at 200 Mchip/s, at the off-edges.
+
+| corner | b_excursion_v 100 Mchip/s | 200 Mchip/s | vddh_max_v | vddh_droop_v | edge_ns | chip_errors | power_mw | b_fall_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.179 | 0.382 | 3.544 | 0.240 | 1.057 | 0 | 84.55 | 0.32 |
+| ss_cold | 0.182 | 0.436 | 3.200 | 0.199 | 0.989 | 0 | 70.05 | 0.36 |
+| ss_hot | 0.195 | 0.479 | 3.185 | 0.173 | 1.062 | 0 | 67.27 | 0.51 |
+| sf_cold | 0.180 | 0.351 | 3.884 | 0.278 | 1.043 | 0 | 93.43 | 0.27 |
+| ff_hot | 0.167 | 0.345 | 3.876 | 0.280 | 1.239 | 0 | 97.97 | 0.31 |
+
+`signoff sim signoff/lira.toml modulate --corner C -j 1 --out build/f_C` at commit d4b80d6 (the
+columns after the second are the 100 Mchip/s run's). Before the fix (18aeace) at tt: edge_ns
+1.213, power_mw 84.21; review_droop's worst 0.280 V at sf_cold. At 200 Mchip/s the falling phase
+edge at ss_hot did not finish within its chip (edge_ns_at_least 2.66, 4 chips wrong; 2.53 ns and 4
+chips before): the wider xngp loads n2, whose rise turns the NMOS off, so each off-edge starts about
+0.07 ns later. sparam at ss_hot gives the same loss, phase and Re Z(B) as before (1.35 ohm off, its
+own open budget). blk_bias (now with gear, see its deck) at commit d4b80d6: bias_b_min_v -0.20 (tt),
+-0.17 (ss_cold), -0.42 (ss_hot), -0.15 (sf_cold), -0.28 V (ff_hot); bias_b_delay_fall_ns 1.04 (tt),
+1.21 (ss_hot); R_out, Re Z(B), Cb and R_out*Cb unchanged; bias_power_mw 29.0 at tt.
+
+Attempts, each a scratch copy of modulate's run 1 at ss_hot (100 Mchip/s; the worse pad, below VSS
+or over VDDH):
+1. xngp 160u: 0.189 V (taken as 150u; 160u stopped the opstate bench's bare operating point with
+   the stacks on at VDDH 3.0 V, 150u does not; the whole-circuit figures of 160u were within 5 mV of
+   150u's at every corner).
+2. xngp 400u with the make sides before it doubled (xn1p 80u, xn2n 160u): the on-edge improved
+   (-0.09 V), but the heavier n1 and n2 turned the NMOS off 0.3 ns later, so B floated longer after
+   the stack opened: 0.224 V. Not taken.
+3. The stack later instead: lira_drv's IN and INB each through four small inverters (about 0.45 ns
+   at ss_hot), so X is shorted after B falls: B below VSS at most 0.085 V, but B then floated while
+   the gates' boost drooped VDDH, 0.184 V over it: 0.184 V in all, no better than attempt 1, and it
+   changes another block. Not taken. A kick of pg towards the PMOS's threshold at the off-edge (a
+   PMOS from pg, gated at VDDH less two diode drops, switched by p1) moved B's rise 0.06 ns: not taken.
