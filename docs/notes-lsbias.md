@@ -185,7 +185,7 @@ columns after the second are the 100 Mchip/s run's). Before the fix (18aeace) at
 edge at ss_hot did not finish within its chip (edge_ns_at_least 2.66, 4 chips wrong; 2.53 ns and 4
 chips before): the wider xngp loads n2, whose rise turns the NMOS off, so each off-edge starts about
 0.07 ns later. sparam at ss_hot gives the same loss, phase and Re Z(B) as before (1.35 ohm off, its
-own open budget). blk_bias (now with gear, see its deck) at commit d4b80d6: bias_b_min_v -0.20 (tt),
+own open budget); startup at tt gives wrong_states 0, and 0 in each of its 8 mismatch samples. blk_bias (now with gear, see its deck) at commit d4b80d6: bias_b_min_v -0.20 (tt),
 -0.17 (ss_cold), -0.42 (ss_hot), -0.15 (sf_cold), -0.28 V (ff_hot); bias_b_delay_fall_ns 1.04 (tt),
 1.21 (ss_hot); R_out, Re Z(B), Cb and R_out*Cb unchanged; bias_power_mw 29.0 at tt.
 
