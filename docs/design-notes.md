@@ -665,3 +665,19 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
 - Run: `signoff sim signoff/lira.toml modulate --corner tt` before and after (build/t6_mod, build/t9_mod);
   copies of its run 1 with the old and the new lira_ls, control edges, gate 1 and pad B timed
   (scratch).
+
+## Pad B rang below ground at each on-edge: nothing held it (design review R10)
+- Symptom: modulate's b_min_v -0.69 V at ss_hot at 100 Mchip/s (-0.34 ss_cold, -0.28 tt), -0.70 V at
+  200 Mchip/s; blk_bias -1.20 V at tt.
+- Cause: in a copy of modulate's run 1 at ss_hot with Lf's current, the bias gates, the stack's gates, B
+  and X saved: at each on-edge the bias PMOS lets go of B 1.45 ns after ON_A, the stack shorts X at
+  1.9 ns, and the NMOS gate, made by a 20u PMOS (slowed by the bias edge sweep, design review R6),
+  reached mid-rail only at 5.1 ns. For 3.6 ns nothing held B: Cb, at VDDH, emptied through Lf
+  (0.14 A) into the shorted X and B fell to -0.67 V before the NMOS took it. B's fall draws nothing
+  from VDDH (Cb empties into VSS on chip), so slowing that side bought no droop.
+- Fix: lira_bias's xngp 20u -> 150u (160u stopped the opstate bench's operating point); the NMOS
+  takes B about 1 ns after the PMOS lets go: b_excursion_v at most 0.195 V (ss_hot) at 100 Mchip/s,
+  0.35 to 0.48 V at 200 Mchip/s (B floats in the interlock's dead time). Two other attempts
+  (400u with wider stages before it; the stack's input delayed in lira_drv) are in docs/notes-lsbias.md.
+- Run: `signoff sim signoff/lira.toml modulate --corner C` at d4b80d6, every corner.
+
