@@ -1,19 +1,47 @@
-"""A small picture of the drawn stack (docs/lira_stack_layout.png) from its GDS, with KLayout.
+"""A picture of the drawn stack (docs/lira_stack_layout.png) from its GDS, with KLayout.
 
-Usage: python3 plot.py IN.gds OUT.png. Left: the whole stack (X strap at the top, devices 1 to 3
-down to the S strap, R_g on the left, R_ds in their lanes on the right). Right: the top left corner
-of device 1 (its gate trunk and R_g1, the first rows of ringed units under the X strap).
-Layers: Activ, GatPoly, SalBlock (rppd), Metal1 to Metal5 and the port labels, the kit's colours.
+Usage: python3 plot.py IN.gds OUT.png. Left: the whole cell, each device array (M1 to M3, X at
+the top), gate resistor (R_g1..3, left) and drain-source resistor (R_ds1..3, right lanes) marked
+with its name, and the port labels. Right: the top left corner (R_g1, GG1's trunk, the first
+ringed units under the X bar, the TopMetal2 fingers). Layers: Activ, GatPoly, SalBlock (rppd),
+Metal1, Metal4 (gate trunks), TopMetal1, TopMetal2 and the port labels, in the kit's colours; the
+names are drawn into the picture only, not into the GDS.
 """
 import os
+import re
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-SHOWN = {(1, 0), (5, 0), (28, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
-         (8, 25), (10, 25), (50, 25), (67, 25)}
+SHOWN = {(1, 0), (5, 0), (28, 0), (8, 0), (50, 0), (126, 0), (134, 0),
+         (8, 25), (10, 25), (50, 25), (126, 25), (134, 25)}
+NAMES = [(re.compile(r"lira_stack_u(\d)f?$"), "M{}"), (re.compile(r"lira_stack_rg(\d)$"), "R_g{}"),
+         (re.compile(r"lira_stack_rd(\d)$"), "R_ds{}")]
+NAME_LAYER = (134, 25)
 H = 900
+
+
+def mark(layout):
+    """Each device's and resistor's name at the centre of its instances, on NAME_LAYER."""
+    top = layout.top_cell()
+    boxes = {}
+    for inst in top.each_inst():
+        name = layout.cell(inst.cell_index).name
+        for rx, fmt in NAMES:
+            m = rx.match(name)
+            if m:
+                key = fmt.format(m.group(1))
+                boxes[key] = boxes.get(key, db.DBox()) + inst.dbbox()
+    if len(boxes) != 9:
+        sys.exit(f"plot.py: found {sorted(boxes)}, not three devices and six resistors")
+    li = layout.layer(*NAME_LAYER)
+    for key, b in boxes.items():
+        size = 12.0 if key.startswith("M") else 5.0
+        c = b.center()
+        # a resistor's name beside its body, a device's name in its array
+        x = c.x + (b.width() / 2 + 1.0 if not key.startswith("M") else 0.0)
+        top.shapes(li).insert(db.DText(key, db.DTrans(db.DTrans.R0, x, c.y), size, -1))
 
 
 def view_of(src):
@@ -21,8 +49,10 @@ def view_of(src):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.set_config("apply-text-trans", "true")
     view.set_config("default-text-size", "4")
     view.load_layout(src, True)
+    mark(view.cellview(0).layout())
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
                                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
@@ -40,7 +70,7 @@ def main(src, dst):
     wfull = max(120, int(H * box.width() / box.height()))
     view.zoom_box(box.enlarged(2, 2))
     full = view.get_pixels(wfull, H)
-    zw = 40.0
+    zw = 60.0
     zoom = db.DBox(box.left, box.top - zw * H / 480, box.left + zw, box.top)
     view.zoom_box(zoom)
     part = view.get_pixels(480, H)
