@@ -18,7 +18,7 @@ SHOWN = {(1, 0), (5, 0), (28, 0), (8, 0), (50, 0), (126, 0), (134, 0),
          (8, 25), (10, 25), (50, 25), (126, 25), (134, 25)}
 NAMES = [(re.compile(r"lira_stack_u(\d)f?$"), "M{}"), (re.compile(r"lira_stack_rg(\d)$"), "R_g{}"),
          (re.compile(r"lira_stack_rd(\d)$"), "R_ds{}")]
-NAME_LAYER = (134, 25)
+NAME_LAYER = (1000, 0)  # the names, drawn as polygons in black
 H = 900
 
 
@@ -36,12 +36,21 @@ def mark(layout):
     if len(boxes) != 9:
         sys.exit(f"plot.py: found {sorted(boxes)}, not three devices and six resistors")
     li = layout.layer(*NAME_LAYER)
+    gen = db.TextGenerator.default_generator()
+    xr = max(b.right for k, b in boxes.items() if k.startswith("R_ds")) + 1.0
     for key, b in boxes.items():
-        size = 12.0 if key.startswith("M") else 5.0
         c = b.center()
-        # a resistor's name beside its body, a device's name in its array
-        x = c.x + (b.width() / 2 + 1.0 if not key.startswith("M") else 0.0)
-        top.shapes(li).insert(db.DText(key, db.DTrans(db.DTrans.R0, x, c.y), size, -1))
+        # a device's name in its array; a resistor's along its body, R_g's left of it, R_ds's
+        # right of the lanes
+        big = key.startswith("M")
+        glyphs = gen.text(key, layout.dbu, 16.0 if big else 5.0)
+        g = glyphs.bbox()
+        if big:
+            t = db.Trans(db.Vector(int(c.x / layout.dbu) - g.center().x, int(c.y / layout.dbu) - g.center().y))
+        else:
+            x = (b.left - 0.5) if key.startswith("R_g") else xr + g.height() * layout.dbu
+            t = db.Trans(db.Trans.R90, db.Vector(int(x / layout.dbu), int(c.y / layout.dbu) - g.center().x))
+        top.shapes(li).insert(glyphs.transformed(t))
 
 
 def view_of(src):
@@ -55,11 +64,16 @@ def view_of(src):
     mark(view.cellview(0).layout())
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
                                        "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    names = lay.LayerPropertiesNode()
+    names.source = "%d/%d" % NAME_LAYER
+    names.fill_color = names.frame_color = 0x000000
+    names.dither_pattern = 0
+    view.insert_layer(view.end_layers(), names)
     view.max_hier()
     it = view.begin_layers()
     while not it.at_end():
         lp = it.current()
-        lp.visible = (lp.source_layer, lp.source_datatype) in SHOWN
+        lp.visible = (lp.source_layer, lp.source_datatype) in SHOWN | {NAME_LAYER}
         it.next()
     return view
 
