@@ -47,6 +47,9 @@
 #    (13 mohm of the stack); they stay, as the budget of 1.3 ohm has no more room.
 # The zone gaps (1.8 um) hold TopMetal1's space (TM1.b, 1.64 um); the plates end 0.71 um short
 # of the gate strips on Metal3 (nearer, the gate strips couple more to X and N1).
+# signoff run signoff/stack.toml (extracted with resistance): ron_dc_ohm 1.059 (sf_cold) to 1.935
+# (ss_hot), ron_err_pct 0.84 to 1.61 %. Gate nets, on the same extraction: the Elmore delay from
+# GGk to its slowest finger gate with 8.5 pF spread over the 360 fingers is 19 ps (2.2 ohm x 8.5 pF).
 
 set spice ip/lira_stack.spice
 set out build/layout
