@@ -222,8 +222,9 @@ foreach k {1 2 3} {
 load lira_stack -silent
 units microns
 
-# array shape: the most columns of an odd row count that divides m, with rows at least as tall as
-# the array is wide / $aspect (the current crosses each array the short way, top to bottom)
+# array shape: the fewest rows, an odd count that divides m, that keep the array at most $aspect
+# times as wide as it is tall (the current crosses each array the short way, top to bottom; 5
+# gives 60 x 3 units, 160.8 um x 33.5 um; an odd count puts N_k on both sides of each junction)
 proc shape {m px py aspect} {
     set best {}
     for {set nr 1} {$nr <= $m} {incr nr 2} {
@@ -294,7 +295,7 @@ set strips $merged
 # TopMetal2 fingers across the column, alternately of column kind A (N1 over devices 1 and 2, S
 # over device 3) and B (X over device 1, N2 over devices 2 and 3); each kind breaks for 2 um where
 # its net changes. Fingers wider than 5 um keep 5 um apart (TM2.bR, runs over 50 um).
-set nf 6
+set nf 6   ;# 6, 8, 10, 14 fingers: 1.297, 1.299, 1.304, 1.310 ohm (see the header)
 set fs 5.0
 set fw [expr {($W - ($nf - 1) * $fs) / $nf}]
 if {$fw <= 5.0} {set fs 2.0; set fw [expr {($W - ($nf - 1) * $fs) / $nf}]}
