@@ -35,12 +35,16 @@ R1 m B {2*3.14159265*1e9*l/30}
 *   12.1 deg; 3.0n, 17n, 9.5p: 5.8 deg; 2.8n, 17n, 10.8p: 4.7 deg (taken); 3.2n, 17n, 9.5p: 3.7 deg
 *   (closer to Z0^2*C_X, where the bias loop's damping falls towards 0.5).
 *  Lf: resonates the off node at 1 GHz (C_X + tap + pad + the bond and Cc branch): 19 nH with the
-*   schematic's stack; 17.5 nH with the drawn stack, whose extracted C_X is 0.15 pF more (sparam,
-*   phase_err_deg, worst of the five corners: Lb 2.8n, Lf 17.5n: 6.15 deg; 2.9n, 17.5n: 7.58;
-*   3.0n, 18n: 7.56; at tt 2.8n with Lf 17n, 18n, 19n: 5.39, 6.83, 9.52 deg).
+*   schematic's stack, 17.5 nH with the first drawing (C_X 1.31 pF), 15 nH with the stack redrawn
+*   for its wiring resistance (C_X 1.54 pF, blk_stack; design review R9). Chosen by sparam at the
+*   five corners on the redrawn stack (phase_err_deg, worst corner in brackets): Lb 2.8n with
+*   Lf 14.8n 8.70 (ss_cold), 15n 7.85 (ss_cold), 15.1n 8.05 (sf_cold), 15.2n 8.45 (sf_cold);
+*   Lb 2.7n, Lf 15n 9.06 (sf_cold); Lb 2.6n, Lf 15.2n 11.28 (sf_cold); at tt alone with Lb 2.8n,
+*   Lf 14n, 14.5n, 15.5n, 16n: 9.81, 7.50, 8.83, 10.68 deg; Lb 3.0n, 3.2n with 14.5n: 10.37,
+*   13.25 deg (signoff sim signoff/lira.toml sparam --samples 0, board defaults set in a copy).
 *  VDDH bond: four wires of 1 nH in parallel (0.25 nH); VDDL one 1 nH wire; VSS: the stack ground
 *   and common ground down-bonds, 0.1 nH (second review of the plan, case 2).
-.subckt board RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS lb=2.8n lf=17.5n
+.subckt board RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS lb=2.8n lf=15n
 Xh RFIN HA HB RFOUT board_hybrid
 Xba HA RFA board_ind l={lb}
 Xbb HB RFB board_ind l={lb}
