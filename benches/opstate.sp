@@ -5,6 +5,11 @@ LIRA opstate: the core's DC state in each commanded state, from which benches/op
 * corner's supplies and again at VDDH 3.0 V and 3.6 V with VDDL 1.32 V (three points not on one line),
 * so that tools/opstate.py can write each node as a*VDDH + b*VDDL + c in each state. Every node
 * voltage is written (wrdata all).
+* rshunt (1 pA/V from every node to ground): the taps' tracker-held nodes have no DC path but
+* leakage (signoff/pending, budget_tap_dc_path), and Newton from zero found no operating point for
+* the on state at VDDH 3.6 V with the redrawn stack and lira_bias's 150u make side (dynamic and true
+* gmin and source stepping failed); with it that point solves at once. As the startup bench does.
+.option rshunt=1e12
 .include benches/board.spice
 .include ip/lira_core.spice
 .param op_on=0 pt=0
