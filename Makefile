@@ -72,10 +72,13 @@ build/layout/rc/lira_stack.spice: build/layout/lira_stack.gds
 	signoff extract signoff/stack.toml lira_stack --to build/layout/rc --out build/layout/extract_rc
 
 # The recorded run: the whole circuit's sparam at tt and ss_hot with the drawn stack extracted with
-# resistance, beside the capacitance-only netlist that every bench of make test simulates
+# resistance, beside the capacitance-only netlist that every bench of make test simulates. A missed
+# row is a recorded result; a run that gave no figures fails the table (tools/sparam_rc.py)
 sparam-rc: layout build/layout/rc/lira_stack.spice
-	signoff sim -D stack_netlist=build/layout/rc/lira_stack.spice signoff/lira.toml sparam --corner tt,ss_hot --samples 0 --out build/sparam-rc
-	signoff sim signoff/lira.toml sparam --corner tt,ss_hot --samples 0 --out build/sparam-c
+	signoff sim -D stack_netlist=build/layout/rc/lira_stack.spice signoff/lira.toml sparam --corner tt,ss_hot --samples 0 --out build/sparam-rc || \
+	  echo "make sparam-rc: a row above is missed with resistance (recorded in the table, not a gate)"
+	signoff sim signoff/lira.toml sparam --corner tt,ss_hot --samples 0 --out build/sparam-c || \
+	  echo "make sparam-rc: a row above is missed with capacitance only"
 	$(PY) tools/sparam_rc.py build/sparam-rc build/sparam-c --out docs/sparam-rc.md
 
 layout-png: build/layout/lira_stack.gds

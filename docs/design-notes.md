@@ -402,6 +402,52 @@ helpers' own notes are in docs/notes-tap.md and docs/notes-lsbias.md.
   1.1599, ron_dc_ohm 1.1627 and tap_shunt_kohm 131.79 unchanged. sparam phase_err_deg: tt 5.37 to
   5.87, sf_cold 6.15 to 6.66, ff_hot 4.82 to 5.33 (row phase: at most 10).
 
+### The first drawing's wires were fourteen times its channel (design review R9)
+- Symptom: Magic's extraction with resistance: stack ron_dc_ohm 16.71 at tt against 1.164 with
+  capacitance only; row 6 on the stack 20.4 %; the whole circuit's sparam at tt il_on_db 5.70.
+- Cause: each device's drains and sources reached their bars through three Metal4 trunks 0.6 um
+  wide and about 170 um long.
+- Fix: the stack redrawn (layout/lira_stack.tcl's header has the floorplan): each device an array of
+  60 x 3 ringed units whose current crosses it top to bottom; each unit's drain and source zones rise
+  on Metal2 to Metal5 plates to TopMetal1 strips along the rows and six TopMetal2 fingers; X and S
+  bars on TopMetal2. With via2 on the stripes only it read 1.338 ohm (about 4 ohm a unit and side in
+  contacts, Metal1, via1 and via2); Metal2 plates, via1 into the zone gap, 20 um bars and six wide
+  fingers brought it to 1.2976 ohm at tt (row stack_ron_tt 1.3; the 1.28 aimed at is missed,
+  signoff/pending stack_ron_aim), 1.935 at ss_hot; row 6 on the stack at most 1.6 %.
+- Run: `signoff sim signoff/stack.toml stack --corner tt`, one per attempt; `signoff run
+  signoff/stack.toml` (CI at 805d631: SIGNOFF PASS).
+
+### The redrawn stack's C_X rose 0.22 pF, and Lf went to 15 nH
+- Symptom: blk_stack cx_off_pf 1.536 against 1.315 (first drawing) and 1.15 (schematic); sparam at
+  tt with Lf 17.5 nH: phase_err_deg 15.58 (row 2: 10).
+- Cause: the plates facing each other across each unit's zone gap, the TopMetal2 fingers over the
+  arrays and the plates beside the gate strips: X to N1 445 fF (278 before), GG1 to X 156 fF (107),
+  X to VSS 103 fF (38). Device 1's Metal2 plates alone cost about 56 fF X to N1 for 13 mohm of Ron,
+  and stay: the 1.3 ohm row has no more room.
+- Fix: Lf 15 nH (benches/board.spice has the sweep): phase_err_deg 7.85 at worst (ss_cold).
+- Run: sparam at the five corners with Lb and Lf set in a copy of the board (board.spice's comment).
+
+### units.py stopped on a resistor body beside the array
+- Symptom: make layout stopped: "net_n6_9_n32_3 connects to nothing but capacitors (GG1, X, n1)".
+- Cause: R_g1's body, 3 um from the array, coupled more to X than to its own GR1 end, and units.py
+  knows a body by its two largest capacitances.
+- Fix: R_g placed 10 um left of the gate trunk. Run: make layout.
+
+### TopVia1 too near the ends of the TopMetal1 strips (TV1.d)
+- Symptom: drc failed on TV1.d at the arrays' sides. Cause: the strips ended 0.25 um from the last
+  TopVia1. Fix: strips extend 0.5 um past the sides. Run: signoff run signoff/stack.toml (drc).
+
+### The opstate bench found no operating point for the on state at VDDH 3.6 V
+- Symptom: make opstate-update after the redraw, Lf 15 nH and lira_bias's 150u make side: the third
+  supply point of the on state (VDDH 3.6 V, VDDL 1.32 V) failed dynamic and true gmin and source
+  stepping, then the transient op; the two other points and the off state solved.
+- Cause: Newton from zero with the taps' tracker-held nodes, which have no DC path but leakage
+  (signoff/pending, budget_tap_dc_path; a singular matrix at xc.xtpa.bf4 was seen with 160u).
+- Fix: `.option rshunt=1e12` in benches/opstate.sp, as startup has; the point then solved at once
+  (so did starting it from the committed nodesets). The cause stays open with budget_tap_dc_path.
+- Run: scratch decks of opstate with that point alone: as is, with rshunt, with the nodesets, with
+  gear (signoff sim on a scratch configuration including signoff/lira.toml).
+
 ## Off-level taps
 The 600 ohm dividers that set T1 and T2 took 36 mW of the 114 mW at tt and still let the taps rise
 0.15 V under continuous alternating chips (design review R5; second review, case 3). Each tap is now
