@@ -20,7 +20,7 @@ device at the RF node, which takes 88% of the RF swing.
              [Lb]               [Lb]                  bond wires 2.8 nH, Q 30
  ============ RFA ============== RFB ===================================== chip edge
               Cc                 Cc (side B as side A)
-   XA(LA) ----+------+--------- pad LA --[Lf 19 nH]-- pad BA --+
+   XA(LA) ----+------+--------- pad LA --[Lf 15 nH]-- pad BA --+
               |      |                                          |
         lira_stack  lira_tap (FORCE, SENSEP at XA,        lira_bias A: Cb 50 pF;
         A: 3 x hv   SENSEN at the stack's source)         VDDH when off, VSS when on,
@@ -44,50 +44,52 @@ device at the RF node, which takes 88% of the RF swing.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` (`make test`) in a fresh clone of commit 6e0c1b1
-with an empty HOME and ../shared beside it, 17.8 minutes on 8 cores. Every bench simulates the drawn
-lira_stack: the netlist extracted from its layout (capacitance only, Magic's fingers joined into the
-schematic's ringed units by layout/units.py; signoff notes that the other cells, lira_ls, lira_drv,
-lira_bias and lira_tap, are simulated from their schematics, as none of them is drawn). signoff's
-status column says "on the schematic" for every row. signoff/lira.toml ended SIGNOFF OPEN (every
-item that failed is on signoff/pending; the planted fault cc_units was caught); signoff/stack.toml,
-the drawn stack alone, ended SIGNOFF PASS (drc, lvs, pex, row 6 on the stack, and the planted layout
-fault unit_width caught by lvs). The commits after 6e0c1b1 change docs, signoff/pending and the way
-tools/modulate.py prints an edge that did not finish (none did in that run); CI on the last of them
-is in the closing note of the issue.
+Every figure below is from one run unless it names another: `bash .ci/run` (`make test`) in a fresh
+clone of commit 805d631 with an empty HOME and ../shared beside it, 23.5 minutes on 8 cores (with
+`make sparam-rc` running beside it on two cores). lira.toml's benches simulate the drawn lira_stack
+extracted with capacitance only (Magic's fingers joined into the schematic's ringed units by
+layout/units.py); the other cells, lira_ls, lira_drv, lira_bias and lira_tap, are simulated from
+their schematics, as none of them is drawn (signoff's status column says "on the schematic" for
+every row of lira.toml). signoff/lira.toml ended SIGNOFF OPEN: lock, rebuilt and faults pass (the
+planted fault cc_units caught); spec is open with 20 of 26 items met, the six others being the
+model's, the sequencer's and its flow's rows (not built yet, on signoff/pending). signoff/stack.toml,
+the drawn stack alone extracted with resistance, ended SIGNOFF PASS (drc, lvs, pex, row 6 and the
+four-wire Ron rows on the stack with its wires, and the planted layout fault unit_width caught by lvs).
 
 Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), from the run folders of that CI run:
 
 | row | bench | figure at tt | limit | margin |
 |---|---|---|---|---|
-| 1 insertion loss, stacks off | sparam | 0.543 dB | at most 2 dB | 1.46 dB |
+| 1 insertion loss, stacks off | sparam | 0.604 dB | at most 2 dB | 1.40 dB |
 | 1 insertion loss, stacks on | sparam | 0.962 dB | at most 2 dB | 1.04 dB |
-| 2 phase error, 0.9 to 1.1 GHz | sparam | 5.98 deg | at most 10 deg | 4.0 deg |
-| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.07 dBm) | p1db | 19.03 dBm | at least 15 dBm (18 stretch) | 4.0 dB |
-| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.213 ns | at most 2.5 ns | 1.29 ns |
-| 5 driver, bias and level-shifter power | modulate | 84.21 mW | at most 120 mW | 35.8 mW |
-| 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.37 % | at most 20 % | 16.6 % |
+| 2 phase error, 0.9 to 1.1 GHz | sparam | 6.85 deg | at most 10 deg | 3.2 deg |
+| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.56 dBm) | p1db | 19.57 dBm | at least 15 dBm (18 stretch) | 4.6 dB |
+| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.075 ns | at most 2.5 ns | 1.43 ns |
+| 5 driver, bias and level-shifter power | modulate | 84.91 mW | at most 120 mW | 35.1 mW |
+| 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.38 % | at most 20 % | 16.6 % |
 
-signoff's spec table of the same run (every corner; mismatch at tt, 10 samples for phase_mc and 8
-for startup_mc; a row reads "not measured" where its bench belongs to the next issue):
+signoff's spec table of signoff/lira.toml in the same run (every corner; mismatch at tt, 10 samples
+for phase_mc and 8 for startup_mc; a row reads "not measured" where its bench belongs to the next
+issues):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Insertion loss at 1 GHz, stacks off | at most 2 | 0.57209 | dB | ss_hot | 0.53307 | 0.57209 | met on the schematic |
+| Insertion loss at 1 GHz, stacks off | at most 2 | 0.64119 | dB | ss_hot | 0.59014 | 0.64119 | met on the schematic |
 | Insertion loss at 1 GHz, stacks on | at most 2 | 1.2721 | dB | ss_hot | 0.87828 | 1.2721 | met on the schematic |
-| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 6.7581 | deg | sf_cold | 5.3652 | 6.7581 | met on the schematic |
-| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 6.0133 | deg | tt sample 4 | 5.9471 | 6.0133 | met on the schematic |
-| Input P1dB, stacks off, gates held by the driver | at least 15 | 18.511 | dBm | ff_hot vdd=3.0 | 18.511 | 20.362 | met on the schematic |
-| Input P1dB, stacks off (stretch) | at least 18 | 18.511 | dBm | ff_hot vdd=3.0 | 18.511 | 20.362 | met on the schematic (stretch) |
-| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.2441 | ns | ff_hot | 0.98942 | 1.2441 | met on the schematic |
-| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 2.5343 | ns | ss_hot rate=200000000.0 | 0.88862 | 2.5343 | missed on the schematic (stretch) |
-| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 84.206 | mW | tt | 84.206 | 84.206 | met on the schematic |
-| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0686 | % | ss_hot | 2.7623 | 5.0686 | met on the schematic |
-| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0686 | % | ss_hot | 2.7623 | 5.0686 | met on the schematic |
+| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 7.8496 | deg | ss_cold | 6.2509 | 7.8496 | met on the schematic |
+| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 6.8932 | deg | tt sample 4 | 6.8195 | 6.8932 | met on the schematic |
+| Input P1dB, stacks off, gates held by the driver | at least 15 | 19.089 | dBm | ff_hot vdd=3.0 | 19.089 | 21.079 | met on the schematic |
+| Input P1dB, stacks off (stretch) | at least 18 | 19.089 | dBm | ff_hot vdd=3.0 | 19.089 | 21.079 | met on the schematic (stretch) |
+| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.2309 | ns | ff_hot | 0.99462 | 1.2309 | met on the schematic |
+| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 1.2644 | ns | sf_cold rate=200000000.0 | 0.78495 | 1.2644 | met on the schematic (stretch) |
+| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 84.912 | mW | tt | 84.912 | 84.912 | met on the schematic |
+| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0751 | % | ss_hot | 2.7659 | 5.0751 | met on the schematic |
+| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0751 | % | ss_hot | 2.7659 | 5.0751 | met on the schematic |
 | Chips demodulated wrong, whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Chips demodulated wrong, whole circuit, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs in the wrong state after power-up, both supply orders | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs in the wrong state after power-up, with mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Phase margin of lira_drv's off-level tap regulator loops, the worse loop and load | at least 45 | 82.207 | deg | sf_cold | 82.207 | 83.31 | met on the schematic |
 | Model insertion loss against transistors, worse state | at most 0.3 |  | dB |  |  |  | not measured |
 | Adjacent-channel leakage of a 127-chip PN code, model | no limit |  | dB |  |  |  | not measured (stretch) |
 | Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
@@ -95,38 +97,94 @@ for startup_mc; a row reads "not measured" where its bench belongs to the next i
 | Sequencer routed violations, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.27994 | V | sf_cold | 0.17216 | 0.27994 | met on the schematic |
-| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.015757 | V | ss_hot | 0.001247 | 0.015757 | met on the schematic |
-| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.020887 | V | ss_hot | 0.0020641 | 0.020887 | met on the schematic |
+| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.28203 | V | ff_hot | 0.17488 | 0.28203 | met on the schematic |
+| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.015799 | V | ss_hot | 0.001244 | 0.015799 | met on the schematic |
+| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.021047 | V | ss_hot | 0.0020715 | 0.021047 | met on the schematic |
 | Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 | 2.9995 | V | ss_cold | 2.9995 | 3.5995 | met on the schematic |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.5824 | V | ss_hot vdd=3.6 | 3.302 | 3.5824 | met on the schematic |
-| As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.5824 | V | ss_hot vdd=3.6 | 3.302 | 3.5824 | missed on the schematic (stretch) |
+| Pad B beyond the chip's own rails, max(VSS - B, B - VDDH) instant by instant, 100 Mchip/s | at most 0.3 | 0.19569 | V | ss_hot | 0.17189 | 0.19569 | met on the schematic |
+| As b_excursion, at 200 Mchip/s (printed) | at most 0.3 | 0.46301 | V | ss_hot rate=200000000.0 | 0.34677 | 0.46301 | missed on the schematic (stretch) |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | met on the schematic |
+| As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | missed on the schematic (stretch) |
+
+signoff/stack.toml in the same run, the drawn stack alone, Magic's extraction with resistance (each
+finger a device of its own; its on-state rows don't rest on the body resistance that the fingers
+halve):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| One stack alone: four-wire DC on-resistance against the real part of its 1 GHz on-state reflection | at most 20 | 1.6109 | % | ss_hot | 0.83649 | 1.6109 | met |
+| Four-wire DC on-resistance of the drawn stack with its wires, X to S, at typical | at most 1.3 | 1.2976 | ohm | tt | 1.2976 | 1.2976 | met |
+| Four-wire DC on-resistance of the drawn stack with its wires, X to S, every corner | at most 2.5 | 1.935 | ohm | ss_hot | 1.0586 | 1.935 | met |
+
+The stability row is the servo bench (tools/servo.py): each of lira_drv's two tap regulators, its
+loop broken at the OTA's input gate by double injection in a copy of lira_drv that the script splices
+(the product carries no probe), with the stack held off, with no edges and with the mean charge that
+alternating 200 Mchip/s chips return, measured at the corner. Margin 82.2 deg at worst (sf_cold, loop
+T1, no edges), gain margin 27.6 dB, crossover 0.55 to 1.23 MHz; about 45 s a corner under CI's load.
+
+Pad B against the chip's own rails (row b_excursion, modulate): 0.17 to 0.20 V at 100 Mchip/s at the
+five corners, where B fell to -0.69 V at ss_hot before lira_bias's NMOS make side went to 150u
+(docs/notes-lsbias.md); at 200 Mchip/s 0.35 to 0.46 V (stretch row, printed, missed).
+
+### Rows 1 and 2 with the stack's wiring resistance
+
+`make sparam-rc` at commit 805d631 (docs/sparam-rc.md, the whole circuit's sparam with the drawn
+stack extracted with resistance, 49,794 resistors, beside the capacitance-only netlist; 27.6 minutes
+with the extraction, on two cores while CI ran):
+
+| row | limit | tt, C only | tt, with R | ss_hot, C only | ss_hot, with R |
+|---|---|---|---|---|---|
+| row 1, insertion loss at 1 GHz, stacks off (dB) | at most 2 | 0.604 | 1.759 | 0.641 | 1.900 |
+| row 1, insertion loss at 1 GHz, stacks on (dB) | at most 2 | 0.962 | 1.004 | 1.272 | 1.309 |
+| row 2, phase error from 180 deg, 0.9 to 1.1 GHz (deg) | at most 10 | 6.850 | **10.362 missed** | 7.591 | **13.200 missed** |
+
+The capacitance-only netlist leaves out every wire's resistance. On the on state that costs 0.04 dB
+(the stack's four-wire Ron is 1.30 ohm with its wires against 1.16 without); the first drawing lost
+5.70 dB there. The off state loses 1.15 to 1.26 dB more and row 2 is missed by 0.36 deg at tt and 3.2
+deg at ss_hot: the redrawn stack's substrate-tie rings reach its VSS port through a Metal1 mesh whose
+resistance to a device's body node is up to 64 ohm (1.44 ohm in the first drawing), in series with
+each unit's drain junction, so the off state's shunt at X falls. Magic's fingers alone don't explain
+it: the same sparam on Magic's capacitance-only fingers gives il_off_db 0.588 and phase_err_deg 6.34
+at tt (`signoff sim -D stack_netlist=build/layout/magic/lira_stack.spice signoff/lira.toml sparam
+--corner tt --samples 0`), and on the netlist with resistance with every VSS piece joined to the port
+(the rings' mesh shorted, a scratch copy of it) il_off_db 0.590, il_on_db 1.009 and phase_err_deg
+6.32 at tt (the same command with that copy). Strapping the rings to the ground on upper metal is
+the next drawing's first task (signoff/pending, rc_offstate).
+
+### The drawn stack
+
+docs/lira_stack_layout.png (`make layout-png`), 192.7 um x 366.4 um (70,596 um2; the height is set
+by R_ds,3, 343.5 um long): the three devices in a column from X to S, each 60 x 3 ringed units
+crossed top to bottom; each unit's drain and source rise on Metal2 to Metal5 plates to TopMetal1
+strips along its rows and six TopMetal2 fingers; X and S are TopMetal2 bars. Against its schematic
+(blk_stack at tt, capacitance only, `signoff sim signoff/lira.toml blk_stack --corner tt`, with and
+without --schematic): Ron 1.1598 against 1.1603 ohm; off-state shunt at X 12.12 against 11.09 kohm
+and C_X 1.536 against 1.15 pF, more than the 5 % asked (the plates and fingers' capacitance; the
+units are the schematic's). Lf was retuned to 15 nH for the drawn C_X (benches/board.spice). Each
+gate net's wiring: at most 19 ps of Elmore delay from its port to the slowest finger (tt, resistance
+extracted, 8.5 pF spread over the 360 fingers; scratch solve of that netlist), against the boost
+stage's 0.4 ns.
 
 Block budgets at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and
-passives against transistors): docs/crossings.md (`make crossings`). The stack's taper at every
-corner: docs/taper.md (`make sweep-taper`); pad B's edge rate: docs/bias-edge.md (`make sweep-bias`).
-The drawn stack: docs/lira_stack_layout.png (`make layout-png`), 51 um x 611 um. The main job's
-plot, docs/modulate_tt.png: `make modulate` at commit 397dfa7 in 3 m 42 s (the drawn stack, tt;
-edge_ns 1.213, no chip wrong, power 84.21 mW, the same figures as CI's run at 6e0c1b1).
-
-The drawn stack against its schematic (blk_stack at tt, `signoff sim signoff/lira.toml blk_stack
---corner tt`, with and without --schematic): Ron 1.163 ohm both; off-state shunt at X 12.81 against
-11.05 kohm and C_X 1.31 against 1.15 pF: more than the 5 % asked, from the layout's extracted
-capacitance and the model's own layout estimate that the extracted devices drop, not from the units,
-whose joined netlist gives the schematic's figures to five digits when both are put back
-(docs/design-notes.md, Drawn stack). Lf was retuned to 17.5 nH for the drawn C_X.
+passives against transistors): docs/crossings.md (`make crossings`, remade on this tree). The stack's
+taper at every corner: docs/taper.md (`make sweep-taper`); pad B's edge rate: docs/bias-edge.md
+(`make sweep-bias`); both were made before this issue's changes (signoff/pending,
+docs_stale_sweeps). The main job's plot, docs/modulate_tt.png: `make modulate` at commit 3d3841a (the
+circuit of 805d631; the drawn stack, tt; edge_ns 1.075, no chip wrong, power 84.91
+mW, the same figures as CI's run).
 
 ## Status
 
 Not signed off. In the CI run named above every run of every bench gave its figures, at every
-corner and mismatch sample; every row of the specification that has a bench was met, with the
-project's own rows on VDDH's droop, the off-level taps' rise, the other stack's X and device stress
-(3.58 V at most at VDDH 3.6 V, on the drawn stack's device 1, against 3.6 V: lira_tap's third
-attempt, docs/notes-tap.md). Two stretch rows are missed: stress_aim (3.3 V aimed at) and the
-200 Mchip/s edge at ss_hot (2.53 ns against 2.5 ns, four chips wrong). signoff/pending lists each
-miss with its figure, the open block budgets (among them the taps' tracker nodes with no DC path,
-design review R1, and the drawn stack's off state against its schematic, R8), and every part of
-the next issue (the model, the sequencer and its flow, their faults, the datasheet).
+corner and mismatch sample; every row of the specification that has a bench is met on the netlists
+signoff simulates, with the project's own rows on VDDH's droop, the off-level taps' rise, the other
+stack's X, pad B within the rails and device stress (3.54 V at most at VDDH 3.6 V, the drawn stack's
+device 1, against 3.6 V). The drawn stack meets row 6 and its Ron rows with its wires. Open, on
+signoff/pending: rows 1 and 2 with the stack's wiring resistance (the off state through the tie
+rings' Metal1 mesh; row 2 missed by up to 3.2 deg in the recorded run), the stack's Ron aim (1.2976
+against about 1.28 ohm), three stretch rows (stress_aim, b_excursion_200, and edge_200, met as an
+edge but with 4 chips wrong at ss_hot at 200 Mchip/s), the open block budgets, and every part of the
+next issues (the model, the sequencer and its flow, their faults, the datasheet).
 
 ## What the project needs
 
@@ -146,15 +204,17 @@ the next issue (the model, the sequencer and its flow, their faults, the datashe
                      # layout), the benches' starting state (make opstate), then signoff run on
                      # each configuration in signoff/
 
-`make help` lists the rest (`make sweep-taper`, `make sweep-bias`, `make crossings`, the recorded
-sweeps; `make layout-png`; `make opstate-update`, after a change in ip/; `make pending`). The tools
+`make help` lists the rest (`make sweep-taper`, `make sweep-bias`, `make crossings`, `make
+sparam-rc`, the recorded runs; `make layout-png`; `make opstate-update`, after a change in ip/; `make pending`). The tools
 it needs beyond the two above: Magic and KLayout's Python module with the kit (make layout). One bench at one corner: `signoff sim signoff/lira.toml BENCH
 --corner tt`.
 
 Every whole-circuit bench finds its operating point by one path: Newton starts from the commanded
 state, a nodeset for every node of lira_core (benches/opstate.spice, written by tools/opstate.py from
 the opstate bench at tt; signoff's rebuilt check compares it with the one `make opstate` makes from
-ip/). sparam and ron check the state through one sourced control file, benches/opstate.ctl.
+ip/). sparam and ron check the state through one sourced control file, benches/opstate.ctl. The opstate
+bench itself starts from zero with `.option rshunt=1e12` (1 pA/V), as startup does: the taps'
+tracker-held nodes have no DC path but leakage (signoff/pending, budget_tap_dc_path).
 
 ## Files
 
@@ -168,15 +228,18 @@ ip/). sparam and ron check the state through one sourced control file, benches/o
 - benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; stack, the drawn stack alone;
   blk_* block benches; opstate), board.spice (the off-core hybrid, bond wires, feed inductors and
   supply bonds), opstate.spice (the generated nodesets), opstate.ctl (the shared operating-point
-  control), tranend.ctl (the shared check that a transient reached its end) and stress_save.spice
-  (the generated node list of the stress figures).
+  control), tranend.ctl (the shared check that a transient reached its end), bexcursion.ctl (pad B
+  against the chip's own rails, sourced by modulate) and stress_save.spice (the generated node list
+  of the stress figures).
 - tools/: the measurement code the benches' post steps run (sparam, p1db, stress, modulate, ron,
-  opstate), the sweeps (sweep_taper, sweep_bias) and the crossings table, with their tests in tests/.
+  opstate), the servo command bench (servo.py: the tap regulators' loops), the sweeps (sweep_taper,
+  sweep_bias), the crossings table and the table of rows 1 and 2 with resistance (sparam_rc), with
+  their tests in tests/.
 - signoff/: lira.limits.toml and stack.limits.toml (locked copies), lira.toml, stack.toml (the drawn
-  stack alone: drc, lvs, pex and row 6), crossings/crossings.toml (the crossing corners, for `make
+  stack alone, extracted with resistance: drc, lvs, pex, row 6 and its four-wire Ron), crossings/crossings.toml (the crossing corners, for `make
   crossings` only), pending.
 - tests/: unit tests of the tools, tests/cases/ (inputs written here), tests/faults/ (the planted
   faults: cc_units, a circuit fault; unit_width, a layout fault).
 - docs/: design-notes.md (each design failure met), design-review.md (every finding of the design
-  review with the run that closes it), taper.md, bias-edge.md, crossings.md (generated tables),
+  review with the run that closes it), taper.md, bias-edge.md, crossings.md, sparam-rc.md (generated tables),
   block notes, and the plots.

@@ -6,12 +6,12 @@ Each block's bench (`signoff sim signoff/crossings/crossings.toml`, nominal devi
 | block budget | figure | limit | x_ss_cold_3v6 | x_ff_hot_3v0 | x_ss_bcs | x_ff_wcs |
 |---|---|---|---|---|---|---|
 | lira_stack: Ron at most 2.5 ohm at the slow corners | blk_stack.ron_dc_ohm | <= 2.5 | 0.9522 | 1.567 | 1.798 | 0.8358 |
-| row 1 budget: off-state shunt at X at least 6 kohm | blk_stack.stack_shunt_kohm | >= 6 | 12.99 | 12.53 | 11.56 | 14.14 |
-| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_rise_ns | <= 0.4 | **0.4471 missed** | **0.5449 missed** | **0.678 missed** | 0.3316 |
-| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_fall_ns | <= 0.4 | 0.2479 | 0.3142 | 0.3519 | 0.2139 |
-| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap1_shift_v | <= 0.1 | 0.003099 | 0.005611 | 0.006929 | 0.002514 |
-| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap2_shift_v | <= 0.1 | 0.004537 | 0.008008 | 0.00946 | 0.003769 |
-| lira_bias: Re Z(B) at 1 GHz at most 1 ohm | blk_bias.bias_rez_b_ohm | <= 1 | 0.697 | 0.8667 | 0.9711 | 0.4844 |
+| row 1 budget: off-state shunt at X at least 6 kohm | blk_stack.stack_shunt_kohm | >= 6 | 12.21 | 11.87 | 10.92 | 13.33 |
+| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_rise_ns | <= 0.4 | **0.4537 missed** | **0.552 missed** | **0.6878 missed** | 0.3353 |
+| lira_drv: gate edge 10-90% at most 0.4 ns | blk_drv.gate_fall_ns | <= 0.4 | 0.2507 | 0.3171 | 0.3552 | 0.2164 |
+| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap1_shift_v | <= 0.1 | 0.003107 | 0.005619 | 0.006945 | 0.002516 |
+| lira_drv: off-level taps within 0.1 V (second review, case 3) | blk_drv.tap2_shift_v | <= 0.1 | 0.004577 | 0.008055 | 0.009535 | 0.003793 |
+| lira_bias: Re Z(B) at 1 GHz at most 1 ohm | blk_bias.bias_rez_b_ohm | <= 1 | 0.697 | 0.8648 | 0.9692 | 0.4838 |
 | lira_bias: Cb at least 50 pF | blk_bias.bias_cb_pf | >= 50 | 65.32 | 55.88 | 55.65 | 65.57 |
 | lira_bias: R_out*Cb at most 0.5 ns | blk_bias.bias_rout_cb_ns | <= 0.5 | 0.04937 | 0.05249 | 0.05995 | 0.03289 |
 | lira_ls: delay at most 1 ns | blk_ls.ls_delay_rise_ns | <= 1 | 0.6835 | 0.6834 | 0.9845 | 0.4406 |
@@ -23,9 +23,9 @@ Each block's bench (`signoff sim signoff/crossings/crossings.toml`, nominal devi
 | stress: every device's Vgs, Vgd, Vds within 3.6 V | blk_tap.tap_stress_v | <= 3.6 | **3.668 missed** | 3.124 | 3.151 | **3.68 missed** |
 
 Misses: 
-- blk_drv.gate_rise_ns = 0.4471 at x_ss_cold_3v6 (at most 0.4)
-- blk_drv.gate_rise_ns = 0.5449 at x_ff_hot_3v0 (at most 0.4)
-- blk_drv.gate_rise_ns = 0.678 at x_ss_bcs (at most 0.4)
+- blk_drv.gate_rise_ns = 0.4537 at x_ss_cold_3v6 (at most 0.4)
+- blk_drv.gate_rise_ns = 0.552 at x_ff_hot_3v0 (at most 0.4)
+- blk_drv.gate_rise_ns = 0.6878 at x_ss_bcs (at most 0.4)
 - blk_tap.tap_r_force_ohm = 107.5 at x_ff_hot_3v0 (at most 100)
 - blk_tap.tap_r_force_ohm = 201.7 at x_ss_bcs (at most 100)
 - blk_tap.tap_stress_v = 3.668 at x_ss_cold_3v6 (at most 3.6)

@@ -51,5 +51,27 @@ the plan for the rest (P1-P5).
 | P1 a stress row on every device at 3.3 V can't pass | as planned: the row holds 3.6 V, the 3.3 V aim is a stretch row; see R4 | as R4 |
 | P2 a stack drawn before its taper is settled is drawn twice | closed: lira_stack takes no parameters; its sizes are literals on its device lines, which layout/lira_stack.tcl reads, so a size change redraws; the taper sweep rewrites those literals in its copies and runs with --schematic at every corner (docs/taper.md): xds = -1 stays (xds = 0 puts device 1 at 3.7 to 4.2 V; xds = -2 holds it under 3.05 V, meeting the 3.3 V aim, for about 1 dB of P1dB: 18.1 dBm at ff_hot, VDDH 3.0 V) | docs/taper.md, from one run of tools/sweep_taper.py on 2026-12-23 (08:14 to 09:40 UTC) while the working tree changed: each point copied it when it started, so the tt, ss_cold and ss_hot points carry the first cut's driver and tap and the later points the new driver, and the ff_hot points' stress figure failed on a stale node list; three modulate points stopped at their first step, before modulate's abstol fix. Not rerun on the final commit; the choice rests on the stack's own figures there (P1dB and device 1's gate-drain voltage) |
 | P3 four minutes a run doesn't make 30 minutes of CI | see R2 | as R2 |
-| P4 the whole circuit with its logic depends on a flow output | open (issue LIRA 3): no sequencer yet | none |
-| P5 a model from the stack's block runs alone can't hold 0.3 dB | open (issue LIRA 3): no model yet | none |
+| P4 the whole circuit with its logic depends on a flow output | open (issue LIRA 5): no sequencer yet | none |
+| P5 a model from the stack's block runs alone can't hold 0.3 dB | open (issue LIRA 4): no model yet | none |
+
+## Review of the drawn design, and of the plan for the model and test mode
+
+Figures from CI at commit 805d631 (`bash .ci/run` in a fresh clone, both configurations whole) unless a
+line names another run; "drawn stack" is the stack redrawn for its wiring resistance, extracted with
+capacitance only (layout/units.py's units) in signoff/lira.toml and with resistance (Magic's fingers)
+in signoff/stack.toml.
+
+| finding | where it stands | run and figure |
+|---|---|---|
+| R9 the drawn stack's wiring is fourteen times its channel | closed for the on state, open for the off state with wires: the stack is redrawn (each device 60 x 3 ringed units crossed the short way; Metal2 to Metal5 plates, TopMetal1 strips, six TopMetal2 fingers; X and S on TopMetal2); signoff/stack.toml extracts with resistance and holds row 6 and the project's Ron rows (1.3 ohm at tt, 2.5 at every corner): met, with the 1.28 ohm aim missed by 18 mohm (pending stack_ron_aim). C_X rose to 1.54 pF and Lf went to 15 nH; every locked row holds on the capacitance-only netlist. The recorded whole-circuit sparam with resistance meets row 1 (il_on 1.00 dB at tt, was 5.70) but misses row 2 (10.36 deg at tt, 13.20 at ss_hot) and takes il_off to 1.76 to 1.90 dB: the substrate-tie rings reach the VSS port through a Metal1 mesh of up to 64 ohm (the first drawing 1.44 ohm), in series with each device's body (signoff/pending, rc_offstate) | signoff/stack.toml in CI: stack ron_dc_ohm 1.2976 (tt), 1.935 (ss_hot), ron_err_pct at most 1.61 %; SIGNOFF PASS. make sparam-rc at 805d631 (docs/sparam-rc.md); the VSS mesh from the extracted netlist (resistance from the port to each body node, scratch solve) |
+| R10 pad B leaves the rails at every edge | closed at 100 Mchip/s: the NMOS's make side (xngp) 20u to 150u, so the NMOS takes B about 1 ns after the PMOS lets go, before Cb rings through Lf into the shorted X; row b_excursion (at most 0.3 V, every corner) on max(VSS - B, B - VDDH) instant by instant on the chip's own rails; 200 Mchip/s printed (stretch row b_excursion_200, missed: pending) | modulate in CI: b_excursion_v 0.172 (ff_hot) to 0.196 V (ss_hot), was b_min_v -0.69 V at ss_hot; 0.35 to 0.46 V at 200 Mchip/s; vddh_max_v 3.89 V at most (sf_cold) |
+| R11 no feedback amplifier's stability is shown | closed: command bench servo, each tap regulator's loop broken at its OTA's input gate by double injection in a spliced copy of lira_drv (the product carries no probe), with no edges and with the charge 200 Mchip/s chips return, measured at the corner; locked row stability met at every corner | servo in CI: pm_deg 82.2 deg at worst (sf_cold, loop T1, no edges), 83.3 at best; gain margin 27.6 dB, crossover 1.23 MHz at sf_cold |
+| P6 a stability probe can't be placed from a plain deck | closed: tools/servo.py copies lira_drv out of $SIGNOFF_NETLIST as lira_drv_servo and fails unless each splice (the .subckt line, each OTA input gate, each shunt) matches exactly one line; tests/test_servo.py has netlists with the gate line missing and doubled | make unit (tests/test_servo.py) in CI: passed |
+| P9 B's upper excursion against the nominal supply | closed: b_excursion_v is taken against lira_core's own VSS and VDDH pins after the bonds, instant by instant (benches/bexcursion.ctl), with the on-chip VDDH's highest printed beside it | as R10 |
+| R12 wrong chips at 200 Mchip/s behind a met edge | waiting (after the specification is built): every edge finishes at 200 Mchip/s since Lf went to 15 nH, yet 4 chips are wrong at ss_hot (pending edge_200) | modulate in CI: ss_hot at 200 Mchip/s edge_ns 0.785, chip_errors 4 |
+| R13 the pulse at RFOUT | waiting (datasheet figure, LIRA 5) | modulate in CI: pulse_v 2.32 (ss_hot) to 3.43 V (ff_hot) |
+| R14 the taper's choice rests on a sweep of a changing tree | waiting; docs/taper.md predates the redrawn stack (pending docs_stale_sweeps) | none this issue |
+| R15 the design notes have grown | waiting; the notes added here are a few lines each | none |
+| R16 the drawn stack's picture can't be read | improved: docs/lira_stack_layout.png (make layout-png) shows the whole cell with its devices and resistors named beside a zoom; the datasheet's plot waits for LIRA 5 | make layout-png |
+| P7, P8, P10 the model's CI time, the test mode through the real logic, a model fault | waiting for LIRA 4 and LIRA 5 (signoff/pending: model, sequencer, fault_model) | none yet |
+
