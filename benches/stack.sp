@@ -12,6 +12,10 @@ Rdl VDDL 0 1meg
 Vs Sk 0 0
 Iin 0 X dc 10m ac 1
 Xs X Sk VDDH VDDH VDDH GG1 GG2 GG3 0 lira_stack
+* KLU: with Magic's extraction with resistance (about 50,000 resistors) the default sparse solver took
+* 2.5 minutes for the operating point alone at sf_cold on an idle core; KLU gives the same figures to
+* six digits in 27 s for the whole run (signoff sim of this deck at sf_cold, both solvers)
+.options klu
 .control
 op
 let rdc = (v(X) - v(Sk))/10m
