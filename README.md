@@ -46,7 +46,9 @@ device at the RF node, which takes 88% of the RF swing.
 
 Every figure below is from one run unless it names another: `bash .ci/run` (`make test`) in a fresh
 clone of commit 805d631 with an empty HOME and ../shared beside it, 23.5 minutes on 8 cores (with
-`make sparam-rc` running beside it on two cores). lira.toml's benches simulate the drawn lira_stack
+`make sparam-rc` running beside it on two cores); CI on commit cdbfebe (the stack bench on KLU,
+the tables' writer shared, docs), the same way, printed both spec tables unchanged to the last digit
+in 18.4 minutes, the stack configuration's spec taking 408 s there against 1076 s. lira.toml's benches simulate the drawn lira_stack
 extracted with capacitance only (Magic's fingers joined into the schematic's ringed units by
 layout/units.py); the other cells, lira_ls, lira_drv, lira_bias and lira_tap, are simulated from
 their schematics, as none of them is drawn (signoff's status column says "on the schematic" for
