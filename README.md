@@ -141,8 +141,8 @@ with the extraction, on two cores while CI ran):
 | row 2, phase error from 180 deg, 0.9 to 1.1 GHz (deg) | at most 10 | 6.850 | **10.362 missed** | 7.591 | **13.200 missed** |
 
 The capacitance-only netlist leaves out every wire's resistance. On the on state that costs 0.04 dB
-(the stack's four-wire Ron is 1.30 ohm with its wires against 1.16 without); the first drawing lost
-5.70 dB there. The off state loses 1.15 to 1.26 dB more and row 2 is missed by 0.36 deg at tt and 3.2
+(the stack's four-wire Ron is 1.30 ohm with its wires against 1.16 without); the first drawing read il_on_db
+5.70 there. The off state loses 1.15 to 1.26 dB more and row 2 is missed by 0.36 deg at tt and 3.2
 deg at ss_hot: the redrawn stack's substrate-tie rings reach its VSS port through a Metal1 mesh whose
 resistance to a device's body node is up to 64 ohm (1.44 ohm in the first drawing), in series with
 each unit's drain junction, so the off state's shunt at X falls. Magic's fingers alone don't explain
