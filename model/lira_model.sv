@@ -8,16 +8,25 @@
 //   Gamma_off compresses with the incident amplitude A_s: Gamma_off * g(A_s); during an edge
 //     Gamma_s = Gamma_off * g(A_s) + w_s (Gamma_on - Gamma_off * g(A_s)),  w_s the on-weight (0 to 1),
 //     moving along a raised cosine w = w0 + (w1 - w0) (0.5 - 0.5 cos(pi t / T)), 10-90% in 0.5903 T.
-//   The load on hybrid ports 2 and 3, with the stacks' common ground bond z_gnd, has the Z matrix
-//     Z_L = [[Z_A + z_gnd, z_gnd], [z_gnd, Z_B + z_gnd]],  its reflection G_L = (Z_L - z0)(Z_L + z0)^-1;
+//   The load on hybrid ports 2 and 3, with the chip's ground z_gnd common to both sides (the ground bond
+//   beside each supply's bond through its on-chip decoupling, as tools/model.py measures it), has
+//   the Z matrix Z_L = [[Z_A + z_gnd, z_gnd], [z_gnd, Z_B + z_gnd]], reflection G_L = (Z_L - z0)(Z_L + z0)^-1;
 //   with a = (a1, a2, a3, 0) and b = S a (S the hybrid's four-port), ports 2 and 3 give
 //     (I - S_pp G_L) b_p = S_p1 a1,  a_p = G_L b_p,  b4 = S41 a1 + S42 a2 + S43 a3 = RFOUT.
 //   The incident amplitudes A_s = |b_2|, |b_3| depend on Gamma: fixed-point passes until they hold.
 //
 // Parameters: a file written by tools/model.py from block runs at one corner (the small-signal keys)
-// and by the large-signal block runs (edge_*, delay_*, comp_*); its format is the interface's
-// (model-interface, "The parameter file"). Any fault in it is a $fatal, never a default.
-// Not synthesisable: a model for Icarus 13 (iverilog -g2012).
+// and by the large-signal block runs (edge_*, delay_*, comp_*). Lines "KEY N v1 .. vN" (real keys:
+// z0, freq_hz ascending, edge_on_s, edge_off_s, delay_on_s, delay_off_s, comp_a_v; count 0 = not
+// measured) or "KEY N re1 im1 .. reN imN" (complex: the impedances z_* and s11 .. s44 at each
+// freq_hz, comp_g at each comp_a_v); "#" starts a comment line. Every table is linear in FC between
+// its points. A missing file, an unknown or repeated key, a wrong count, a word that is not a number,
+// a missing key or FC outside freq_hz is a $fatal, never a default.
+// Pins: their values at time 0 are the start state (no edge). Later, an ON change with no measured
+// edge, a delay under half its edge (its 50% point would precede the pin), an incident amplitude
+// above the compression table or an unknown control pin is a $fatal.
+// Not synthesisable: a model for Icarus 13 (iverilog -g2012). Icarus takes only a literal for PARAMS
+// in an instance (benches/model_tb.sv passes it as a macro).
 `timescale 1ps/1fs
 
 typedef logic [127:0] cplx;  // a complex number: {re, im} as two IEEE doubles

@@ -230,12 +230,19 @@ def test_only_line_takes_exactly_one():
 def test_board_values_from_the_board_file():
     with open(model.BOARD) as handle:
         text = handle.read()
-    lb, lf, lgnd = model.board_values(text)
-    assert (lb, lf, lgnd) == ("2.8n", "15n", "0.1n")
+    lb, lf, bonds = model.board_values(text)
+    assert (lb, lf) == ("2.8n", "15n")
+    assert bonds["Xgnd"] == "Xgnd VSS 0 board_ind l=0.1n".split()
+    assert bonds["Xvh"][1:3] == ["VDDH_S", "VDDH"] and bonds["Xvl"][1:3] == ["VDDL_S", "VDDL"]
     with pytest.raises(MeasureError, match="Xgnd"):
         model.board_values(text.replace("Xgnd VSS 0 board_ind", "Xgnd VSS 0 other_ind"))
     with pytest.raises(MeasureError, match="lb"):
         model.board_values(text.replace(" lb=2.8n", ""))
+    with open(model.CORE) as handle:
+        core = handle.read()
+    assert model.decoupling(core)["XCdl"][1:4] == ["VDDL", "VSS", "cap_cmim"]
+    with pytest.raises(MeasureError, match="XCdh"):
+        model.decoupling(core.replace("XCdh VDDH VSS", "XCdh VDDH X1"))
 
 
 def test_nodesets_take_each_block_its_own_state():

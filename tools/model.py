@@ -15,8 +15,12 @@ the kit's corner in $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST:
      (z_b_open_on) through an ideal choke;
    - the passives as lira_core and the board have them: Cc and the pad loads from ip/lira_core.spice's
      side-A lines (XCcA; cw_pRFA; cw_pLA with cw_xA; cw_pBA; the tester pads cw_pFO, cw_pSP, cw_pSN in
-     the stack runs), Lb and Lf from benches/board.spice's `.subckt board` line and the ground bond
-     from its Xgnd line, each instantiated from the line it matches (exactly one, or the command fails);
+     the stack runs), Lb and Lf from benches/board.spice's `.subckt board` line, each element
+     instantiated from the line it matches (exactly one, or the command fails);
+   - the chip's ground to the board's (z_gnd, common to both sides): the ground bond (board Xgnd) beside
+     the VDDH bond (Xvh) through lira_core's XCdh and the VDDL bond (Xvl) through XCdl. The ground bond
+     alone left the on state's loss 0.12 dB under the transistors' at ss_cold and ss_hot: VDDL's 20 pF
+     with its 1 nH bond resonates near 1.1 GHz and carries part of the ground current;
    - board_hybrid alone, its four ports at 50 ohm: S_ij = v(port i) when port j is driven by a 2 V
      source through 50 ohm (1 V incident), less the incident wave at i = j.
    Every operating point starts from the commanded state (the stack's and driver's nodes from
@@ -100,16 +104,30 @@ def param_of(words, key, path="netlist"):
 
 
 def board_values(text, path="board.spice"):
-    """(lb, lf, lgnd) as written in board.spice: `.subckt board` line's lb and lf, and the ground bond
-    Xgnd's l (it must join VSS to 0 through board_ind)."""
+    """(lb, lf) from board.spice's `.subckt board` line, and its bond lines Xgnd (VSS to 0), Xvh (VDDH_S to
+    VDDH) and Xvl (VDDL_S to VDDL), each checked to join those nodes through board_ind."""
     heads = [line.split() for line in logical_lines(text)
              if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == "board"]
     if len(heads) != 1:
         raise MeasureError(f"{path}: {len(heads)} '.subckt board' lines, need exactly one")
-    gnd = only_line(text, "Xgnd", path)
-    if [w.lower() for w in gnd[1:4]] != ["vss", "0", "board_ind"]:
-        raise MeasureError(f"{path}: Xgnd is {' '.join(gnd)!r}, not board_ind from VSS to 0")
-    return param_of(heads[0], "lb", path), param_of(heads[0], "lf", path), param_of(gnd, "l", path)
+    bonds = {}
+    for name, nodes in (("Xgnd", ["vss", "0"]), ("Xvh", ["vddh_s", "vddh"]), ("Xvl", ["vddl_s", "vddl"])):
+        words = only_line(text, name, path)
+        if [w.lower() for w in words[1:4]] != nodes + ["board_ind"]:
+            raise MeasureError(f"{path}: {name} is {' '.join(words)!r}, not board_ind from {nodes[0]} to {nodes[1]}")
+        bonds[name] = words
+    return param_of(heads[0], "lb", path), param_of(heads[0], "lf", path), bonds
+
+
+def decoupling(text, path="lira_core.spice"):
+    """lira_core's supply decoupling lines XCdh (VDDH to VSS) and XCdl (VDDL to VSS)."""
+    out = {}
+    for name, nodes in (("XCdh", ["vddh", "vss"]), ("XCdl", ["vddl", "vss"])):
+        words = only_line(text, name, path)
+        if [w.lower() for w in words[1:3]] != nodes:
+            raise MeasureError(f"{path}: {name} is {' '.join(words)!r}, not from {nodes[0]} to {nodes[1]}")
+        out[name] = words
+    return out
 
 
 # ---------------------------------------------------------------- the commanded state
@@ -224,7 +242,8 @@ def bias_checks(inst, on, open_):
 def blocks_deck(core_text, board_text, opstate_text, header, netlist):
     """The block runs' deck and its checks."""
     values = opstate_values(opstate_text)
-    lb, lf, lgnd = board_values(board_text, BOARD)
+    lb, lf, bonds = board_values(board_text, BOARD)
+    supply = decoupling(core_text, CORE)
     pads = {name: only_line(core_text, name, CORE) for name in
             ("XCcA", "cw_pRFA", "cw_pLA", "cw_xA", "cw_pBA", "cw_pFO", "cw_pSP", "cw_pSN")}
     lines = ["model blocks: lira_model's small-signal parameters from block runs (tools/model.py)",
@@ -275,7 +294,11 @@ def blocks_deck(core_text, board_text, opstate_text, header, netlist):
                 "z_pad_b": [two_terminal(pads["cw_pBA"], "npb", "0")],
                 "z_lb": [f"Xlb nlb 0 board_ind l={lb}"],
                 "z_lf": [f"Xlf nlf 0 board_ind l={lf}"],
-                "z_gnd": [f"Xgnd ngnd 0 board_ind l={lgnd}"]}
+                # the chip's ground to the board's: the ground bond, and beside it each supply's bond
+                # through its on-chip decoupling (VDDL's 20 pF and 1 nH resonate near 1.1 GHz)
+                "z_gnd": [two_terminal(bonds["Xgnd"], "ngnd", "0"),
+                          two_terminal(bonds["Xvh"], "0", "nvh"), two_terminal(supply["XCdh"], "nvh", "ngnd"),
+                          two_terminal(bonds["Xvl"], "0", "nvl"), two_terminal(supply["XCdl"], "nvl", "ngnd")]}
     lines.append("* the passives, each as the line it comes from")
     for key, elements in passives.items():
         node = elements[0].split()[1]
