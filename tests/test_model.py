@@ -258,7 +258,8 @@ def test_nodesets_take_each_block_its_own_state():
     assert ".nodeset v(xs.gg3)={0+(1)*(1.0000*vdd)}" in on
     assert ".nodeset v(xs.xt.gsn)={0}" in on and not any("9" in line for line in on)
     tap = model.stack_nodesets(values, "xs", 0, 1)
-    assert not any("xs.xt." in line for line in tap)
+    assert ".nodeset v(xs.xt.gsn)={vdd}" in tap and ".nodeset v(xs.xt.vb)={0}" in tap
+    assert ".nodeset v(xs.xt.bf2)={0.4*vdd*(1-0)}" in tap and ".nodeset v(xs.f)={vdd*(1-0)}" in tap
     driven = model.bias_nodesets(values, "xb", 1, 0)
     assert ".nodeset v(xb.x.pg)={(1)*vdd}" in driven and ".nodeset v(xb.x.ng)={(1)*vdd}" in driven
     assert not any(".x.x1)" in line for line in driven)
@@ -361,3 +362,30 @@ def test_sparam_deck_made_absolute(tmp_path):
                    for line in lines if line.split())
     with pytest.raises(MeasureError, match="no such file"):
         model.sparam_deck(text.replace("benches/board.spice", "benches/none.spice"), ROOT, "/h", "/n")
+
+
+def test_blocks_deck_takes_its_elements_from_the_lines():
+    texts = []
+    for path in (model.CORE, model.BOARD, model.OPSTATE):
+        with open(path) as handle:
+            texts.append(handle.read())
+    deck, vectors = model.blocks_deck(*texts, "/h/header.spice", "/n/cells.spice")
+    lines = deck.splitlines()
+    for line in ("XCcA ncc 0 cap_cmim w=30u l=30u m=8", "cw_pRFA nprf 0 0.13p", "cw_pLA npx 0 0.13p", "cw_xA npx 0 0.08p",
+                 "Xgnd ngnd 0 board_ind l=0.1n", "Xvl 0 nvl board_ind l=1n", "Xlb nlb 0 board_ind l=2.8n",
+                 "Xlf nlf 0 board_ind l=15n", "cw_pFO f 0 0.13p", ".include /n/cells.spice"):
+        assert line in lines, line
+    assert any(line.startswith("XCdl nvl ngnd cap_cmim") for line in lines)
+    assert sorted(k for k, _, _ in vectors) == sorted(model.Z_KEYS + model.S_KEYS)
+    assert ".nodeset v(xz_x_on.gg3)={0+(1)*(1.0000*vdd)}" in lines
+    assert ".nodeset v(xz_x_off.gg3)={0+(0)*(1.0000*vdd)}" in lines
+    with pytest.raises(MeasureError, match="cw_xA"):
+        model.blocks_deck(texts[0].replace("cw_xA LA", "cw_xQ LA"), texts[1], texts[2], "/h", "/n")
+
+
+def test_a_second_path_to_the_operating_point_fails():
+    model.one_path("Doing analysis at TEMP = 27\nopcheck a 1 1\n", "deck")
+    with pytest.raises(MeasureError, match="second path"):
+        model.one_path("Using SPARSE 1.3\nNote: Starting dynamic gmin stepping\n", "deck")
+    with pytest.raises(MeasureError, match="second path"):
+        model.one_path("Note: Starting source stepping\n", "deck")

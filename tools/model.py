@@ -24,7 +24,9 @@ the kit's corner in $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST:
    - board_hybrid alone, its four ports at 50 ohm: S_ij = v(port i) when port j is driven by a 2 V
      source through 50 ohm (1 V incident), less the incident wave at i = j.
    Every operating point starts from the commanded state (the stack's and driver's nodes from
-   benches/opstate.spice, lira_bias's driven or open state) and is checked against the command.
+   benches/opstate.spice, the enabled tap's and lira_bias's driven or open state from their logic), is
+   found by Newton from there alone (gmin or source stepping fails the command) and is checked
+   against the command.
 2. The parameter file $SIGNOFF_DIR/lira_model.par, the large-signal keys at count 0.
 3. The model in Icarus (benches/model_tb.sv): S21 at 21 frequencies, 0.9 to 1.1 GHz, each state held.
 4. The whole circuit: benches/sparam.sp itself (its includes made absolute, the header and netlist
@@ -160,9 +162,22 @@ STACK_NETS = {"xc.ona": "on", "xc.onab": "onb", "on_a": "in",
 STACK_NEED = ["xd.s1", "xd.t1", "xs.n1", "xl.en", "gg1", "gg3"]
 
 
+def tap_enabled(on):
+    """The enabled tap's commanded state (ip/lira_tap.spice, its header's logic), X at its DC (VDDH off,
+    0 V on): EN high pulls VB to VSS, so the 500 kohm chains run from 0 V to A1 = X; stage 1 is on (GN1 at
+    VDDH, GP1 at 0 V), stage 2 too (GN2 at EN, GP2 at ENB); the pins FORCE and SENSEP follow X, SENSEN
+    S; WX = max(VDDH, X) = VDDH. The clamp nodes (MDF, MDS, MP) are left to Newton."""
+    x = f"vdd*(1-{on})"
+    out = {"vb": "0", "a1f": x, "a1s": x, "gn1f": "vdd", "gn1s": "vdd", "gp1": "0", "pdm": "0", "wx": "vdd",
+           "gn2f": "vdd", "gn2s": "vdd", "gsn": "vdd", "gp2f": "0", "gp2s": "0", "xcbt.1": x}
+    for k in range(1, 5):
+        out[f"bf{k}"] = out[f"bs{k}"] = f"{k / 5:g}*{x}"
+    return {f"xt.{name}": expr for name, expr in out.items()} | {"f": x, "sp": x, "sn": "0"}
+
+
 def stack_nodesets(values, inst, on, tap):
     """Nodesets of one stack block instance from the core's commanded state (stacks off or on, normal
-    mode). With the tap enabled its own nodes are left to Newton: the commanded state is normal mode."""
+    mode); with the tap enabled, the tap's own from its command (tap_enabled)."""
     out = {}
     for node, expr in values.items():
         name = None
@@ -173,6 +188,8 @@ def stack_nodesets(values, inst, on, tap):
             name = STACK_NETS[node]
         if name:
             out[name] = at_state(expr, on)
+    if tap:
+        out.update(tap_enabled(on))
     missing = [n for n in STACK_NEED + ["la"] if n not in out and n not in values]
     if missing:
         raise MeasureError(f"{OPSTATE}: no commanded state for {', '.join(missing)} of the stack block")
@@ -320,6 +337,18 @@ def blocks_deck(core_text, board_text, opstate_text, header, netlist):
     control += [f"ac lin {SWEEP[2]} {SWEEP[0]:g} {SWEEP[1]:g}",
                 "wrdata model_blocks.txt " + " ".join(vec for _, vec, _ in vectors), ".endc", ".end"]
     return "\n".join(lines + control) + "\n", vectors
+
+
+SECOND_PATH = re.compile(r"^.*(gmin stepping|source stepping|gmin step|source step).*$", re.IGNORECASE | re.MULTILINE)
+
+
+def one_path(log, name):
+    """An operating point found by Newton from the nodesets alone: ngspice's gmin or source stepping
+    is a second path, and a failure here."""
+    found = SECOND_PATH.search(log)
+    if found:
+        raise MeasureError(f"{name}: the operating point took a second path ({found.group(0).strip()}): "
+                           f"Newton from the commanded state did not converge")
 
 
 def check_op(log, vdd):
@@ -557,6 +586,7 @@ def main(argv=None):
     # 1. the block runs
     deck, vectors = blocks_deck(texts[CORE], texts[BOARD], texts[OPSTATE], header, netlist)
     log = run_ngspice(folder, "model_blocks", deck, ["model_blocks.txt"])
+    one_path(log, "model_blocks")
     count = check_op(log, corner_vdd(texts[header]))
     print(f"block runs: {count} operating point checks held")
     keys = block_keys(wrdata.read(os.path.join(folder, "model_blocks.txt")), vectors)
@@ -568,8 +598,9 @@ def main(argv=None):
     model = run_model(folder, params)
 
     # 4. the whole circuit
-    run_ngspice(folder, "sparam", sparam_deck(texts[SPARAM], ROOT, header, netlist),
-                ["sparam_on.txt", "sparam_off.txt"])
+    log = run_ngspice(folder, "sparam", sparam_deck(texts[SPARAM], ROOT, header, netlist),
+                      ["sparam_on.txt", "sparam_off.txt"])
+    one_path(log, "sparam")
     on, off = wrdata.read(os.path.join(folder, "sparam_on.txt")), wrdata.read(os.path.join(folder, "sparam_off.txt"))
     tr_on, tr_off = (on.scale, sparam.s21(on)), (off.scale, sparam.s21(off))
     return figures(model, tr_on, tr_off)
