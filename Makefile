@@ -40,11 +40,12 @@ modulate: layout
 STRESS_LIBS = --lib ip/lira_core.spice --lib ip/lira_stack.spice --lib ip/lira_tap.spice
 opstate: layout
 	signoff sim signoff/lira.toml opstate --corner tt --out build/opstate
-	$(PY) tools/opstate.py build/opstate/spec/opstate/tt --out build/opstate/opstate.spice
+	$(PY) tools/opstate.py build/opstate/spec/opstate/tt --out build/opstate/opstate.spice --side-a build/opstate/opstate_side_a.spice
 	$(PY) tools/stress.py save $(STRESS_LIBS) --top xc:lira_core --out build/opstate/stress_save.spice
 
 opstate-update: opstate
 	cp build/opstate/opstate.spice benches/opstate.spice
+	cp build/opstate/opstate_side_a.spice benches/opstate_side_a.spice
 	cp build/opstate/stress_save.spice benches/stress_save.spice
 
 # The drawn stack: Magic draws it from the kit's generators with the schematic's sizes, then EXTBlock

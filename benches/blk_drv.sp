@@ -9,6 +9,10 @@ LIRA blk_drv: gate driver with its stack: gate edges and the off-level taps unde
 * last 200 ns against its level at rest (tap1_shift_v, tap2_shift_v; second review, case 3), and
 * the driver's own supply power at rest, between edges (drv_rest_mw), and over the last 200 ns
 * (drv_run_mw).
+* The operating point starts from the commanded state (CHIP low: off), as the core's does
+* (benches/opstate_side_a.spice, made by make opstate from the core's).
+.include benches/opstate_side_a.spice
+.param op_on=0
 .param rate=100e6
 .csparam vddv={vdd}
 .csparam tph={1/rate}

@@ -98,3 +98,22 @@ def test_garbled_operating_point_fails(tmp_path, text, says):
 
 def test_missing_folder_fails(tmp_path):
     assert opstate.main([str(tmp_path / "none")]) == 2
+
+
+def test_side_a_renames_side_a_and_leaves_the_rest_out():
+    nets = {"on_a": "0", "xc.ona": "1", "xc.onab": "2", "la": "3", "vddh": "4", "vddl": "5",
+            **{f"xc.gra{k}": f"1{k}" for k in (1, 2, 3)}, **{f"xc.gga{k}": f"2{k}" for k in (1, 2, 3)}}
+    inner = {"xc.xlona.n1": "30", "xc.xdra.t1": "31", "xc.xsta.n2": "32", "xc.xdrb.t1": "99", "xc.xbia.pg": "98",
+             "lb": "97", "xc.grb1": "96"}
+    lines = [f".nodeset v({n})={{{v}}}" for n, v in {**nets, **inner}.items()]
+    got = dict(line[len(".nodeset v("):].split(")=") for line in opstate.side_a(lines))
+    assert got["in"] == "{0}" and got["on"] == "{1}" and got["onb"] == "{2}" and got["x"] == "{3}"
+    assert got["gr2"] == "{12}" and got["gg3"] == "{23}"
+    assert got["xl.n1"] == "{30}" and got["xd.t1"] == "{31}" and got["xs.n2"] == "{32}"
+    assert not any(v in ("{99}", "{98}", "{97}", "{96}") for v in got.values())   # side B and the bias left out
+
+
+def test_side_a_fails_without_a_net_or_an_instance():
+    lines = [".nodeset v(on_a)={0}", ".nodeset v(xc.xdra.t1)={1}"]
+    with pytest.raises(MeasureError, match="side A"):
+        opstate.side_a(lines)

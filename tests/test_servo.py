@@ -261,3 +261,21 @@ def test_command_needs_its_environment():
     done = subprocess.run([sys.executable, os.path.join("tools", "servo.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 2 and "SIGNOFF_" in done.stderr and done.stdout == ""
+
+
+def test_mean_over_known_answer_and_window():
+    t = np.linspace(0, 4e-9, 4001)
+    v = 1.0 + np.sin(2 * np.pi * t / 1e-9)        # whole periods: mean 1
+    assert abs(servo.mean_over(t, v, 1e-9, 3e-9) - 1.0) < 1e-6
+    ramp = t / 1e-9                               # ramp: mean of 1 to 3 is 2, not 1 or 4
+    assert abs(servo.mean_over(t, ramp, 1e-9, 3e-9) - 2.0) < 1e-6
+    with pytest.raises(servo.MeasureError):
+        servo.mean_over(t, v, 3e-9, 5e-9)
+    with pytest.raises(servo.MeasureError):
+        servo.mean_over(t, v, 3e-9, 1e-9)
+
+
+def test_run_ngspice_log_with_gmin_stepping_is_a_second_path():
+    with pytest.raises(servo.MeasureError, match="second path"):
+        servo.one_path("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "x.sp")
+    servo.one_path("Doing analysis at TEMP = 27\n", "x.sp")

@@ -47,7 +47,7 @@ import numpy as np
 
 import sparam
 import wrdata
-from servo import run_ngspice, spiceinit
+from servo import SECOND_PATH, one_path, run_ngspice, spiceinit  # noqa: F401 (one path: servo.run_ngspice checks it too)
 from wrdata import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -339,18 +339,6 @@ def blocks_deck(core_text, board_text, opstate_text, header, netlist):
     return "\n".join(lines + control) + "\n", vectors
 
 
-SECOND_PATH = re.compile(r"^.*(gmin stepping|source stepping|gmin step|source step).*$", re.IGNORECASE | re.MULTILINE)
-
-
-def one_path(log, name):
-    """An operating point found by Newton from the nodesets alone: ngspice's gmin or source stepping
-    is a second path, and a failure here."""
-    found = SECOND_PATH.search(log)
-    if found:
-        raise MeasureError(f"{name}: the operating point took a second path ({found.group(0).strip()}): "
-                           f"Newton from the commanded state did not converge")
-
-
 def check_op(log, vdd):
     """Every 'opcheck WHAT V HIGH' line of the log: V above 0.9 VDDH when HIGH, else under 0.1 VDDH."""
     found = re.findall(r"^opcheck\s+(\S+)\s+(\S+)\s+([01])\s*$", log, re.MULTILINE)
@@ -586,7 +574,6 @@ def main(argv=None):
     # 1. the block runs
     deck, vectors = blocks_deck(texts[CORE], texts[BOARD], texts[OPSTATE], header, netlist)
     log = run_ngspice(folder, "model_blocks", deck, ["model_blocks.txt"])
-    one_path(log, "model_blocks")
     count = check_op(log, corner_vdd(texts[header]))
     print(f"block runs: {count} operating point checks held")
     keys = block_keys(wrdata.read(os.path.join(folder, "model_blocks.txt")), vectors)
@@ -600,7 +587,6 @@ def main(argv=None):
     # 4. the whole circuit
     log = run_ngspice(folder, "sparam", sparam_deck(texts[SPARAM], ROOT, header, netlist),
                       ["sparam_on.txt", "sparam_off.txt"])
-    one_path(log, "sparam")
     on, off = wrdata.read(os.path.join(folder, "sparam_on.txt")), wrdata.read(os.path.join(folder, "sparam_off.txt"))
     tr_on, tr_off = (on.scale, sparam.s21(on)), (off.scale, sparam.s21(off))
     return figures(model, tr_on, tr_off)

@@ -222,6 +222,15 @@ def off_half_charge(time, current, edges, half):
     return np.array(out)
 
 
+def mean_over(time, value, start, stop):
+    """The time average of value over [start, stop], which must lie within the run."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"mean: window {start:g} to {stop:g} s outside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 # ---------------------------------------------------------------- the runs
 
 OPSTATE = os.path.join("benches", "opstate.spice")
@@ -272,9 +281,22 @@ def spiceinit(header):
                      + [f"osdi {os.path.join(osdi, name)}" for name in models]) + "\n"
 
 
+# ngspice's notes when Newton from the nodesets did not converge and it took a homotopy instead
+SECOND_PATH = re.compile(r"^.*(gmin stepping|source stepping|gmin step|source step).*$", re.IGNORECASE | re.MULTILINE)
+
+
+def one_path(log, name):
+    """An operating point found by Newton from the nodesets alone: ngspice's gmin or source stepping
+    is a second path, and a failure here."""
+    found = SECOND_PATH.search(log)
+    if found:
+        raise MeasureError(f"{name}: the operating point took a second path ({found.group(0).strip()}): "
+                           f"Newton from the commanded state did not converge")
+
+
 def run_ngspice(folder, name, deck, outputs):
-    """Run deck in folder as NAME.sp (log NAME.log); fail on a non-zero exit, an error line in the log
-    or a missing output."""
+    """Run deck in folder as NAME.sp (log NAME.log); fail on a non-zero exit, an error line in the log,
+    an operating point reached by gmin or source stepping, or a missing output."""
     for out in outputs:
         path = os.path.join(folder, out)
         if os.path.exists(path):
@@ -289,6 +311,7 @@ def run_ngspice(folder, name, deck, outputs):
     if done.returncode != 0 or bad:
         raise MeasureError(f"{name}.sp: ngspice {'exit ' + str(done.returncode) if done.returncode else ''} "
                            f"{'; '.join(bad[:3])} (see {log})")
+    one_path(text, f"{name}.sp")
     for out in outputs:
         if not os.path.exists(os.path.join(folder, out)):
             raise MeasureError(f"{name}.sp wrote no {out} (see {log})")
@@ -382,10 +405,10 @@ def main(argv=None):
     tstop = delay + 2 * chip * args.periods + 1e-9
     drive = [f"Vin IN 0 PULSE(0 {{vdd}} {delay:g} {edge:g} {edge:g} {chip - edge:g} {2 * chip:g})",
              f"Vinb INB 0 PULSE({{vdd}} 0 {delay:g} {edge:g} {edge:g} {chip - edge:g} {2 * chip:g})"]
-    lines = circuit(drive) + [".save i(vr1) i(vg1) i(vr2) i(vg2) v(t1) v(t2)"]
+    lines = circuit(drive) + [".save i(vr1) i(vg1) i(vr2) i(vg2) v(t1) v(t2) v(xd.s1) v(xd.s2)"]
     run_ngspice(folder, "servo_tran", deck("servo: charge returned into the taps by alternating chips", files,
                                            lines, [f"tran 20p {tstop:g} 0 20p",
-                                                   "wrdata servo_tran.txt i(vr1) i(vg1) i(vr2) i(vg2) v(t1) v(t2)"]),
+                                                   "wrdata servo_tran.txt i(vr1) i(vg1) i(vr2) i(vg2) v(t1) v(t2) v(xd.s1) v(xd.s2)"]),
                 ["servo_tran.txt"])
     tr = wrdata.read(os.path.join(folder, "servo_tran.txt"))
     time = tr.expect_scale("time")
@@ -400,6 +423,16 @@ def main(argv=None):
         figures[f"i_t{k}_ma"] = i_ret[-1] * 1e3
     print(f"returned charge per off-edge, mean of the last {args.last} of {args.periods} periods at "
           f"{args.rate / 1e6:g} Mchip/s: T1 {figures['q_t1_pc']:.3g} pC, T2 {figures['q_t2_pc']:.3g} pC")
+    # the regulators under that load: each servo node's mean over the same periods starts the loaded
+    # case's operating point (the off state's nodesets have the shunts carrying no returned current)
+    start_edges = []
+    for line in start:
+        for k in LOOPS:
+            if line.startswith(f".nodeset v(xd.s{k})="):
+                line = f".nodeset v(xd.s{k})={mean_over(time, tr.real(f'v(xd.s{k})'), offs[0] - chip, offs[-1] + chip):.6g}"
+        start_edges.append(line)
+    with open(os.path.join(folder, "servo_nodesets_edges.spice"), "w") as handle:
+        handle.write("\n".join(start_edges) + "\n")
 
     # 3. each loop's gain at each load
     static = ["Vin IN 0 0", "Vinb INB 0 {vdd}"]
@@ -408,8 +441,9 @@ def main(argv=None):
         control = ["op", "echo servo_op $&v(t1) $&v(xd.r1) $&v(t2) $&v(xd.r2) $&v(xd.s1) $&v(xd.s2)"]
         for k in LOOPS:
             control += ac_control(k, load)
+        case_files = files if load == "idle" else files[:-1] + [os.path.join(folder, "servo_nodesets_edges.spice")]
         log = run_ngspice(folder, f"servo_{load}",
-                          deck(f"servo: tap loops broken at the OTA input gates, {load}", files,
+                          deck(f"servo: tap loops broken at the OTA input gates, {load}", case_files,
                                circuit(static, currents), control),
                           [f"{load}_{k}_{s}.txt" for k in LOOPS for s in "vi"])
         found = re.findall(r"^servo_op\s+(.*)$", log, re.MULTILINE)

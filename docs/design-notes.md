@@ -727,3 +727,28 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   (400u with wider stages before it; the stack's input delayed in lira_drv) are in docs/notes-lsbias.md.
 - Run: `signoff sim signoff/lira.toml modulate --corner C` at d4b80d6, every corner.
 
+
+## The model's on-state loss was low at the slow corners: the ground is more than its bond
+- Symptom: the model bench's first cut gave il_on_err_db 0.122 dB at ss_cold and ss_hot (0.018 at tt),
+  the model's on-state loss under the transistors'; each port's own Z matched the circuit's to 0.03 %.
+- Cause: the model took the stack ground bond (0.1 nH) alone as the chip's ground; VDDL's 20 pF of
+  decoupling with its 1 nH bond resonates near 1.1 GHz (nearer 1 GHz with the ss capacitor models), so
+  part of each stack's ground current returns through VDDL (pending: vddl_decap_resonance).
+- Fix: tools/model.py measures z_gnd as the chip's whole ground to the board's (the ground bond beside
+  each supply bond through its on-chip decoupling, each read from its line); 0.040 dB after.
+- Run: `signoff sim signoff/lira.toml model --corner ss_hot` at ab4b5b8, then at df94483.
+
+## Operating points found by gmin stepping (a second path)
+- Symptom: the model bench's block deck left the enabled tap to Newton (benches/opstate.spice holds
+  normal mode only): every corner went through ngspice's dynamic gmin stepping without a word, and
+  sf_cold stopped on a singular matrix at node xt.bf4. A search of CI's logs at 30c2391 then found
+  the same note in blk_drv at every corner (no nodesets) and in servo's loaded case at ss_cold and
+  sf_cold (its nodesets had the shunts carrying no returned current).
+- Cause: a start that is not the commanded state; ngspice then takes a homotopy and says so in a Note.
+- Fix: the enabled tap's nodes from its logic (tools/model.py); blk_drv starts from side A of the
+  core's commanded state (benches/opstate_side_a.spice, made by `make opstate`); servo's loaded case
+  starts its servo nodes at their mean in its own transient; tools/servo.py's run_ngspice, which the
+  model's and servo's runs share, fails on gmin or source stepping.
+- Run: `signoff sim signoff/lira.toml model --corner sf_cold` before and after 3ada290; blk_drv and
+  servo at every corner after the fix: no stepping; blk_drv's figures as CI's at 30c2391 to the last
+  digit, servo's least margins (pm_deg, gm_db) likewise, its loaded cases' margins within 0.03 deg.
