@@ -3,11 +3,12 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate pn127 test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
+	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
 	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt as nodesets, and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
@@ -32,6 +33,13 @@ modulate: layout
 	signoff sim signoff/lira.toml modulate --corner $(CORNER) || \
 	  echo "make modulate: a row above is not met at $(CORNER) (make test is the gate); plotting the run"; \
 	$$py tools/plot_modulate.py build/signoff/lira.sim.modulate/spec/modulate/$(CORNER) docs/modulate_$(CORNER).png
+
+# The PN spectrum on the model alone (its parameters from block runs at tt): the bench prints aclr_db and
+# the edges the model uses; a run that gave no spectrum stops the plot.
+pn127: layout
+	@py="$(PLOTPY)"; if [ -z "$$py" ]; then $(MAKE) setup && py=/usr/bin/python3; fi; \
+	signoff sim signoff/lira.toml pn127 --corner tt && \
+	$$py tools/plot_pn127.py build/signoff/lira.sim.pn127/spec/pn127/tt docs/pn127.png
 
 # Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
 # made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
