@@ -28,8 +28,9 @@ module pn127_tb #(
   // DT: the model solves every DT from an ON change, and every change falls on a chip boundary, so with
   // DT half a sample every sample instant (mid-sample) is a solve; the model's value depends on the
   // time alone (the edge's weight, the incident amplitude's fixed point), so the samples are those of
-  // any finer DT, at a thirtieth of the solves of the model's 10 ps (a 127-chip period in vvp took
-  // about 2.5 minutes with 10 ps). Each sample is taken 1 fs after its instant, after that solve.
+  // any finer DT (DT_PS 12.5 gave the same samples within 1e-14 V over a code period, tt parameters),
+  // at a thirtieth of the solves of the model's 10 ps (a 127-chip period in vvp took about 2.5 minutes
+  // with 10 ps). Each sample is taken 1 fs after its instant, after that solve.
   lira_model #(.PARAMS(`LIRA_MODEL_PARAMS), .FC(1.0e9), .DT(DT_PS * 1e-12)) u (
     .RFIN_RE(rfin_re), .RFIN_IM(rfin_im), .RFOUT_RE(rfout_re), .RFOUT_IM(rfout_im),
     .ON_A(chip), .ON_B(chip), .HIZ(1'b0), .TAP_A(1'b0), .TAP_B(1'b0),
