@@ -10,7 +10,6 @@ the envelope of ideal rectangular chips, sinc^2 per line, for reference. The tit
 
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -40,13 +39,12 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1], notes
 
 
-def commit():
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                              cwd=os.path.dirname(os.path.abspath(__file__)))
-        return done.stdout.strip() or "unknown commit"
-    except OSError:
-        return "unknown commit"
+def run_commit(notes):
+    """The commit the bench ran at, from the spectrum file's note ('...; commit X')."""
+    for note in notes:
+        if "; commit " in note:
+            return note.rsplit("; commit ", 1)[1].strip()
+    raise MeasureError("the spectrum file does not name the commit it was run at")
 
 
 def main(argv=None):
@@ -64,7 +62,7 @@ def main(argv=None):
     both, low, high = pn127.aclr(freq, 10 ** (power_db / 10), rate)
     corner = os.path.basename(os.path.normpath(args.run))
     title = args.title or (f"PN127 at RFOUT, lira_model at {corner} (model, not transistors), "
-                           f"signoff sim pn127 at {commit()}")
+                           f"signoff sim pn127 at {run_commit(notes)}")
     x = freq / rate
     shown = (power_db > FLOOR_DB) & (np.abs(x) <= 5)
 

@@ -223,6 +223,15 @@ def run_model(folder, params, periods, spc=SPC):
     return out
 
 
+def commit():
+    """The tree's commit (git describe --always --dirty), or 'unknown'."""
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, cwd=ROOT)
+        return done.stdout.strip() or "unknown"
+    except OSError:
+        return "unknown"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--periods", type=int, default=4, help="code periods analysed after the first (4)")
@@ -244,7 +253,7 @@ def main(argv=None):
     write_spectrum(os.path.join(folder, "pn127_spectrum.txt"), freq, power,
                    f"pn127: RFOUT of lira_model at {corner}, PN127 (x^7 + x^6 + 1, seed 1111111) at {RATE / 1e6:g} "
                    f"Mchip/s, {RFIN_DBM:g} dBm into RFIN at {FC / 1e9:g} GHz, {args.periods} periods, power per "
-                   f"line relative to the total")
+                   f"line relative to the total; commit {commit()}")
     edge_on, edge_off = float(keys["edge_on_s"][0]) * 1e9, float(keys["edge_off_s"][0]) * 1e9
     print(f"pn127: {time.monotonic() - start:.0f} s in all")
     return {"aclr_db": both, "aclr_low_db": low, "aclr_high_db": high, "edge_ns": max(edge_on, edge_off),
