@@ -3,12 +3,13 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate pn127 test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate pn127 model-vs-circuit test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
+	@echo "make model-vs-circuit  the model's compression curve and edge against p1db's and modulate's at tt and ss_hot, docs/model-vs-circuit.md"
 	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt as nodesets, and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
@@ -40,6 +41,26 @@ pn127: layout
 	@py="$(PLOTPY)"; if [ -z "$$py" ]; then $(MAKE) setup && py=/usr/bin/python3; fi; \
 	signoff sim signoff/lira.toml pn127 --corner tt && \
 	$$py tools/plot_pn127.py build/signoff/lira.sim.pn127/spec/pn127/tt docs/pn127.png
+
+# The model against the circuit (the issue's part 5): the model's compression curve and edge (bench
+# model_cmp, its parameters from block runs at each corner) against the whole circuit's p1db (at the
+# corner's own VDDH, as the model's block runs) and modulate at tt and ss_hot; a run that gave no data
+# stops the table.
+MVC = build/mvc
+MVC_RUNS = signoff sim -j 2 signoff/lira.toml model_cmp --corner tt,ss_hot --out $(MVC)/model; \
+	signoff sim -j 1 signoff/lira.toml p1db --corner tt --at vdd=3.3 --out $(MVC)/p1db_tt; \
+	signoff sim -j 1 signoff/lira.toml p1db --corner ss_hot --at vdd=3.0 --out $(MVC)/p1db_ss_hot; \
+	signoff sim -j 2 signoff/lira.toml modulate --corner tt,ss_hot --out $(MVC)/modulate
+model-vs-circuit: layout
+	-$(MVC_RUNS)
+	$(PY) tools/model_vs_circuit.py \
+	  --corner tt $(MVC)/model/spec/model_cmp/tt $(MVC)/p1db_tt/spec/p1db/tt_vdd_3.3 $(MVC)/modulate/spec/modulate/tt \
+	  --corner ss_hot $(MVC)/model/spec/model_cmp/ss_hot $(MVC)/p1db_ss_hot/spec/p1db/ss_hot_vdd_3.0 $(MVC)/modulate/spec/modulate/ss_hot \
+	  --command "signoff sim signoff/lira.toml model_cmp --corner tt,ss_hot" \
+	  --command "signoff sim signoff/lira.toml p1db --corner tt --at vdd=3.3" \
+	  --command "signoff sim signoff/lira.toml p1db --corner ss_hot --at vdd=3.0" \
+	  --command "signoff sim signoff/lira.toml modulate --corner tt,ss_hot" \
+	  --out docs/model-vs-circuit.md
 
 # Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
 # made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
