@@ -12,7 +12,8 @@ transients of side A of lira_core alone, never from the whole circuit it is held
    source; VDDH and VDDL are ideal sources, VSS is the ground (the model adds the stack's ground
    bond as its own impedance). The operating point starts from the commanded state, stacks off
    (benches/opstate.spice's nodesets of lira_core's side-A nodes, mapped to the same names: the
-   side is instance Xc as lira_core is in the opstate bench), and is checked against it.
+   side is instance Xc as lira_core is in the opstate bench), found by Newton from there alone
+   (tools/model.py's one_path: gmin or source stepping fails the command), and checked against it.
 2. Compression, stacks off. The incident wave at the port, a = v(src)/2, is stepped in available
    power at the port through COMP's plan, a step of NCYC carrier periods each (its top, 20 dBm, is a
    step above the 19 dBm that p1db's 22 dBm into RFIN gives at a hybrid port after its 3 dB split).
@@ -51,6 +52,7 @@ import sys
 
 import numpy as np
 
+import model
 import modulate
 import p1db
 import servo
@@ -346,6 +348,7 @@ def run(folder, header, netlist, vdd, vddl, comp=None, edge=None):
                 hold_off,
                 [f"tran 5p {tstop:g} 0 10p", "wrdata comp.txt v(HA) v(src)"])
     log = servo.run_ngspice(folder, "model_ls_comp", text, ["comp.txt"])
+    model.one_path(log, "model_ls_comp")
     read_op(log, vdd, vddl, nodes)
     data = wrdata.read(os.path.join(folder, "comp.txt"))
     time = data.expect_scale("time")
@@ -375,6 +378,7 @@ def run(folder, header, netlist, vdd, vddl, comp=None, edge=None):
                 nodes, lb, lf, f".param cph=1\nBrf src 0 V = " + onset(f"{2 * a_edge:.6g}*cph*sin(2*3.14159265358979*{F0:g}*time)"),
                 pin_pwl(code, edge["rate"], edge["t_start"], edge["ramp"]), control)
     log = servo.run_ngspice(folder, "model_ls_edge", text, ["edge_1.txt", "edge_2.txt"])
+    model.one_path(log, "model_ls_edge")
     read_op(log, vdd, vddl, nodes)
     runs = []
     for n in (1, 2):
@@ -416,7 +420,6 @@ def parameter_file(folder, header, netlist, vdd, vddl, corner, generator="tools/
                                                                             "and its own block runs)"):
     """$folder/lira_model.par at the corner: tools/model.py's small-signal block runs (its functions) and
     the large-signal ones above. Returns (path, large-signal figures, keys)."""
-    import model  # tools/model.py: the small-signal block runs and the file's writer
     folder, header, netlist = (os.path.abspath(p) for p in (folder, header, netlist))
     texts = {}
     for path in (header, model.CORE, model.BOARD, model.OPSTATE):
@@ -426,6 +429,7 @@ def parameter_file(folder, header, netlist, vdd, vddl, corner, generator="tools/
         handle.write(servo.spiceinit(texts[header]))
     text, vectors = model.blocks_deck(texts[model.CORE], texts[model.BOARD], texts[model.OPSTATE], header, netlist)
     log = servo.run_ngspice(folder, "model_blocks", text, ["model_blocks.txt"])
+    model.one_path(log, "model_blocks")
     model.check_op(log, model.corner_vdd(texts[header]))
     keys = model.block_keys(wrdata.read(os.path.join(folder, "model_blocks.txt")), vectors)
     figures, large = run(folder, header, netlist, vdd, vddl)
