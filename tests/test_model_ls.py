@@ -76,12 +76,6 @@ def test_evaluate_and_check():
         model_ls.check_op({"la": 0.1, "xc.gga1": 1.759}, {"la": 3.3, "xc.gga1": 1.759}, 3.3)
 
 
-def test_board_values():
-    assert model_ls.board_values(read("benches/board.spice")) == ("2.8n", "15n")
-    with pytest.raises(MeasureError):
-        model_ls.board_values(".subckt board A B lb=1n\n.ends\n")
-
-
 # ---------------------------------------------------------------- compression
 
 def uneven_times(t_stop, seed=3):

@@ -8,9 +8,9 @@ transients of side A of lira_core alone, never from the whole circuit it is held
    strap loads of RFA, LA, BA and of the four-wire pads. Each line must match exactly one line of
    lira_core (by its instance name) and none may touch a side-B port, or the command fails. The
    board's bond Lb (RF pad to the hybrid's port) and feed Lf (LA to BA) are benches/board.spice's
-   board_ind with that file's lb and lf. The port, the hybrid's end of Lb, is driven from a 50 ohm
-   source; VDDH and VDDL are ideal sources, VSS is the ground (the model adds the stack's ground
-   bond as its own impedance). The operating point starts from the commanded state, stacks off
+   board_ind with that file's lb and lf (tools/model.py's board_values). The port, the hybrid's end of Lb, is driven from a 50 ohm
+   source; VDDH and VDDL are ideal sources, VSS is the ground (the model adds the chip's ground
+   path, z_gnd, as its own impedance). The operating point starts from the commanded state, stacks off
    (benches/opstate.spice's nodesets of lira_core's side-A nodes, mapped to the same names: the
    side is instance Xc as lira_core is in the opstate bench), found by Newton from there alone
    (tools/model.py's one_path: gmin or source stepping fails the command), and checked against it.
@@ -117,17 +117,6 @@ def side_nets(side_text):
         body = [w for w in words[1:] if "=" not in w]
         nets.update(w.lower() for w in (body[:-1] if words[0][0].lower() == "x" else body[:2]))
     return nets, insts
-
-
-def board_values(board_text):
-    """(lb, lf) as benches/board.spice's board subcircuit gives them."""
-    heads = [line for line in board_text.splitlines() if re.match(r"^\.subckt\s+board\s", line, re.IGNORECASE)]
-    if len(heads) != 1:
-        raise MeasureError(f"{BOARD}: {len(heads)} '.subckt board' lines, need exactly one")
-    values = dict(re.findall(r"\b(lb|lf)\s*=\s*(\S+)", heads[0], re.IGNORECASE))
-    if set(k.lower() for k in values) != {"lb", "lf"}:
-        raise MeasureError(f"{BOARD}: the board subcircuit does not give both lb and lf")
-    return values.get("lb", values.get("LB")), values.get("lf", values.get("LF"))
 
 
 NODESET = re.compile(r"^\.nodeset\s+v\(([^)]+)\)\s*=\s*\{(.*)\}\s*$", re.IGNORECASE)
@@ -330,7 +319,7 @@ def run(folder, header, netlist, vdd, vddl, comp=None, edge=None):
     with open(CORE) as handle:
         side = side_subckt(handle.read())
     with open(BOARD) as handle:
-        lb, lf = board_values(handle.read())
+        lb, lf, _ = model.board_values(handle.read(), BOARD)
     with open(OPSTATE) as handle:
         nodes = nodesets(handle.read(), side)
     files = [header, netlist, os.path.abspath(BOARD)]
