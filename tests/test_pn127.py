@@ -161,3 +161,30 @@ def test_read_samples_wrong_code(tmp_path):
     code[200] ^= 1
     with pytest.raises(MeasureError, match="chip 200"):
         pn127.read_samples(write_samples(tmp_path / "s.txt", code=code), SPC, 2, RATE)
+
+
+# ---------------------------------------------------------------- the spectrum file and its plot's reader
+
+def test_spectrum_file_round_trip(tmp_path):
+    import plot_pn127
+    f, p = pn127.spectrum(pn127.chip_signal(CODE, SPC), RATE * SPC)
+    path = tmp_path / "pn127_spectrum.txt"
+    pn127.write_spectrum(str(path), f, p, "a run; commit abc1234")
+    freq, power_db, notes = plot_pn127.read_spectrum(str(path))
+    assert plot_pn127.run_commit(notes) == "abc1234"
+    both = pn127.aclr(freq, 10 ** (power_db / 10), RATE)[0]
+    assert both == pytest.approx(pn127.aclr(f, p, RATE)[0], abs=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "# x\nfreq power\n1 2\n", "# x\noffset_hz power_db\n1 x\n"])
+def test_spectrum_file_garbled(tmp_path, text):
+    import plot_pn127
+    (tmp_path / "s.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        plot_pn127.read_spectrum(str(tmp_path / "s.txt"))
+
+
+def test_spectrum_file_without_commit(tmp_path):
+    import plot_pn127
+    with pytest.raises(MeasureError):
+        plot_pn127.run_commit(["a run with no commit"])
