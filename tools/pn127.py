@@ -19,8 +19,9 @@ the corner in $SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST:
    (periodic: a rectangular window leaks nothing), as power per DFT line; aclr_db is the power from 1
    to 2 chip rates off the carrier, both sides together, against the main lobe (within 1 chip rate),
    in dB (ideal rectangular chips: -12.78 dB in continuous time, -12.67 dB sampled as here);
-   aclr_low_db and aclr_high_db each side alone against the main lobe (low: below the carrier). The spectrum is written as $SIGNOFF_DIR/pn127_spectrum.txt
-   (offset from the carrier in Hz and the power of each line in dB relative to the total).
+   aclr_low_db and aclr_high_db each side alone against the main lobe (low: below the carrier). The
+   spectrum is written as $SIGNOFF_DIR/pn127_spectrum.txt (offset from the carrier in Hz and the power
+   of each line in dB relative to the total).
 
 Figures: aclr_db, aclr_low_db, aclr_high_db, edge_ns (the worse of the two edges as the model uses
 them), edge_on_ns, edge_off_ns. Any failed run (ngspice, an operating point off its command, Icarus'
