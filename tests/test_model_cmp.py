@@ -103,3 +103,17 @@ def test_model_compression_file(tmp_path):
     path.write_text("# x\np_dbm gain_db phase_deg\n" + "".join(f"{p}.0 -0.6 -3.4\n" for p in range(22)))
     with pytest.raises(MeasureError):
         model_vs_circuit.model_compression(str(path))
+
+
+@pytest.mark.parametrize("e_rise, e_fall", [(1.5e-9, 3.0e-9), (3.0e-9, 1.5e-9)])
+def test_delays(e_rise, e_fall):
+    # each raised cosine starts at its boundary: its 50% point is half its span later
+    data = envelope_run(e_rise, e_fall)
+    t = data[:, 0]
+    v = np.real((data[:, 1] + 1j * data[:, 2]) * np.exp(2j * np.pi * F0 * t))
+    result = model_vs_circuit.modulate.analyse(t, v, t, -v, model_cmp.CODE, model_cmp.T_START, 0.25)
+    on, off = model_vs_circuit.delays(result, 0.0)
+    assert on == pytest.approx(e_rise / 0.5903 / 2 * 1e9, abs=0.2)
+    assert off == pytest.approx(e_fall / 0.5903 / 2 * 1e9, abs=0.2)
+    on2, off2 = model_vs_circuit.delays(result, 0.5e-9)  # a later pin change: shorter delays
+    assert on2 == pytest.approx(on - 0.5, abs=1e-9) and off2 == pytest.approx(off - 0.5, abs=1e-9)

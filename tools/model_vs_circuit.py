@@ -62,19 +62,44 @@ def model_compression(path):
     return data[:, 1], np.unwrap(np.radians(data[:, 2])) * 180 / np.pi
 
 
+def delays(result, pin_offset):
+    """(worst on delay, worst off delay) in ns: each edge's pin change (the chip boundary plus
+    pin_offset, the drive's 50% point) to the projection's 0 crossing (tools/model_ls.py's half_crossing)."""
+    import model_ls
+    found = {"rise": [], "fall": []}
+    for k, kind, _, _ in result.edges:
+        pin = T_START + k / RATE + pin_offset
+        s = result.projection if kind == "rise" else -result.projection
+        inside = result.time <= T_START + (k + 1) / RATE
+        t50 = model_ls.half_crossing(result.time[inside], s[inside], T_START + (k - 1 + modulate.SETTLED) / RATE)
+        if t50 is None:
+            raise MeasureError(f"the {kind} edge at chip {k} has no 50% point in its chip")
+        found[kind].append((t50 - pin) * 1e9)
+    return max(found["rise"]), max(found["fall"])
+
+
 def model_edges(folder):
     import model
-    edge, complete = model_cmp.edge_of_envelope(model_cmp.read_table(os.path.join(folder, "model_cmp_edge.txt"),
-                                                                      ["t_s", "re", "im"]))
+    data = model_cmp.read_table(os.path.join(folder, "model_cmp_edge.txt"), ["t_s", "re", "im"])
+    edge, complete = model_cmp.edge_of_envelope(data)
     if not complete:
         raise MeasureError(f"{folder}: the model's edges did not all finish in their chips")
+    t = data[:, 0]
+    v = np.real((data[:, 1] + 1j * data[:, 2]) * np.exp(2j * np.pi * F0 * t))
+    edge["delay_on_ns"], edge["delay_off_ns"] = delays(modulate.analyse(t, v, t, -v, CODE, T_START, MIN_AMP, RATE, F0),
+                                                       0.0)  # the bench's ON changes at the boundary
     keys = model.read_params(os.path.join(folder, "lira_model.par"))
     return edge, {k: float(keys[k][0]) * 1e9 for k in ("edge_on_s", "edge_off_s", "delay_on_s", "delay_off_s")}
 
 
 def circuit_edges(folder):
-    return modulate.measure(os.path.join(folder, "modulate_1.txt"), os.path.join(folder, "modulate_2.txt"), CODE,
-                            T_START, MIN_AMP, RATE)
+    one, two = os.path.join(folder, "modulate_1.txt"), os.path.join(folder, "modulate_2.txt")
+    edge = modulate.measure(one, two, CODE, T_START, MIN_AMP, RATE)
+    a, b = wrdata.read(one), wrdata.read(two)
+    result = modulate.analyse(a.expect_scale("time"), a.real("v(rfout)"), b.expect_scale("time"), b.real("v(rfout)"),
+                              CODE, T_START, MIN_AMP, RATE, F0)
+    edge["delay_on_ns"], edge["delay_off_ns"] = delays(result, 0.05e-9)  # modulate's 0.1 ns ramps
+    return edge
 
 
 def corner_figures(name, model_dir, p1db_dir, modulate_dir):
@@ -152,9 +177,14 @@ def render(corners, commands):
                        ("edge_fall_ns", "off edges (fall), worst, ns")):
         row(label, lambda c, k=key: float(c["m_edge"][k]),
             lambda c, k=key: float(c["c_edge"][k]) if k in c["c_edge"] else edge_text(c["c_edge"], k))
+    row("on delay, ON's change to the 50% point at RFOUT, worst, ns", lambda c: float(c["m_edge"]["delay_on_ns"]),
+        lambda c: float(c["c_edge"]["delay_on_ns"]))
+    row("off delay, likewise, ns", lambda c: float(c["m_edge"]["delay_off_ns"]),
+        lambda c: float(c["c_edge"]["delay_off_ns"]))
     row("chips read wrong", lambda c: float(c["m_edge"]["chip_errors"]), lambda c: float(c["c_edge"]["chip_errors"]),
         fmt="{:.0f}")
-    out += ["", "The model's large-signal parameters (from tools/model_ls.py's block runs at each corner):", "",
+    out += ["", "The model's large-signal parameters (from tools/model_ls.py's block runs at each corner: one side's "
+            "reflected wave at its hybrid port, so its delays leave out the hybrid's):", "",
             "| corner | edge_on, ns | edge_off, ns | delay_on, ns | delay_off, ns |", "|---|---:|---:|---:|---:|"]
     for c in corners:
         p = c["m_par"]
