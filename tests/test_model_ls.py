@@ -223,3 +223,15 @@ def test_pwl_and_envelope():
     values = [float(v) for v in env]
     assert values[1] == pytest.approx(2 * model_ls.port_amplitude(-3.0))
     assert values[-1] == pytest.approx(2 * 3.16228, rel=1e-5)
+
+
+def test_deck_holds_the_side_and_the_board():
+    side = model_ls.side_subckt(read("ip/lira_core.spice"))
+    nodes = model_ls.nodesets(read("benches/opstate.spice"), side)
+    text = model_ls.deck("t", ["h.spice"], side, nodes, "2.8n", "15n", "Brf src 0 V = 0", "Von onr 0 0", ["op"])
+    lines = text.splitlines()
+    assert lines.count("Xba HA RFA board_ind l=2.8n") == 1 and lines.count("Xfa LA BA board_ind l=15n") == 1
+    assert lines.count("Xc RFA LA BA ON_A HIZ TAP_A FORCE SENSEP SENSEN VDDH VDDL VSS lira_side") == 1
+    assert sum(line.startswith(".nodeset v(") for line in lines) == len(nodes)
+    assert ".param op_on=0" in lines  # the commanded state is stacks off
+    assert text.index(".control") > text.index("Xc RFA")
