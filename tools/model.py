@@ -553,6 +553,23 @@ def corner_vdd(header):
     return float(found[0])
 
 
+def small_signal_keys(folder, header, netlist):
+    """The small-signal block runs at the corner (step 1): writes folder's .spiceinit, runs the block
+    deck, holds its operating point to the command (one path: run_ngspice fails on gmin or source
+    stepping) and returns the parameter file's small-signal keys. tools/model_ls.py calls it too."""
+    texts = {}
+    for path in (header, CORE, BOARD, OPSTATE):
+        with open(path) as handle:
+            texts[path] = handle.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit(texts[header]))
+    deck, vectors = blocks_deck(texts[CORE], texts[BOARD], texts[OPSTATE], header, netlist)
+    log = run_ngspice(folder, "model_blocks", deck, ["model_blocks.txt"])
+    count = check_op(log, corner_vdd(texts[header]))
+    print(f"block runs: {count} operating point checks held")
+    return block_keys(wrdata.read(os.path.join(folder, "model_blocks.txt")), vectors)
+
+
 def main(argv=None):
     if argv:
         raise MeasureError(f"no arguments taken ({' '.join(argv)})")
@@ -564,19 +581,11 @@ def main(argv=None):
                            f"no {error}") from None
     folder, header, netlist = (os.path.abspath(p) for p in (folder, header, netlist))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    texts = {}
-    for path in (header, CORE, BOARD, OPSTATE, SPARAM):
-        with open(path) as handle:
-            texts[path] = handle.read()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit(texts[header]))
+    with open(SPARAM) as handle:
+        sparam_text = handle.read()
 
     # 1. the block runs
-    deck, vectors = blocks_deck(texts[CORE], texts[BOARD], texts[OPSTATE], header, netlist)
-    log = run_ngspice(folder, "model_blocks", deck, ["model_blocks.txt"])
-    count = check_op(log, corner_vdd(texts[header]))
-    print(f"block runs: {count} operating point checks held")
-    keys = block_keys(wrdata.read(os.path.join(folder, "model_blocks.txt")), vectors)
+    keys = small_signal_keys(folder, header, netlist)
 
     # 2. the parameter file
     params = write_params(os.path.join(folder, "lira_model.par"), keys, corner)
@@ -585,7 +594,7 @@ def main(argv=None):
     model = run_model(folder, params)
 
     # 4. the whole circuit
-    log = run_ngspice(folder, "sparam", sparam_deck(texts[SPARAM], ROOT, header, netlist),
+    log = run_ngspice(folder, "sparam", sparam_deck(sparam_text, ROOT, header, netlist),
                       ["sparam_on.txt", "sparam_off.txt"])
     on, off = wrdata.read(os.path.join(folder, "sparam_on.txt")), wrdata.read(os.path.join(folder, "sparam_off.txt"))
     tr_on, tr_off = (on.scale, sparam.s21(on)), (off.scale, sparam.s21(off))

@@ -13,7 +13,7 @@ transients of side A of lira_core alone, never from the whole circuit it is held
    path, z_gnd, as its own impedance). The operating point starts from the commanded state, stacks off
    (benches/opstate.spice's nodesets of lira_core's side-A nodes, mapped to the same names: the
    side is instance Xc as lira_core is in the opstate bench), found by Newton from there alone
-   (tools/model.py's one_path: gmin or source stepping fails the command), and checked against it.
+   (tools/servo.py's run_ngspice: gmin or source stepping fails the command), and checked against it.
 2. Compression, stacks off. The incident wave at the port, a = v(src)/2, is stepped in available
    power at the port through COMP's plan, a step of NCYC carrier periods each (its top, 20 dBm, is a
    step above the 19 dBm that p1db's 22 dBm into RFIN gives at a hybrid port after its 3 dB split).
@@ -337,7 +337,6 @@ def run(folder, header, netlist, vdd, vddl, comp=None, edge=None):
                 hold_off,
                 [f"tran 5p {tstop:g} 0 10p", "wrdata comp.txt v(HA) v(src)"])
     log = servo.run_ngspice(folder, "model_ls_comp", text, ["comp.txt"])
-    model.one_path(log, "model_ls_comp")
     read_op(log, vdd, vddl, nodes)
     data = wrdata.read(os.path.join(folder, "comp.txt"))
     time = data.expect_scale("time")
@@ -367,7 +366,6 @@ def run(folder, header, netlist, vdd, vddl, comp=None, edge=None):
                 nodes, lb, lf, f".param cph=1\nBrf src 0 V = " + onset(f"{2 * a_edge:.6g}*cph*sin(2*3.14159265358979*{F0:g}*time)"),
                 pin_pwl(code, edge["rate"], edge["t_start"], edge["ramp"]), control)
     log = servo.run_ngspice(folder, "model_ls_edge", text, ["edge_1.txt", "edge_2.txt"])
-    model.one_path(log, "model_ls_edge")
     read_op(log, vdd, vddl, nodes)
     runs = []
     for n in (1, 2):
@@ -410,17 +408,7 @@ def parameter_file(folder, header, netlist, vdd, vddl, corner, generator="tools/
     """$folder/lira_model.par at the corner: tools/model.py's small-signal block runs (its functions) and
     the large-signal ones above. Returns (path, large-signal figures, keys)."""
     folder, header, netlist = (os.path.abspath(p) for p in (folder, header, netlist))
-    texts = {}
-    for path in (header, model.CORE, model.BOARD, model.OPSTATE):
-        with open(path) as handle:
-            texts[path] = handle.read()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(servo.spiceinit(texts[header]))
-    text, vectors = model.blocks_deck(texts[model.CORE], texts[model.BOARD], texts[model.OPSTATE], header, netlist)
-    log = servo.run_ngspice(folder, "model_blocks", text, ["model_blocks.txt"])
-    model.one_path(log, "model_blocks")
-    model.check_op(log, model.corner_vdd(texts[header]))
-    keys = model.block_keys(wrdata.read(os.path.join(folder, "model_blocks.txt")), vectors)
+    keys = model.small_signal_keys(folder, header, netlist)
     figures, large = run(folder, header, netlist, vdd, vddl)
     keys.update({k: np.atleast_1d(v) for k, v in large.items()})
     path = model.write_params(os.path.join(folder, "lira_model.par"), keys, corner, generator)
