@@ -3,15 +3,16 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate pn127 model-vs-circuit test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate model pn127 model-vs-circuit test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
+	@echo "make model        the model against the transistors at CORNER (bench model: block runs, the model in Icarus, the whole circuit's .ac)"
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
 	@echo "make model-vs-circuit  the model's compression curve and edge against p1db's and modulate's at tt and ss_hot, docs/model-vs-circuit.md"
 	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
-	@echo "make opstate      the core's DC state at tt as nodesets, and the stress node list (build/opstate/)"
+	@echo "make opstate      the core's DC state at tt as nodesets (the core's and side A's for blk_drv), and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
 	@echo "make layout       the drawn stack from ip/lira_stack.spice's sizes: build/layout/lira_stack.gds"
 	@echo "make layout-png   its picture, docs/lira_stack_layout.png"
@@ -34,6 +35,11 @@ modulate: layout
 	signoff sim signoff/lira.toml modulate --corner $(CORNER) || \
 	  echo "make modulate: a row above is not met at $(CORNER) (make test is the gate); plotting the run"; \
 	$$py tools/plot_modulate.py build/signoff/lira.sim.modulate/spec/modulate/$(CORNER) docs/modulate_$(CORNER).png
+
+# The model bench at one corner: its block runs, the model in Icarus and the whole circuit's .ac; it prints
+# the model's loss and phase beside the transistors' (a missed row is printed by signoff sim)
+model: layout
+	signoff sim signoff/lira.toml model --corner $(CORNER)
 
 # The PN spectrum on the model alone (its parameters from block runs at tt): the bench prints aclr_db and
 # the edges the model uses; a run that gave no spectrum stops the plot.

@@ -196,6 +196,8 @@ next issues (the model, the sequencer and its flow, their faults, the datasheet)
   signoff/pending, the list of what is not met yet.
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), Python 3 with NumPy, pytest and
   Matplotlib (`make setup` installs Debian's packages for them).
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the real-number model (model/lira_model.sv), whose
+  analog pins are `real` ports; Magic and KLayout's Python module for the drawn stack.
 
 ## Two commands
 
