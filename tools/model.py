@@ -47,7 +47,7 @@ import numpy as np
 
 import sparam
 import wrdata
-from servo import SECOND_PATH, one_path, run_ngspice, spiceinit  # noqa: F401 (one path: servo.run_ngspice checks it too)
+from servo import SECOND_PATH, logical_lines, one_path, run_ngspice, spiceinit  # noqa: F401 (one path: servo.run_ngspice checks it too)
 from wrdata import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -70,17 +70,6 @@ ALL_KEYS = REAL_KEYS + Z_KEYS + S_KEYS + COMP_KEYS
 
 
 # ---------------------------------------------------------------- netlist lines, read, never typed in
-
-def logical_lines(text):
-    """The netlist's lines with '+' continuations joined to the line they continue."""
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def only_line(text, name, path="netlist"):
     """The words of the one line whose first word is NAME (any case); an error unless exactly one."""

@@ -12,7 +12,6 @@ functions (tools/p1db.py, tools/modulate.py, tools/model_cmp.py); nothing is typ
 
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -20,6 +19,7 @@ import numpy as np
 import model_cmp
 import modulate
 import p1db
+from pn127 import commit
 import wrdata
 from wrdata import MeasureError
 
@@ -112,14 +112,6 @@ def corner_figures(name, model_dir, p1db_dir, modulate_dir):
     return {"name": name, "mg": mg, "cg": cg, "mph": mph - mph[:2].mean(), "cph": cph - cph[:2].mean(),
             "m_p1": (m_p1, m_c), "c_p1": (c_p1, c_c), "m_ss": m_ss, "c_ss": c_ss,
             "m_edge": m_edge, "m_par": m_par, "c_edge": c_edge, "dirs": (model_dir, p1db_dir, modulate_dir)}
-
-
-def commit():
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, cwd=ROOT)
-        return done.stdout.strip() or "unknown"
-    except OSError:
-        return "unknown"
 
 
 def p1db_text(value):
