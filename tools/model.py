@@ -254,6 +254,10 @@ def blocks_deck(core_text, board_text, opstate_text, header, netlist):
             ("XCcA", "cw_pRFA", "cw_pLA", "cw_xA", "cw_pBA", "cw_pFO", "cw_pSP", "cw_pSN")}
     lines = ["model blocks: lira_model's small-signal parameters from block runs (tools/model.py)",
              f".include {header}", f".include {netlist}", f".include {BOARD}",
+             "* Newton from the commanded state gets 500 iterations, not ngspice's 100: with eight blocks in one",
+             "* deck under the planted fault tap_width (a tap 100 times wider) the 100 ran out at ss_cold and ngspice",
+             "* went to gmin stepping (each block alone did not); more iterations on the same path, never stepping",
+             ".option itl1=500",
              "* one stack with its driver, level shifter and tap at X, as blk_stack wires them",
              ".subckt stackblk X VDDH VDDL st_on=0 st_tap=0",
              "Vin chip 0 {st_on*vddl}", "Rin chip IN 50",

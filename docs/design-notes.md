@@ -752,3 +752,16 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
 - Run: `signoff sim signoff/lira.toml model --corner sf_cold` before and after 3ada290; blk_drv and
   servo at every corner after the fix: no stepping; blk_drv's figures as CI's at 30c2391 to the last
   digit, servo's least margins (pm_deg, gm_db) likewise, its loaded cases' margins within 0.03 deg.
+
+## The planted model fault voided its own rerun at ss_cold
+- Symptom: CI at 1a73fa7 ended SIGNOFF FAIL on faults: under tap_width (lira_tap's N1F 100 times wider)
+  the model bench's block deck went to gmin stepping at ss_cold, so the command failed by its own
+  one-path rule and the row had no value there; the other four corners caught it (il_off_db 2.89 to
+  3.18 dB).
+- Cause: Newton from the commanded state ran out of ngspice's 100 iterations with the eight blocks in
+  one deck; each block alone converged, and the whole circuit's sparam under the same fault did too.
+  `.option rshunt=1e12` on the block deck cured ss_cold but sent the unfaulted sf_cold to gmin stepping.
+- Fix: `.option itl1=500` on the block deck (more iterations on the same path): no stepping under the
+  fault at any corner, and the unfaulted figures are unchanged to the last digit.
+- Run: `signoff sim signoff/lira.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold` with and without
+  the patch, after the fix.
