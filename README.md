@@ -45,18 +45,19 @@ device at the RF node, which takes 88% of the RF swing.
 ## Results
 
 Every figure below is from one run unless it names another: `bash .ci/run` (`make test`) in a fresh
-clone of commit 805d631 with an empty HOME and ../shared beside it, 23.5 minutes on 8 cores (with
-`make sparam-rc` running beside it on two cores); CI on commit cdbfebe (the stack bench on KLU,
-the tables' writer shared, docs), the same way, printed both spec tables unchanged to the last digit
-in 18.4 minutes, the stack configuration's spec taking 408 s there against 1076 s. lira.toml's benches simulate the drawn lira_stack
-extracted with capacitance only (Magic's fingers joined into the schematic's ringed units by
-layout/units.py); the other cells, lira_ls, lira_drv, lira_bias and lira_tap, are simulated from
-their schematics, as none of them is drawn (signoff's status column says "on the schematic" for
-every row of lira.toml). signoff/lira.toml ended SIGNOFF OPEN: lock, rebuilt and faults pass (the
-planted fault cc_units caught); spec is open with 20 of 26 items met, the six others being the
-model's, the sequencer's and its flow's rows (not built yet, on signoff/pending). signoff/stack.toml,
-the drawn stack alone extracted with resistance, ended SIGNOFF PASS (drc, lvs, pex, row 6 and the
-four-wire Ron rows on the stack with its wires, and the planted layout fault unit_width caught by lvs).
+clone of commit 1a73fa7 with an empty HOME and ../shared beside it, 21.0 minutes on 8 cores. Its spec
+tables are those of CI at 805d631 (the previous issue's circuit, unchanged here) with the model's rows
+added. lira.toml's benches simulate the drawn lira_stack extracted with capacitance only (Magic's
+fingers joined into the schematic's ringed units by layout/units.py); the other cells, lira_ls,
+lira_drv, lira_bias and lira_tap, are simulated from their schematics, as none of them is drawn
+(signoff's status column says "on the schematic" for every row of lira.toml). signoff/lira.toml
+ended SIGNOFF FAIL there on one item: the planted model fault tap_width was caught at four corners
+and its rerun at ss_cold went to gmin stepping, which the model bench refuses (fixed since, in
+1ec3b45: docs/design-notes.md; the final CI is in the issue's closing note); lock and rebuilt passed,
+cc_units was caught, and spec is open with 23 of 28 items met, the five others being the sequencer's
+and its flow's rows (not built yet, on signoff/pending). signoff/stack.toml, the drawn stack alone
+extracted with resistance, ended SIGNOFF PASS (drc, lvs, pex, row 6 and the four-wire Ron rows on the
+stack with its wires, and the planted layout fault unit_width caught by lvs).
 
 Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), from the run folders of that CI run:
 
@@ -72,7 +73,7 @@ Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), from the run folders of tha
 
 signoff's spec table of signoff/lira.toml in the same run (every corner; mismatch at tt, 10 samples
 for phase_mc and 8 for startup_mc; a row reads "not measured" where its bench belongs to the next
-issues):
+issue):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -92,8 +93,8 @@ issues):
 | Outputs in the wrong state after power-up, both supply orders | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Outputs in the wrong state after power-up, with mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Phase margin of lira_drv's off-level tap regulator loops, the worse loop and load | at least 45 | 82.207 | deg | sf_cold | 82.207 | 83.31 | met on the schematic |
-| Model insertion loss against transistors, worse state | at most 0.3 |  | dB |  |  |  | not measured |
-| Adjacent-channel leakage of a 127-chip PN code, model | no limit |  | dB |  |  |  | not measured (stretch) |
+| Model insertion loss against transistors, worse state | at most 0.3 | 0.040594 | dB | ss_cold | 0.0037624 | 0.040594 | met on the schematic |
+| Adjacent-channel leakage of a 127-chip PN code, model | no limit | -13.156 | dB | tt | -13.156 | -13.156 | measured on the schematic (stretch) |
 | Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Sequencer routed violations, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
@@ -107,6 +108,8 @@ issues):
 | As b_excursion, at 200 Mchip/s (printed) | at most 0.3 | 0.46301 | V | ss_hot rate=200000000.0 | 0.34677 | 0.46301 | missed on the schematic (stretch) |
 | Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | met on the schematic |
 | As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | missed on the schematic (stretch) |
+| The model's insertion loss at 1 GHz, stacks off (row 1's limit on the model) | at most 2 | 0.64743 | dB | ss_hot | 0.5939 | 0.64743 | met on the schematic |
+| The model's insertion loss at 1 GHz, stacks on (row 1's limit on the model) | at most 2 | 1.2325 | dB | ss_hot | 0.87688 | 1.2325 | met on the schematic |
 
 signoff/stack.toml in the same run, the drawn stack alone, Magic's extraction with resistance (each
 finger a device of its own; its on-state rows don't rest on the body resistance that the fingers
@@ -127,6 +130,44 @@ T1, no edges), gain margin 27.6 dB, crossover 0.55 to 1.23 MHz; about 45 s a cor
 Pad B against the chip's own rails (row b_excursion, modulate): 0.17 to 0.20 V at 100 Mchip/s at the
 five corners, where B fell to -0.69 V at ss_hot before lira_bias's NMOS make side went to 150u
 (docs/notes-lsbias.md); at 200 Mchip/s 0.35 to 0.46 V (stretch row, printed, missed).
+
+### The model (model/lira_model.sv)
+
+A real-number SystemVerilog model of lira_core on its board for Icarus 13: the complex envelope at the
+carrier as pairs of reals; each port's reflection composed from block runs at the corner (the stack
+with its driver and tap at X, lira_bias's Z(B), Cc and the pad loads from lira_core's own lines, the
+board's Lb and Lf, the chip's ground), the hybrid as its four-port; the off state compresses with the
+incident amplitude and each ON change moves a port's reflection with the measured delay and edge, both
+from large-signal runs of one side; pins ON_A, ON_B, HIZ, TAP_A, TAP_B, with OPEN_A and OPEN_B (pad B
+undriven) and RINGS (ON changes while a pad B is open) for the sequencer's bench. Its parameters are a
+file that the bench writes from those block runs, never from the whole circuit (docs/notes-model.md).
+
+The model bench (`make model`, about 45 s a corner) against the transistors, CI at 1a73fa7:
+
+| corner | IL off, model / transistors (dB) | IL on, model / transistors (dB) | phase error, model / transistors (deg) | model_il (dB) |
+|---|---|---|---|---|
+| tt | 0.609 / 0.604 | 0.957 / 0.962 | 7.09 / 6.85 | 0.005 |
+| ss_cold | 0.627 / 0.622 | 0.963 / 1.004 | 7.75 / 7.85 | 0.041 |
+| ss_hot | 0.647 / 0.641 | 1.233 / 1.272 | 7.50 / 7.59 | 0.040 |
+| ff_hot | 0.599 / 0.594 | 1.042 / 1.043 | 6.55 / 6.25 | 0.004 |
+| sf_cold | 0.594 / 0.590 | 0.877 / 0.878 | 7.93 / 7.64 | 0.004 |
+
+What is left out is mostly the supply bonds' share of the ground current at the slow corners
+(docs/notes-model.md). The planted fault tap_width (lira_tap's N1F a hundred times wider) moves model
+and transistors together (model il_off_db 2.89 to 3.18 dB, model_il at most 0.041 dB, every corner), and
+the rows model_il_off and model_il_on (row 1's 2.0 dB on the model's own loss) catch it.
+
+The 127-chip PN code (a 7-bit LFSR, x^7 + x^6 + 1, at 100 Mchip/s, 10 dBm) on the model alone at tt:
+aclr_db -13.16 dB (power 1 to 2 chip rates off the carrier, both sides, against the main lobe; ideal
+rectangular chips give about -12.7 dB), edges used 0.73 ns (on) and 0.94 ns (off); docs/pn127.png
+(`make pn127` at e52e32a; CI at 1a73fa7 gave the same figure). The on-edge reaches RFOUT about 2 ns
+before the off-edge does, so each on-chip is short and the spectrum carries lines at the carrier and at
+each chip rate (-21 dB of the total; signoff/pending, chip_asymmetry; docs/notes-pn127.md).
+
+Beyond its row (`make model-vs-circuit` at 45f22c0, docs/model-vs-circuit.md): the model's P1dB is
+20.07 against the circuit's 20.19 dBm at tt (VDDH 3.3 V) and 19.39 against 19.54 dBm at ss_hot (3.0 V);
+its edge read by modulate's method is 1.323 against 1.075 ns at tt (1.163 against 1.036 at ss_hot), since
+its edge parameters already hold that method's one-period average (signoff/pending, model_edge).
 
 ### Rows 1 and 2 with the stack's wiring resistance
 
@@ -177,16 +218,18 @@ mW, the same figures as CI's run).
 
 ## Status
 
-Not signed off. In the CI run named above every run of every bench gave its figures, at every
-corner and mismatch sample; every row of the specification that has a bench is met on the netlists
-signoff simulates, with the project's own rows on VDDH's droop, the off-level taps' rise, the other
-stack's X, pad B within the rails and device stress (3.54 V at most at VDDH 3.6 V, the drawn stack's
-device 1, against 3.6 V). The drawn stack meets row 6 and its Ron rows with its wires. Open, on
-signoff/pending: rows 1 and 2 with the stack's wiring resistance (the off state through the tie
-rings' Metal1 mesh; row 2 missed by up to 3.2 deg in the recorded run), the stack's Ron aim (1.2976
-against about 1.28 ohm), three stretch rows (stress_aim, b_excursion_200, and edge_200, met as an
-edge but with 4 chips wrong at ss_hot at 200 Mchip/s), the open block budgets, and every part of the
-next issues (the model, the sequencer and its flow, their faults, the datasheet).
+Not signed off. In the CI run named above every run of every bench gave its figures, at every corner
+and mismatch sample; every row of the specification that has a bench is met on the netlists signoff
+simulates, with the project's own rows on VDDH's droop, the off-level taps' rise, the other stack's X,
+pad B within the rails, device stress (3.54 V at most at VDDH 3.6 V, the drawn stack's device 1, against
+3.6 V) and the model's own loss. The model is held to the transistors within 0.041 dB at every corner
+(model_il, at most 0.3 dB). The drawn stack meets row 6 and its Ron rows with its wires. Open, on
+signoff/pending: rows 1 and 2 with the stack's wiring resistance (the off state through the tie rings'
+Metal1 mesh; row 2 missed by up to 3.2 deg in the recorded run), the stack's Ron aim (1.2976 against
+about 1.28 ohm), three stretch rows (stress_aim, b_excursion_200, and edge_200, met as an edge but with 4
+chips wrong at ss_hot at 200 Mchip/s), the chips' on/off delay asymmetry and the model's edge reading,
+the open block budgets, and every part of the next issue (the sequencer, its bench and flow, the top
+cell with the logic in the circuit, its fault, the datasheet).
 
 ## What the project needs
 
@@ -208,8 +251,9 @@ next issues (the model, the sequencer and its flow, their faults, the datasheet)
                      # layout), the benches' starting state (make opstate), then signoff run on
                      # each configuration in signoff/
 
-`make help` lists the rest (`make sweep-taper`, `make sweep-bias`, `make crossings`, `make
-sparam-rc`, the recorded runs; `make layout-png`; `make opstate-update`, after a change in ip/; `make pending`). The tools
+`make help` lists the rest (`make model`, the model against the transistors at a corner; `make pn127`
+and `make model-vs-circuit`, the model's spectrum and its record beyond its row; `make sweep-taper`,
+`make sweep-bias`, `make crossings`, `make sparam-rc`, the recorded runs; `make layout-png`; `make opstate-update`, after a change in ip/; `make pending`). The tools
 it needs beyond the two above: Magic and KLayout's Python module with the kit (make layout). One bench at one corner: `signoff sim signoff/lira.toml BENCH
 --corner tt`.
 
@@ -231,19 +275,25 @@ tracker-held nodes have no DC path but leakage (signoff/pending, budget_tap_dc_p
   `make layout` builds them under build/layout/ (never committed).
 - benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; stack, the drawn stack alone;
   blk_* block benches; opstate), board.spice (the off-core hybrid, bond wires, feed inductors and
-  supply bonds), opstate.spice (the generated nodesets), opstate.ctl (the shared operating-point
+  supply bonds), the model's Icarus testbenches (model_tb.sv, pn127_tb.sv, model_cmp_tb.sv),
+  opstate.spice and opstate_side_a.spice (the generated nodesets), opstate.ctl (the shared operating-point
   control), tranend.ctl (the shared check that a transient reached its end), bexcursion.ctl (pad B
   against the chip's own rails, sourced by modulate) and stress_save.spice (the generated node list
   of the stress figures).
+- model/: lira_model.sv, the real-number model of lira_core on its board (Icarus 13).
 - tools/: the measurement code the benches' post steps run (sparam, p1db, stress, modulate, ron,
-  opstate), the servo command bench (servo.py: the tap regulators' loops), the sweeps (sweep_taper,
-  sweep_bias), the crossings table and the table of rows 1 and 2 with resistance (sparam_rc), with
+  opstate), the command benches (servo.py: the tap regulators' loops; model.py: the model against the
+  transistors; pn127.py: the PN spectrum on the model; model_ls.py and model_cmp.py: the model's
+  large-signal parameters and its compression and edge as p1db and modulate read them), the sweeps
+  (sweep_taper, sweep_bias), the tables (crossings, sparam_rc, model_vs_circuit) and the plots, with
   their tests in tests/.
 - signoff/: lira.limits.toml and stack.limits.toml (locked copies), lira.toml, stack.toml (the drawn
   stack alone, extracted with resistance: drc, lvs, pex, row 6 and its four-wire Ron), crossings/crossings.toml (the crossing corners, for `make
   crossings` only), pending.
-- tests/: unit tests of the tools, tests/cases/ (inputs written here), tests/faults/ (the planted
-  faults: cc_units, a circuit fault; unit_width, a layout fault).
+- tests/: unit tests of the tools and the model, tests/cases/ (inputs written here), tests/faults/ (the
+  planted faults: cc_units, a circuit fault outside the model's reach; tap_width, a circuit fault that
+  the model follows; unit_width, a layout fault).
 - docs/: design-notes.md (each design failure met), design-review.md (every finding of the design
-  review with the run that closes it), taper.md, bias-edge.md, crossings.md, sparam-rc.md (generated tables),
-  block notes, and the plots.
+  review with the run that closes it), taper.md, bias-edge.md, crossings.md, sparam-rc.md,
+  model-vs-circuit.md (generated tables), block notes (notes-model.md, notes-pn127.md among them), and
+  the plots (pn127.png among them).

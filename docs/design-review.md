@@ -52,7 +52,7 @@ the plan for the rest (P1-P5).
 | P2 a stack drawn before its taper is settled is drawn twice | closed: lira_stack takes no parameters; its sizes are literals on its device lines, which layout/lira_stack.tcl reads, so a size change redraws; the taper sweep rewrites those literals in its copies and runs with --schematic at every corner (docs/taper.md): xds = -1 stays (xds = 0 puts device 1 at 3.7 to 4.2 V; xds = -2 holds it under 3.05 V, meeting the 3.3 V aim, for about 1 dB of P1dB: 18.1 dBm at ff_hot, VDDH 3.0 V) | docs/taper.md, from one run of tools/sweep_taper.py on 2026-12-23 (08:14 to 09:40 UTC) while the working tree changed: each point copied it when it started, so the tt, ss_cold and ss_hot points carry the first cut's driver and tap and the later points the new driver, and the ff_hot points' stress figure failed on a stale node list; three modulate points stopped at their first step, before modulate's abstol fix. Not rerun on the final commit; the choice rests on the stack's own figures there (P1dB and device 1's gate-drain voltage) |
 | P3 four minutes a run doesn't make 30 minutes of CI | see R2 | as R2 |
 | P4 the whole circuit with its logic depends on a flow output | open (issue LIRA 5): no sequencer yet | none |
-| P5 a model from the stack's block runs alone can't hold 0.3 dB | open (issue LIRA 4): no model yet | none |
+| P5 a model from the stack's block runs alone can't hold 0.3 dB | closed: see the section on the model below | as there |
 
 ## Review of the drawn design, and of the plan for the model and test mode
 
@@ -73,5 +73,18 @@ in signoff/stack.toml.
 | R14 the taper's choice rests on a sweep of a changing tree | waiting; docs/taper.md predates the redrawn stack (pending docs_stale_sweeps) | none this issue |
 | R15 the design notes have grown | waiting; the notes added here are a few lines each | none |
 | R16 the drawn stack's picture can't be read | improved: docs/lira_stack_layout.png (make layout-png) shows the whole cell with its devices and resistors named beside a zoom; the datasheet's plot waits for LIRA 5 | make layout-png |
-| P7, P8, P10 the model's CI time, the test mode through the real logic, a model fault | waiting for LIRA 4 and LIRA 5 (signoff/pending: model, sequencer, fault_model) | none yet |
+| P7, P10 the model's CI time, a model fault | closed: see the section on the model below | as there |
+| P8 the test mode through the real logic | waiting for LIRA 5 (signoff/pending: sequencer) | none yet |
+
+## The model (issue LIRA 4)
+
+Figures from CI at commit 1a73fa7 (`bash .ci/run` in a fresh clone with an empty HOME, 21 minutes on 8
+cores) and from the runs that a line names; transistor figures are the schematics' with the drawn stack
+extracted with capacitance only, model figures are lira_model's (model/lira_model.sv) in Icarus 13.
+
+| finding | where it stands | run and figure |
+|---|---|---|
+| P5 a model from the stack's block runs alone can't hold 0.3 dB | closed: each port's reflection is composed from block runs at the corner (the stack with its driver and tap at X; lira_bias's Z(B) driven and open; Cc and the pad loads from lira_core's own lines; the board's Lb and Lf at Q 30; the chip's ground as the ground bond beside the supply bonds through the on-chip decoupling), the hybrid as its four-port from board_hybrid alone, the ground common to both ports; nothing from the whole circuit (docs/notes-model.md). Locked row model_il met at every corner | model bench in CI: il_err_db 0.004 (sf_cold) to 0.041 dB (ss_cold); il_off_db model 0.594 to 0.647 against the transistors' 0.590 to 0.641, il_on_db 0.877 to 1.233 against 0.878 to 1.272, phase_err_deg 6.55 to 7.93 against 6.25 to 7.85. The first cut, with the ground bond alone, missed the on state by 0.122 dB at the slow corners (docs/design-notes.md) |
+| P7 the model bench and the logic would take CI past 30 minutes | closed for the model: its bench runs small-signal block runs only (about 45 s a corner on one core: `signoff sim signoff/lira.toml model --corner tt`, 45.0 s), compression and edges run in pn127 at tt alone (about 2.4 minutes) and in model_cmp, which only `make model-vs-circuit` runs; the logic's share waits for LIRA 5 | CI at 1a73fa7, 21 minutes on 8 cores in all; its run folders' file times: startup 48 core-minutes, modulate 37, p1db 34, blk_drv 5, servo 4, sparam, ron, model and pn127 about 2 each (137 core-minutes); the planted faults' reruns 66 s |
+| P10 a model fault caught by model_il shows the model not following the circuit | closed: the planted fault tap_width (tests/faults/tap_width.patch, lira_tap's N1F 4000 um in 400 fingers for 40 um in 4) is in a block the model is built from; the project rows model_il_off and model_il_on hold the model's own loss to row 1's 2.0 dB and model_il_off catches it, while model_il stays met under it | `signoff sim signoff/lira.toml model` at the five corners on a copy with the patch, at 1ec3b45's tree: model il_off_db 2.89 (ff_hot) to 3.18 dB (ss_hot) against the transistors' 2.88 to 3.16, il_err_db 0.004 to 0.041; the CI run at 1a73fa7 caught it at four corners and lost ss_cold to gmin stepping, since fixed (docs/design-notes.md); the final CI is in the closing note |
 
