@@ -47,7 +47,7 @@ import numpy as np
 
 import sparam
 import wrdata
-from servo import SECOND_PATH, logical_lines, one_path, run_ngspice, spiceinit  # noqa: F401 (one path: servo.run_ngspice checks it too)
+from servo import SECOND_PATH, command_env, logical_lines, one_path, run_ngspice, spiceinit  # noqa: F401 (one path: servo.run_ngspice checks it too)
 from wrdata import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -566,13 +566,7 @@ def small_signal_keys(folder, header, netlist):
 def main(argv=None):
     if argv:
         raise MeasureError(f"no arguments taken ({' '.join(argv)})")
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise MeasureError(f"needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (signoff's command bench): "
-                           f"no {error}") from None
-    folder, header, netlist = (os.path.abspath(p) for p in (folder, header, netlist))
+    folder, header, netlist = command_env()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     with open(SPARAM) as handle:
         sparam_text = handle.read()

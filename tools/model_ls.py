@@ -390,14 +390,12 @@ def run(folder, header, netlist, vdd, vddl, comp=None, edge=None):
 
 
 def signoff_env():
+    folder, header, netlist = servo.command_env()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
         corner = os.environ.get("SIGNOFF_CORNER", "?")
     except KeyError as error:
-        raise MeasureError(f"needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VDDL "
-                           f"(signoff's command bench): no {error}") from None
+        raise MeasureError(f"needs SIGNOFF_VDD and SIGNOFF_VDDL (signoff's command bench): no {error}") from None
     except ValueError as error:
         raise MeasureError(f"SIGNOFF_VDD or SIGNOFF_VDDL is not a number: {error}") from None
     return folder, header, netlist, vdd, vddl, corner

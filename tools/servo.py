@@ -267,6 +267,17 @@ def nodesets(text):
     return out
 
 
+def command_env():
+    """(folder, header, netlist) of signoff's command bench: $SIGNOFF_DIR, $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST, made absolute; an error if one is missing."""
+    try:
+        names = [os.environ[k] for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    except KeyError as error:
+        raise MeasureError(f"needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (signoff's command bench): "
+                           f"no {error}") from None
+    return tuple(os.path.abspath(name) for name in names)
+
+
 def spiceinit(header):
     """ngspice's start-up lines for the kit that the corner header names (one thread, its OSDI models)."""
     libs = re.findall(r"^\.lib\s+(\S+)", header, re.MULTILINE)
@@ -375,12 +386,7 @@ def main(argv=None):
                              "its value after 100, as the servo brings the tap back onto its reference)")
     parser.add_argument("--last", type=int, default=5, help="periods averaged at its end (5)")
     args = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise MeasureError(f"needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (signoff's command bench): "
-                           f"no {error}") from None
+    folder, header, netlist = command_env()
     if not 1 <= args.last < args.periods:
         raise MeasureError("--last must be at least 1 and under --periods")
     with open(header) as handle:
