@@ -45,6 +45,7 @@ import sys
 
 import numpy as np
 
+import opstate
 import sparam
 import wrdata
 from servo import SECOND_PATH, command_env, logical_lines, one_path, run_ngspice, spiceinit  # noqa: F401 (one path: servo.run_ngspice checks it too)
@@ -145,9 +146,9 @@ def at_state(expr, on):
 
 
 # stack A's side of lira_core, as the block bench's own names: prefix in the core -> prefix in the bench
-STACK_MAP = [("xc.xdra.", "xd."), ("xc.xsta.", "xs."), ("xc.xlona.", "xl."), ("xc.xtpa.", "xt.")]
-STACK_NETS = {"xc.ona": "on", "xc.onab": "onb", "on_a": "in",
-              **{f"xc.gra{k}": f"gr{k}" for k in (1, 2, 3)}, **{f"xc.gga{k}": f"gg{k}" for k in (1, 2, 3)}}
+# (side A's level shifter, driver and stack as tools/opstate.py names them for blk_drv, and the tap)
+STACK_MAP = list(opstate.SIDE_A_INSTANCES.items()) + [("xc.xtpa.", "xt.")]
+STACK_NETS = opstate.SIDE_A_NETS
 STACK_NEED = ["xd.s1", "xd.t1", "xs.n1", "xl.en", "gg1", "gg3"]
 
 

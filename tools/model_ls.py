@@ -119,19 +119,12 @@ def side_nets(side_text):
     return nets, insts
 
 
-NODESET = re.compile(r"^\.nodeset\s+v\(([^)]+)\)\s*=\s*\{(.*)\}\s*$", re.IGNORECASE)
-
-
 def nodesets(opstate_text, side_text):
     """The commanded state's nodesets for the nodes the side deck has: {node: expression}."""
     nets, insts = side_nets(side_text)
     top = {p.lower() for p in SIDE_PORTS}
     out = {}
-    for line in opstate_text.splitlines():
-        m = NODESET.match(line.strip())
-        if not m:
-            continue
-        node, expr = m.group(1).lower(), m.group(2)
+    for node, expr in model.opstate_values(opstate_text).items():
         parts = node.split(".")
         keep = (len(parts) == 1 and node in top) or (
             parts[0] == "xc" and ((len(parts) == 2 and parts[1] in nets) or (len(parts) > 2 and parts[1] in insts)))
