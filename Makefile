@@ -3,7 +3,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate model pn127 model-vs-circuit test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate model pn127 model-vs-circuit test unit seq opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
@@ -12,6 +12,7 @@ help:
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
 	@echo "make model-vs-circuit  the model's compression curve and edge against p1db's and modulate's at tt and ss_hot, docs/model-vs-circuit.md"
 	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
+	@echo "make seq          the sequencer's gate netlist: the flow's synthesis of rtl/lira_seq.sv (ORFS), as SPICE for ip/lira.spice (build/seq/)"
 	@echo "make opstate      the core's DC state at tt as nodesets (the core's and side A's for blk_drv), and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
 	@echo "make layout       the drawn stack from ip/lira_stack.spice's sizes: build/layout/lira_stack.gds"
@@ -67,6 +68,21 @@ model-vs-circuit: layout
 	  --command "signoff sim signoff/lira.toml p1db --corner ss_hot --at vdd=3.0" \
 	  --command "signoff sim signoff/lira.toml modulate --corner tt,ss_hot" \
 	  --out docs/model-vs-circuit.md
+
+# The sequencer's one gate netlist (design review P4, P8): the flow's own synthesis (ORFS's synth step,
+# flow/config.mk) of rtl/lira_seq.sv, build/seq/lira_seq.v, which the logic bench simulates with the
+# kit's cell models, and the same as SPICE on the kit's sg13g2_stdcell subcircuits, build/seq/lira_seq.spice,
+# which ip/lira.spice includes. signoff builds nothing, so .ci/run, make test and make modulate make it first.
+SEQ = build/seq
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+seq: $(SEQ)/lira_seq.spice
+$(SEQ)/lira_seq.v: rtl/lira_seq.sv flow/config.mk flow/lira_seq.sdc
+	@mkdir -p $(SEQ); rm -rf $(SEQ)/orfs
+	TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk LIRA_TOP=$(CURDIR) \
+	  WORK_HOME=$(CURDIR)/$(SEQ)/orfs synth >$(SEQ)/synth.log 2>&1 || { tail -20 $(SEQ)/synth.log; exit 1; }
+	cp $(SEQ)/orfs/results/ihp-sg13g2/lira_seq/base/1_2_yosys.v $@
+$(SEQ)/lira_seq.spice: $(SEQ)/lira_seq.v tools/seq_spice.py
+	$(PY) tools/seq_spice.py $< --cells $(STDCELL_SPICE) --source "$< (ORFS synthesis of rtl/lira_seq.sv)" --out $@
 
 # Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
 # made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
