@@ -11,7 +11,7 @@ help:
 	@echo "make model        the model against the transistors at CORNER (bench model: block runs, the model in Icarus, the whole circuit's .ac)"
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
 	@echo "make model-vs-circuit  the model's compression curve and edge against p1db's and modulate's at tt and ss_hot, docs/model-vs-circuit.md"
-	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
+	@echo "make test         unit tests, the drawn stack (make layout), the sequencer's netlist (make seq), the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make seq          the sequencer's gate netlist: the flow's synthesis of rtl/lira_seq.sv (ORFS), as SPICE for ip/lira.spice (build/seq/)"
 	@echo "make opstate      the core's DC state at tt as nodesets (the core's and side A's for blk_drv), and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
@@ -31,7 +31,7 @@ setup:
 # is the gate): a missed row is printed by signoff sim and does not stop the plot; a run that gave no
 # data does. The plot takes a Python with NumPy and Matplotlib, found or installed by `make setup`.
 PLOTPY = $(shell for p in python3 /usr/bin/python3; do $$p -c 'import numpy, matplotlib' 2>/dev/null && { echo $$p; break; }; done)
-modulate: layout
+modulate: layout seq
 	@py="$(PLOTPY)"; if [ -z "$$py" ]; then $(MAKE) setup && py=/usr/bin/python3; fi; \
 	signoff sim signoff/lira.toml modulate --corner $(CORNER) || \
 	  echo "make modulate: a row above is not met at $(CORNER) (make test is the gate); plotting the run"; \
@@ -74,6 +74,7 @@ model-vs-circuit: layout
 # kit's cell models, and the same as SPICE on the kit's sg13g2_stdcell subcircuits, build/seq/lira_seq.spice,
 # which ip/lira.spice includes. signoff builds nothing, so .ci/run, make test and make modulate make it first.
 SEQ = build/seq
+FLOW_HOME ?= /opt/orfs/flow
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 seq: $(SEQ)/lira_seq.spice
 $(SEQ)/lira_seq.v: rtl/lira_seq.sv flow/config.mk flow/lira_seq.sdc
@@ -149,7 +150,7 @@ signoff:
 	st=0; for p in $$pids; do c=$${p#*:}; n=$$(basename $$c .toml); \
 	  wait $${p%%:*} || st=1; echo "== signoff run $$c"; cat build/signoff-$$n.log; done; exit $$st
 
-test: unit layout opstate signoff
+test: unit layout seq opstate signoff
 
 sweep-taper:
 	$(PY) tools/sweep_taper.py --jobs 3 --out docs/taper.md
