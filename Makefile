@@ -3,7 +3,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate model pn127 model-vs-circuit test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate model pn127 model-vs-circuit chip-rate test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
@@ -11,6 +11,7 @@ help:
 	@echo "make model        the model against the transistors at CORNER (bench model: block runs, the model in Icarus, the whole circuit's .ac)"
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
 	@echo "make model-vs-circuit  the model's compression curve and edge against p1db's and modulate's at tt and ss_hot, docs/model-vs-circuit.md"
+	@echo "make chip-rate    modulate at 100 to 200 Mchip/s at every corner (25 runs, -j 2), docs/chip-rate.md: the highest rate with every chip right"
 	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt as nodesets (the core's and side A's for blk_drv), and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
@@ -67,6 +68,20 @@ model-vs-circuit: layout
 	  --command "signoff sim signoff/lira.toml p1db --corner ss_hot --at vdd=3.0" \
 	  --command "signoff sim signoff/lira.toml modulate --corner tt,ss_hot" \
 	  --out docs/model-vs-circuit.md
+
+# The highest chip rate with every chip right at every corner (design review R12): modulate at each rate
+# (the deck's .param rate and the post step's SIGNOFF_RATE, as the row b_excursion_200 passes it) at the
+# five corners. A run that gave no figures fails the table (tools/chip_rate.py); a missed row is printed
+# by signoff sim and is what the table records. About 25 runs of 3 to 4 minutes: a recorded run, not CI.
+CR = build/chip-rate
+CR_CORNERS = tt,ss_cold,ss_hot,sf_cold,ff_hot
+CR_RATES = 100e6,125e6,150e6,175e6,200e6
+CR_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+CR_RUN = signoff sim -j 2 signoff/lira.toml modulate --corner $(CR_CORNERS) --at rate=$(CR_RATES) --out $(CR)
+chip-rate: layout
+	-$(CR_RUN)
+	$(PY) tools/chip_rate.py $(CR) --corner $(CR_CORNERS) --rate $(CR_RATES) --command "$(CR_RUN)" \
+	  --commit $(CR_COMMIT) --out docs/chip-rate.md
 
 # Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
 # made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
