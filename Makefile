@@ -3,7 +3,7 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate model pn127 model-vs-circuit chip-rate test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate model pn127 model-vs-circuit chip-rate datasheet ds-plots ds-sparam ds-compression ds-modulate ds-pn127 test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
@@ -12,6 +12,8 @@ help:
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
 	@echo "make model-vs-circuit  the model's compression curve and edge against p1db's and modulate's at tt and ss_hot, docs/model-vs-circuit.md"
 	@echo "make chip-rate    modulate at 100 to 200 Mchip/s at every corner (25 runs, -j 2), docs/chip-rate.md: the highest rate with every chip right"
+	@echo "make datasheet    docs/datasheet.md from docs/datasheet.in.md and a signoff run (DS_RUN, default build/signoff/lira; DS_LABEL, DS_COMMIT), its curves drawn from that run"
+	@echo "make ds-plots     each datasheet curve from a run of its own: ds-sparam, ds-compression, ds-modulate, ds-pn127 (docs/ds_*.png)"
 	@echo "make test         unit tests, the drawn stack (make layout), the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make opstate      the core's DC state at tt as nodesets (the core's and side A's for blk_drv), and the stress node list (build/opstate/)"
 	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
@@ -69,6 +71,9 @@ model-vs-circuit: layout
 	  --command "signoff sim signoff/lira.toml modulate --corner tt,ss_hot" \
 	  --out docs/model-vs-circuit.md
 
+# the tree's commit when make starts, which the recorded runs below name
+TREE := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
 # The highest chip rate with every chip right at every corner (design review R12): modulate at each rate
 # (the deck's .param rate and the post step's SIGNOFF_RATE, as the row b_excursion_200 passes it) at the
 # five corners. A run that gave no figures fails the table (tools/chip_rate.py); a missed row is printed
@@ -76,12 +81,48 @@ model-vs-circuit: layout
 CR = build/chip-rate
 CR_CORNERS = tt,ss_cold,ss_hot,sf_cold,ff_hot
 CR_RATES = 100e6,125e6,150e6,175e6,200e6
-CR_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 CR_RUN = signoff sim -j 2 signoff/lira.toml modulate --corner $(CR_CORNERS) --at rate=$(CR_RATES) --out $(CR)
 chip-rate: layout
 	-$(CR_RUN)
 	$(PY) tools/chip_rate.py $(CR) --corner $(CR_CORNERS) --rate $(CR_RATES) --command "$(CR_RUN)" \
-	  --commit $(CR_COMMIT) --out docs/chip-rate.md
+	  --commit $(TREE) --out docs/chip-rate.md
+
+# The datasheet (docs/datasheet.md) from its template and one signoff run of signoff/lira.toml (`signoff run`
+# leaves it in build/signoff/lira; a CI run's folder works as well): the spec table at every corner from its
+# values.csv, the figures its benches printed, and its curves drawn from the same run (--plots), so the
+# datasheet's figures are that run's. A missing folder, file, column, corner or figure fails.
+DS_RUN ?= build/signoff/lira
+DS_COMMIT ?= $(TREE)
+DS_LABEL ?= $(DS_RUN) at $(DS_COMMIT)
+datasheet:
+	@py="$(PLOTPY)"; if [ -z "$$py" ]; then $(MAKE) setup && py=/usr/bin/python3; fi; \
+	$$py tools/datasheet.py $(DS_RUN) --commit "$(DS_COMMIT)" --label "$(DS_LABEL)" --plots --out docs/datasheet.md
+
+# Each datasheet curve from a run of its own (build/ds/...), the same plot that make datasheet draws from a
+# whole signoff run; each title names its run. A missed row is printed by signoff sim and does not stop the
+# plot; a run that gave no data does.
+DS = build/ds
+DS_SP = signoff sim -j 2 signoff/lira.toml sparam --corner tt,ss_hot,ff_hot --samples 0 --out $(DS)/sparam
+DS_P1 = signoff sim -j 2 signoff/lira.toml p1db --corner tt,ss_hot --at vdd=3.0 --out $(DS)/p1db
+DS_MOD = signoff sim -j 1 signoff/lira.toml modulate --corner tt --at rate=100e6 --out $(DS)/modulate
+DS_PN = signoff sim -j 1 signoff/lira.toml pn127 --corner tt --out $(DS)/pn127
+ds-plots: ds-sparam ds-compression ds-modulate ds-pn127
+ds-sparam: layout
+	-$(DS_SP)
+	$(PLOTPY) tools/plot_ds.py sparam $(DS)/sparam/spec docs/ds_sparam.png --corner tt,ss_hot,ff_hot \
+	  --run "make ds-sparam at $(TREE): $(DS_SP)"
+ds-compression: layout
+	-$(DS_P1)
+	$(PLOTPY) tools/plot_ds.py compression $(DS)/p1db/spec docs/ds_compression.png --corner tt,ss_hot --vdd 3.0 \
+	  --run "make ds-compression at $(TREE): $(DS_P1)"
+ds-modulate: layout
+	-$(DS_MOD)
+	$(PLOTPY) tools/plot_modulate.py $(DS)/modulate/spec/modulate/tt_rate_100000000.0 docs/ds_modulate.png \
+	  --title "modulate at tt: 16-chip code, 10 dBm, 100 Mchip/s; make ds-modulate at $(TREE)"
+ds-pn127: layout
+	$(DS_PN)
+	$(PLOTPY) tools/plot_pn127.py $(DS)/pn127/spec/pn127/tt docs/ds_pn127.png \
+	  --title "PN127 at RFOUT, lira_model at tt (model, not transistors); make ds-pn127 at $(TREE)"
 
 # Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
 # made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
@@ -132,8 +173,12 @@ sparam-rc: layout build/layout/rc/lira_stack.spice
 	  echo "make sparam-rc: a row above is missed with capacitance only"
 	$(PY) tools/sparam_rc.py build/sparam-rc build/sparam-c --out docs/sparam-rc.md
 
+# a Python with KLayout's module, Matplotlib and PIL (Debian's python3 with the EDA tools' klayout module)
+LAYPY = $(shell for p in $(PYTHON_EXE) python3 /usr/bin/python3; do $$p -c 'import klayout.lay, matplotlib, PIL' 2>/dev/null && { echo $$p; break; }; done)
 layout-png: build/layout/lira_stack.gds
-	$(KLPY) layout/plot.py $< docs/lira_stack_layout.png
+	@test -n "$(LAYPY)" || { echo "make layout-png: no Python with klayout, matplotlib and PIL"; exit 1; }
+	$(LAYPY) layout/plot.py $< docs/lira_stack_layout.png \
+	  --title "lira_stack as drawn (layout/lira_stack.tcl), make layout-png at $$(git describe --always --dirty)"
 
 unit:
 	$(PY) -m pytest -q -p no:cacheprovider tests
