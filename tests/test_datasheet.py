@@ -192,8 +192,21 @@ def test_figures_value_and_slot(run, config, tmp_path):
     text = generate(run, config, tmp_path, template)
     assert "| tt | 0.61 |" in text and "| ss_hot | 0.61 |" in text  # the last printed line counts
     assert "0.0150" in text
-    assert "*Empty slot `sparam.hiz_lead_ns` (HIZ's lead)" in text
+    assert "*Empty slot `sparam.hiz_lead_ns` (HIZ's lead): the sparam bench of this run prints no hiz_lead_ns" in text
     assert "*Empty slot: docs/ds_testmode.png" in text
+
+
+def test_slot_printed_at_some_corners_fails(run, config, tmp_path):
+    with open(os.path.join(run, "spec", "sparam", "tt", "run.log"), "a") as handle:
+        handle.write("hiz_lead_ns = 49.9\n")
+    with pytest.raises(MeasureError, match="at tt only"):
+        generate(run, config, tmp_path, "{{slot sparam hiz_lead_ns lead}}\n")
+    with open(os.path.join(run, "spec", "sparam", "ss_hot", "run.log"), "a") as handle:
+        handle.write("hiz_lead_ns = 50.1\n")
+    text = generate(run, config, tmp_path, "{{slot sparam hiz_lead_ns lead}}\n")
+    assert "| tt | 49.9 |" in text and "| ss_hot | 50.1 |" in text
+    with pytest.raises(MeasureError, match="no such run folder"):
+        generate(run, config, tmp_path, "{{slot ron leak_a_ua leakage}}\n")
 
 
 def test_missing_figure_fails(run, config, tmp_path):

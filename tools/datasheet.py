@@ -388,12 +388,24 @@ def ron_test(run, corners):
 
 
 def slot(run, corners, bench, name, text):
-    """The figure's table if every corner's run folder printed it; else the empty slot, said so."""
-    try:
-        return figures_table(run, corners, bench, [name])
-    except MeasureError as error:
+    """The figure's table if every corner's run folder printed it; the empty slot, said so, if none did.
+    A missing run folder, or a figure printed at some corners only, fails."""
+    have = []
+    for c in corners:
+        folder = run_folder(run, bench, c)
+        if not os.path.isdir(folder):
+            raise MeasureError(f"{folder}: no such run folder")
+        try:
+            printed(folder, name)
+            have.append(c)
+        except MeasureError:
+            pass
+    if not have:
         return (f"*Empty slot `{bench}.{name}`" + (f" ({text})" if text else "")
-                + f": this run does not print it ({error}).*")
+                + f": the {bench} bench of this run prints no {name}.*")
+    if len(have) != len(corners):
+        raise MeasureError(f"{bench}.{name} is printed at {', '.join(have)} only, not at every corner")
+    return figures_table(run, corners, bench, [name])
 
 
 def include(docs, name):

@@ -56,7 +56,7 @@ Operating range of the sign-off corners: VDDH 3.0 to 3.6 V, VDDL 1.08 to 1.32 V,
 ## Modes
 
 - **Normal** (TEST = 0): ON_A = ON_B = CHIP; each bias drives its pad B (VSS when its stack is on,
-  VDDH when off); the taps are off. Chip 1 = stacks on = the carrier inverted at RFOUT.
+  VDDH when off); the taps are off. A chip of 1 turns both stacks on.
 - **Test** (TEST = 1): the states A on, A off, B on, B off, in a ring, one step on each STEP, from
   A on after RST_N or entry. In test mode CHIP is the sequencer's clock, at most 20 MHz. Every change
   of ON happens with the bias driving: HIZ drops, ON changes one clock period later, HIZ rises one
@@ -82,11 +82,12 @@ The test mode's timing, from the ron bench through the sequencer, at every corne
 ## Test procedure
 
 **Ron, each stack** (row 6): enter test mode and step to the stack's on state (A on, or B on after two
-STEPs); wait at least one clock period after HIZ rises. Force 10 mA into FORCE (compliance at least
-1 V) and read SENSEP - SENSEN with at least 10 Mohm. R_4wire = reading / 10 mA. The force path
-(FORCE to X through the tap) is not in the reading. Expected readings, from the ron bench (four-wire
-mean over 300 to 400 ns), and the window that row 6 sets (within 20 % of the real part of the stack's
-1 GHz on-state impedance, Re Z, measured at X against its bottom source):
+STEPs), and wait until HIZ has risen (its bias open). Force 10 mA into FORCE, with a compliance above
+the FORCE pin's voltage in the last column, and read SENSEP - SENSEN with at least 10 Mohm:
+R_4wire = reading / 10 mA. The force path (FORCE to X through the tap) is not in the reading. The ron
+bench raises HIZ 60 ns after ON, forces from 100 ns and reads the mean over 300 to 400 ns. Expected
+readings, from the ron bench, and the window that row 6 sets on them (within 20 % of the real part of
+the stack's 1 GHz on-state impedance, Re Z, at X against its bottom source):
 
 {{ron_test}}
 
