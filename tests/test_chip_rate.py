@@ -11,7 +11,7 @@ CORNERS = ["tt", "ss_hot"]
 RATES = [100e6, 150e6, 200e6]
 
 
-def make_sweep(root, errors, complete=None, skip=()):
+def make_sweep(root, errors, complete=None, skip=(), bex=None):
     """A signoff sim output folder: errors[(corner, rate)] chips wrong, each run's post.log as modulate's."""
     for c in CORNERS:
         for r in RATES:
@@ -23,6 +23,9 @@ def make_sweep(root, errors, complete=None, skip=()):
             with open(os.path.join(d, "post.log"), "w") as handle:
                 handle.write(f"edge_ns = {1.0 + r / 1e9:.6g}\nedge_complete = {done}\n"
                              f"chip_errors = {errors.get((c, r), 0)}\npulse_v = 3\n")
+            with open(os.path.join(d, "run.log"), "w") as handle:
+                handle.write(f"power_mw = {60 + r / 2e6:g}\nvddh_droop_v = 0.2\n"
+                             f"b_excursion_v = {(bex or {}).get((c, r), 0.2)}\n")
     return str(root)
 
 
@@ -83,12 +86,27 @@ def test_missing_run_fails(tmp_path, tool):
     assert not (tmp_path / "o.md").exists()
 
 
+def test_rows_the_rate_bears_on(tmp_path):
+    # power 110 mW at 100 Mchip/s, 135 at 150 (over 120 at tt alone); B's excursion over 0.3 V at ss_hot, 150
+    root = make_sweep(tmp_path / "a", {}, bex={("ss_hot", 150e6): 0.31})
+    table = chip_rate.read_sweep(root, CORNERS, RATES)
+    assert chip_rate.rows_hold(table, CORNERS, RATES) == 100e6
+    assert chip_rate.over("power_mw", "tt", 135.0) and not chip_rate.over("power_mw", "ss_hot", 135.0)
+    assert chip_rate.over("b_excursion_v", "ss_hot", 0.31) and not chip_rate.over("b_excursion_v", "tt", 0.29)
+    text = chip_rate.render(table, CORNERS, RATES, ["cmd"], root, "abc")
+    assert "| ss_hot | 0.200 | **0.310** | 0.200 |" in text and "| tt | 110.0 | **135.0** | **160.0** |" in text
+
+
 def test_missing_figure_fails(tmp_path):
     root = make_sweep(tmp_path, {})
     path = os.path.join(root, "spec", "modulate", chip_rate.folder_name("tt", 100e6), "post.log")
     with open(path, "w") as handle:
         handle.write("edge_ns = 1.1\nedge_complete = 1\n")
     with pytest.raises(MeasureError, match="chip_errors"):
+        chip_rate.read_sweep(root, CORNERS, RATES)
+    root = make_sweep(tmp_path / "b", {})
+    os.remove(os.path.join(root, "spec", "modulate", chip_rate.folder_name("ss_hot", 200e6), "run.log"))
+    with pytest.raises(MeasureError, match="run.log"):
         chip_rate.read_sweep(root, CORNERS, RATES)
 
 

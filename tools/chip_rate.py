@@ -20,6 +20,12 @@ import wrdata
 from wrdata import MeasureError
 
 FIGURES = ("chip_errors", "edge_ns", "edge_complete")
+# the figures of the project's rows that the rate bears on, with those rows' limits (signoff/lira.toml:
+# b_excursion and review_droop at every corner, the specification's row 5, power, at tt alone); the deck
+# prints them in run.log
+BEARS = (("b_excursion_v", "V", 0.3, None, "b_excursion: pad B beyond the rails, at most 0.3 V"),
+         ("vddh_droop_v", "V", 0.3, None, "review_droop: VDDH's droop at its pin, at most 0.3 V"),
+         ("power_mw", "mW", 120.0, "tt", "power (row 5): at most 120 mW at tt"))
 
 
 def folder_name(corner, rate):
@@ -33,6 +39,10 @@ def read_run(folder):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file (the run gave no figures)")
     out = {name: wrdata.value_arg(f"{path}:{name}") for name in FIGURES}
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise MeasureError(f"{log}: no such file")
+    out.update({name: wrdata.value_arg(f"{log}:{name}") for name, *_ in BEARS})
     if out["chip_errors"] < 0 or out["chip_errors"] != int(out["chip_errors"]):
         raise MeasureError(f"{path}: chip_errors = {out['chip_errors']} is not a count")
     return out
@@ -63,6 +73,25 @@ def highest_rate(table, corners, rates):
         else:
             failed = True
     return best, again
+
+
+def over(name, corner, value):
+    """The row's limit is exceeded by this value at this corner (a row held at one corner is not judged
+    at the others)."""
+    for n, _, limit, only, _ in BEARS:
+        if n == name:
+            return (only is None or only == corner) and value > limit
+    raise MeasureError(f"no limit for {name}")
+
+
+def rows_hold(table, corners, rates):
+    """The highest rate up to which every row of BEARS holds at every corner, or None."""
+    best = None
+    for rate in sorted(rates):
+        if any(over(n, c, table[(c, rate)][n]) for c in corners for n, *_ in BEARS):
+            break
+        best = rate
+    return best
 
 
 def mchip(rate):
@@ -101,7 +130,25 @@ def render(table, corners, rates, commands, run_dir, tree):
             cell = f"{int(f['chip_errors'])} / {f['edge_ns']:.3f}" + ("" if f["edge_complete"] == 1 else " unfinished")
             cells.append(f"**{cell}**" if not right(f) else cell)
         out.append(f"| {c} | " + " | ".join(cells) + " |")
-    out += ["", "A cell in bold has a chip wrong or an edge unfinished.", ""]
+    out += ["", "A cell in bold has a chip wrong or an edge unfinished.", "",
+            "## The rows the rate bears on", "",
+            "The same runs' figures for the project's rows that hold at 100 Mchip/s and grow with the rate "
+            "(" + "; ".join(b[4] for b in BEARS) + "). A cell in bold is over its row's limit.", ""]
+    held = rows_hold(table, corners, rates)
+    out.append("Highest rate of the sweep at which these rows also hold at every corner: "
+               + (f"**{mchip(held)} Mchip/s**." if held is not None else "**none**."))
+    for name, unit, _, only, _ in BEARS:
+        out += ["", f"{name} ({unit})" + (f", judged at {only} alone:" if only else ":"), "",
+                "| corner | " + " | ".join(f"{mchip(r)} Mchip/s" for r in rates) + " |",
+                "|---|" + "---:|" * len(rates)]
+        for c in corners:
+            cells = []
+            for r in rates:
+                v = table[(c, r)][name]
+                cell = f"{v:.3f}" if unit == "V" else f"{v:.1f}"
+                cells.append(f"**{cell}**" if over(name, c, v) else cell)
+            out.append(f"| {c} | " + " | ".join(cells) + " |")
+    out.append("")
     return "\n".join(out)
 
 
