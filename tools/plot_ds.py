@@ -51,6 +51,20 @@ def compression_curve(spec_dir, corner, vdd):
     return pin, gain, p1db.p1db(pin, gain)
 
 
+def save_png(fig, out):
+    """The figure as a PNG of 256 colours (a datasheet's plot stays well under 100 kB), or full colour
+    where PIL is missing."""
+    import io
+    try:
+        from PIL import Image
+    except ImportError:
+        fig.savefig(out, dpi=100)
+        return
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=100)
+    Image.open(buf).convert("RGB").quantize(colors=256, dither=Image.Dither.NONE).save(out, optimize=True)
+
+
 def plot_sparam(spec_dir, corners, out, run):
     import matplotlib
     matplotlib.use("Agg")
@@ -91,7 +105,7 @@ def plot_sparam(spec_dir, corners, out, run):
     ax_e.set_xlabel("frequency (GHz)", fontsize=8)
     ax_e.legend(fontsize=6, loc="lower center")
     fig.suptitle(f"S21 of both states, RFIN to RFOUT, 1 V incident ({SOURCE})\n{run}", fontsize=8)
-    fig.savefig(out, dpi=100)
+    save_png(fig, out)
     return {f"{c}_phase_err_deg": v[3]["phase_err_deg"] for c, v in curves.items()}
 
 
@@ -118,7 +132,7 @@ def plot_compression(spec_dir, corners, vdd, out, run):
                  f"gain per 1 dB step (p1db bench); dotted: 1 dB below the small-signal gain; dashed: P1dB\n{run}",
                  fontsize=8)
     fig.tight_layout()
-    fig.savefig(out, dpi=100)
+    save_png(fig, out)
     return {f"{c}_p1db_dbm": v[2][0] for c, v in curves.items()}
 
 

@@ -188,6 +188,12 @@ At 200 Mchip/s (the stretch rows):
 
 ## The highest chip rate
 
+Row 4 is held at 100 Mchip/s and the stretch row edge_200 judges the edge alone at 200 Mchip/s, where
+a finished edge can still leave a chip read wrong (design review R12). The highest rate with every chip
+right at every corner comes from a recorded run of its own, `make chip-rate` (the modulate bench at
+100 to 200 Mchip/s at the five corners; docs/chip-rate.md, which names its commit; the circuit and
+benches are those of this datasheet's run):
+
 {{include chip-rate.md}}
 
 ## The model's agreement
