@@ -3,10 +3,11 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate model pn127 model-vs-circuit test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup seq modulate model pn127 model-vs-circuit test unit opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
+	@echo "make seq          the sequencer's gate netlist from the flow's own synthesis (ORFS synth): build/seq/lira_seq.v"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
 	@echo "make model        the model against the transistors at CORNER (bench model: block runs, the model in Icarus, the whole circuit's .ac)"
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
@@ -25,6 +26,20 @@ help:
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-numpy python3-pytest python3-matplotlib
+
+# The sequencer's gate netlist (design review P4, P8): the flow's own synthesis, ORFS's synth step on
+# flow/config.mk, whose 1_2_yosys.v the logic bench simulates beside the RTL and the top cell lira
+# takes to SPICE. signoff builds nothing, so .ci/run and the main job make it first. Its run folder is
+# emptied first, so a changed RTL is always synthesised again; a failing synthesis fails the target.
+SEQ = build/seq
+ORFS_SYNTH = $(SEQ)/orfs/results/ihp-sg13g2/lira_seq/base/1_2_yosys.v
+seq:
+	rm -rf $(SEQ)/orfs $(SEQ)/lira_seq.v
+	@mkdir -p $(SEQ)
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk LIRA_TOP=$(CURDIR) \
+	  WORK_HOME=$(CURDIR)/$(SEQ)/orfs synth >$(SEQ)/synth.log 2>&1 || { tail -30 $(SEQ)/synth.log; exit 1; }
+	@grep -q 'sg13g2_' $(ORFS_SYNTH) || { echo "make seq: $(ORFS_SYNTH) holds no standard cell"; exit 1; }
+	cp $(ORFS_SYNTH) $(SEQ)/lira_seq.v
 
 # The main job runs the circuit, prints its figures and plots the run whatever a row says (`make test`
 # is the gate): a missed row is printed by signoff sim and does not stop the plot; a run that gave no

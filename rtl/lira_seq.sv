@@ -90,11 +90,20 @@ module lira_seq (
       endcase
     end
 
-  // outputs: in normal mode ON follows CHIP through the select and the reset gate
-  assign ON_A  = RST_N & (mode ? on_a_q : CHIP);
-  assign ON_B  = RST_N & (mode ? on_b_q : CHIP);
-  assign HIZ   = hiz_q;
-  assign TAP_A = tap_a_q;
-  assign TAP_B = tap_b_q;
+  // the output select: mode, taken at CHIP's falling edge, while CHIP is low. Switched at the rising
+  // edge, the select would pass CHIP's rise at entry for a clock-to-output time (a runt pulse on ON);
+  // switched while CHIP is low, ON leaves CHIP and returns to it with no pulse.
+  logic sel;
+  always_ff @(negedge CHIP or negedge rst_s2)
+    if (!rst_s2) sel <= 1'b0;
+    else         sel <= mode;
+
+  // outputs: in normal mode ON follows CHIP through the select and the reset gate; every output passes
+  // a gate of RST_N, so all fall together, at once, when it goes low
+  assign ON_A  = RST_N & (sel ? on_a_q : CHIP);
+  assign ON_B  = RST_N & (sel ? on_b_q : CHIP);
+  assign HIZ   = RST_N & hiz_q;
+  assign TAP_A = RST_N & tap_a_q;
+  assign TAP_B = RST_N & tap_b_q;
 
 endmodule
