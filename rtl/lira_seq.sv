@@ -1,20 +1,23 @@
 // lira_seq: LIRA's mode logic on VDDL (the architecture's Modes and Logic; second review of the
 // plan, case 4). Synthesisable SystemVerilog; the flow's synthesis maps it on the kit's standard cells.
 //
-// Normal mode (TEST low): ON_A = ON_B = CHIP through one gate each (an AND-OR select and the reset
-// gate), HIZ = TAP_A = TAP_B = 0.
+// Normal mode (TEST low): ON_A = ON_B = CHIP through two gates each (the select and the reset gate),
+// HIZ = TAP_A = TAP_B = 0.
 // Test mode (TEST high, synchronised): CHIP is the clock (at most 20 MHz). The ring A on, A off, B on,
 // B off advances on each STEP (synchronised, its rising edge; one STEP that comes during a change is
 // kept and served after it), from A on after RST_N or entry. Every change of ON goes:
 //   edge k     HIZ falls                       (the biases drive; entry: HIZ is already low, and ON
-//                                                leaves CHIP for the safe state, both stacks off)
+//                                                leaves CHIP for the safe state, both stacks off, at
+//                                                the falling edge after it)
 //   edge k+1   ON (and TAP) take the new state (the bias of the stack under test still driving)
 //   edge k+2   HIZ rises                       (a period after ON: at least 50 ns at 20 MHz)
 // Only the stack under test is tapped; lira_bias opens on HIZ and its own TAP alone.
-// Exit (TEST low, synchronised): HIZ and both TAPs fall at one edge, ON returns to CHIP at the next.
-// RST_N is asynchronous: every output is low while it is low (ON through its gate, at once, whatever
+// Exit (TEST low, synchronised): HIZ and both TAPs fall at one edge; at the next both stacks go off,
+// and ON returns to CHIP at the falling edge after it (ON changes a period after HIZ falls).
+// RST_N is asynchronous: every output is low while it is low (each through its gate, at once, whatever
 // CHIP does); its release reaches the registers through two flops clocked by CHIP, so no register
-// leaves reset at an edge. TEST's and STEP's synchronisers are two flops each.
+// leaves reset at an edge. TEST's and STEP's synchronisers are two flops each. The logic bench
+// (benches/logic_tb.sv) checks these orders on this RTL and on the flow's gate netlist.
 module lira_seq (
   input  logic CHIP,   // chip stream (normal mode); the sequencer's clock (test mode)
   input  logic TEST,   // test-mode enable, from the tester, asynchronous to CHIP
@@ -56,8 +59,8 @@ module lira_seq (
       mode <= 1'b0; ring <= 2'd0; phase <= SETTLED; pend <= 1'b0;
       {on_a_q, on_b_q, hiz_q, tap_a_q, tap_b_q} <= '0;
     end else if (!test_s2) begin
-      // normal mode, or leaving test mode: HIZ and the taps fall at one edge with ON held; ON
-      // returns to CHIP at the next
+      // normal mode, or leaving test mode: HIZ and the taps fall at one edge with ON held; both
+      // stacks go off at the next, and ON returns to CHIP when sel follows mode (the falling edge)
       if (hiz_q | tap_a_q | tap_b_q) begin
         {hiz_q, tap_a_q, tap_b_q} <= '0; phase <= EXIT;
       end else begin

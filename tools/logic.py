@@ -96,6 +96,22 @@ def parse_reset(text, what="reset_tb"):
     return values
 
 
+def combine(logic, reset):
+    """The bench's figures from each netlist's parsed runs ({netlist: parse_logic}, {netlist: parse_reset}):
+    the counts added over the netlists, each netlist's own under its name, the least ON-to-HIZ time."""
+    if set(logic) != set(reset) or not logic:
+        raise MeasureError(f"runs of {sorted(logic)} and reset runs of {sorted(reset)}: one of each per netlist")
+    figures = {"failures": sum(logic[k]["failures"] + reset[k]["low_failures"] for k in logic),
+               "unknown_outputs": sum(reset[k]["unknown_outputs"] for k in logic)}
+    for k in logic:
+        figures[f"bench_failures_{k}"] = logic[k]["failures"]
+        figures[f"reset_low_failures_{k}"] = reset[k]["low_failures"]
+        figures[f"unknown_outputs_{k}"] = reset[k]["unknown_outputs"]
+        figures[f"checks_{k}"] = logic[k]["checks"]
+    figures["min_on_to_hiz_ns"] = min(logic[k]["min_on_to_hiz_ns"] for k in logic)
+    return figures
+
+
 # ---------------------------------------------------------------- the gate netlist's size
 
 def cell_devices(spice_text):
@@ -220,14 +236,7 @@ def main(argv=None):
                                   f"reset_tb on the {kind}")
         print(f"{kind}: {logic[kind]['checks']} checks, {logic[kind]['steps']} changes served, "
               f"{reset[kind]['samples']} reset samples, {time.monotonic() - t0:.0f} s")
-    figures = {"failures": sum(logic[k]["failures"] + reset[k]["low_failures"] for k in netlists),
-               "unknown_outputs": sum(reset[k]["unknown_outputs"] for k in netlists)}
-    for k in netlists:
-        figures[f"bench_failures_{k}"] = logic[k]["failures"]
-        figures[f"reset_low_failures_{k}"] = reset[k]["low_failures"]
-        figures[f"unknown_outputs_{k}"] = reset[k]["unknown_outputs"]
-        figures[f"checks_{k}"] = logic[k]["checks"]
-    figures["min_on_to_hiz_ns"] = min(logic[k]["min_on_to_hiz_ns"] for k in netlists)
+    figures = combine(logic, reset)
     figures["gate_cells"] = cells
     figures["gate_transistors"] = transistors
     print(f"logic: {time.monotonic() - start:.0f} s in all")
