@@ -47,7 +47,7 @@ module lira_seq (
   localparam logic [1:0] SETTLED = 2'd0,  // HIZ high, nothing pending
                          LOAD    = 2'd1,  // HIZ low: ON and the taps load at the next edge
                          RAISE   = 2'd2,  // ON loaded: HIZ rises at the next edge
-                         EXIT    = 2'd3;  // leaving: HIZ and the taps fell, ON returns to CHIP next
+                         EXIT    = 2'd3;  // leaving: HIZ and the taps fell, both stacks go off next
   logic       mode;     // test mode: the outputs come from the registers below
   logic [1:0] ring;     // the state the registers hold or are about to load
   logic [1:0] phase;
