@@ -194,6 +194,7 @@ module logic_tb #(
     if (tap_rise) check(!o[2] && !h[1][2] && !h[2][2], "a TAP rose with HIZ high within a period");
     if (tap_fall) check(!o[2], "a TAP fell with HIZ still high");
     if (j == want_chg) check(on_chg || tap_chg, "HIZ fell for a change, but ON and TAP did not change a period later");
+    if (on_chg || tap_chg) last_chg = j;
     if (o[2] && !h[1][2]) begin      // HIZ rose
       check(last_chg == j - 2, $sformatf("HIZ rose %0d half-periods after the last change of ON or TAP, not 2", j - last_chg));
       check(t_edge - t_last_on >= NS50, $sformatf("HIZ rose %0.3f ns after ON changed, under 50 ns", (t_edge - t_last_on) / 1000.0));
@@ -208,7 +209,6 @@ module logic_tb #(
       end
     end
     if (!o[2] && h[1][2] && !tap_chg) want_chg = j + 2;   // HIZ fell for a change of state
-    if (on_chg || tap_chg) last_chg = j;
     check(!(o[1] && o[0]), "TAP_A and TAP_B both high");
     if (o[2]) check(o[1] ^ o[0], "HIZ high with no TAP high");
     // the model: the tapped stack's pad B open while HIZ is high
