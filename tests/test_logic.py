@@ -115,8 +115,8 @@ def test_missing_gate_netlist_fails(tool, tmp_path):
 
 
 def _runs(fail_rtl, fail_gates, t_rtl, t_gates):
-    logic_ = {"rtl": {"checks": 10, "failures": fail_rtl, "min_on_to_hiz_ns": t_rtl, "steps": 4, "reset_rings": 0},
-              "gates": {"checks": 11, "failures": fail_gates, "min_on_to_hiz_ns": t_gates, "steps": 4, "reset_rings": 0}}
+    logic_ = {"rtl": {"checks": 10, "failures": fail_rtl, "min_on_to_hiz_ns": t_rtl, "steps": 4, "reset_rings": 1},
+              "gates": {"checks": 11, "failures": fail_gates, "min_on_to_hiz_ns": t_gates, "steps": 4, "reset_rings": 2}}
     reset = {"rtl": {"unknown_outputs": 0, "low_failures": 1, "samples": 66},
              "gates": {"unknown_outputs": 2, "low_failures": 0, "samples": 66}}
     return logic_, reset
@@ -129,6 +129,7 @@ def test_combine_both_orders(order):
     assert figures["unknown_outputs"] == 2 and figures["unknown_outputs_gates"] == 2
     assert figures["bench_failures_rtl"] == order[0] and figures["bench_failures_gates"] == order[1]
     assert figures["min_on_to_hiz_ns"] == 25.0
+    assert figures["reset_rings"] == 3
 
 
 def test_combine_missing_run_fails():

@@ -20,7 +20,9 @@ Figures: failures (logic_tb's failures on both netlists and reset_tb's outputs f
 low, on both), bench_failures_rtl, bench_failures_gates, reset_low_failures_rtl, reset_low_failures_gates;
 unknown_outputs (reset_tb: outputs ever x or z once the inputs were driven, each counted once a run, both
 runs together), unknown_outputs_rtl, unknown_outputs_gates; checks_rtl, checks_gates (checks made);
-min_on_to_hiz_ns (the least time from a change of ON to HIZ's rise, both netlists); gate_cells,
+min_on_to_hiz_ns (the least time from a change of ON to HIZ's rise, both netlists); reset_rings (ON
+changes the model counted with a pad B open in the instant RST_N went low, when every output falls at
+once: printed, not a failure; zero-delay netlists order such an instant arbitrarily); gate_cells,
 gate_transistors. A missing gate netlist, a compile error, a $fatal, a run that ends early or prints a
 garbled result exits 2, never a count of 0.
 """
@@ -109,6 +111,7 @@ def combine(logic, reset):
         figures[f"unknown_outputs_{k}"] = reset[k]["unknown_outputs"]
         figures[f"checks_{k}"] = logic[k]["checks"]
     figures["min_on_to_hiz_ns"] = min(logic[k]["min_on_to_hiz_ns"] for k in logic)
+    figures["reset_rings"] = sum(logic[k]["reset_rings"] for k in logic)
     return figures
 
 
