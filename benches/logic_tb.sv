@@ -28,15 +28,17 @@
 //               next one the scenario expects (A on at entry and after RST_N, one on for each STEP);
 //             the model's OPEN_A, OPEN_B: the tapped stack's pad B open while HIZ is high (stack A in
 //               A on and A off, B in B on and B off), neither otherwise; its RINGS stays 0;
-//             in normal mode (from 5 periods after TEST falls, and after reset) ON_A = ON_B = CHIP at
+//             in normal mode (from 5 periods after TEST falls, and from the second rising edge of
+//               CHIP after RST_N's release, which passes rst_s1 and rst_s2) ON_A = ON_B = CHIP at
 //               every sample and HIZ, TAP_A, TAP_B low;
 //             each scenario ends settled where it should (its state with HIZ high, or normal mode),
 //               with every expected change served.
 //           Prints "FAIL t=... : what" for each failure (at most MAXPRINT of them), then one line
-//           "LOGIC_RESULT checks=N failures=M min_on_to_hiz_ns=T steps=S" and "LOGIC_END".
+//           "LOGIC_RESULT checks=N failures=M min_on_to_hiz_ns=T steps=S reset_rings=R" and "LOGIC_END".
 // reset_tb  the reset test: RST_N low with every input unknown (x), RST_N released with the inputs still
 //           unknown, then the inputs driven (TEST low, STEP low, CHIP a 20 MHz clock); every output is
-//           checked low while RST_N is low; after 4 driven periods each output is sampled at every CHIP
+//           checked low while RST_N is low and while the inputs are still unknown after its release
+//           (every 5 ns; a failure each sample); after 4 driven periods each output is sampled at every CHIP
 //           edge for 16 periods, then with TEST high (entry and two STEPs) for 16 more: an output that
 //           is ever x or z there counts once. Prints "RESET_RESULT unknown_outputs=U low_failures=L
 //           samples=S" and "RESET_END".
@@ -301,6 +303,7 @@ module logic_tb #(
       chip_src = 2;
       #(TC * 3 + ph / 10);
       set_rst(1'b1);
+      periods(2);                     // the release passes rst_s1 and rst_s2
       to_stream(40);
       // entry, round the ring and one more
       to_clock();
@@ -375,6 +378,7 @@ module logic_tb #(
       leave(ph);
       // the next pass starts in reset
       rise_at(ph);
+      normal_check = 1'b0;
       set_rst(1'b0);
       periods(2);
     end
@@ -400,13 +404,15 @@ module reset_tb;
   bit  counting = 1'b0, driving = 1'b0;
   string NAMES [0:4] = '{"ON_A", "ON_B", "HIZ", "TAP_A", "TAP_B"};
 
-  // every output low while RST_N is low: sampled every 5 ns
+  // every output low while RST_N is low, and while the inputs are unknown after its release: every 5 ns
+  bit  unsettled = 1'b1;             // the inputs not driven yet
   initial forever begin
     #5000;
-    if (RST_N === 1'b0 && {ON_A, ON_B, HIZ, TAP_A, TAP_B} !== 5'b0) begin
+    if ((RST_N === 1'b0 || unsettled) && {ON_A, ON_B, HIZ, TAP_A, TAP_B} !== 5'b0) begin
       low_failures++;
       if (low_failures <= 10)
-        $display("FAIL t=%0.3f ns : outputs %b while RST_N is low", $realtime / 1000.0, {ON_A, ON_B, HIZ, TAP_A, TAP_B});
+        $display("FAIL t=%0.3f ns : outputs %b while RST_N is %b and the inputs %s", $realtime / 1000.0,
+                 {ON_A, ON_B, HIZ, TAP_A, TAP_B}, RST_N, unsettled ? "unknown" : "driven");
     end
   end
   // CHIP, once driven
@@ -438,6 +444,7 @@ module reset_tb;
     #200000;
     TEST = 1'b0; STEP = 1'b0;        // the tester drives them
     CHIP = 1'b0;
+    unsettled = 1'b0;
     driving = 1'b1;
     repeat (4) @(posedge CHIP);
     counting = 1'b1;

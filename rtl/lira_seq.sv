@@ -16,7 +16,8 @@
 // and ON returns to CHIP at the falling edge after it (ON changes a period after HIZ falls).
 // RST_N is asynchronous: every output is low while it is low (each through its gate, at once, whatever
 // CHIP does); its release reaches the registers through two flops clocked by CHIP, so no register
-// leaves reset at an edge. TEST's and STEP's synchronisers are two flops each. The logic bench
+// leaves reset at an edge, and every output stays low until CHIP has clocked them (the architecture's
+// "every output low in reset and while unknown inputs settle"). TEST's and STEP's synchronisers are two flops each. The logic bench
 // (benches/logic_tb.sv) checks these orders on this RTL and on the flow's gate netlist.
 module lira_seq (
   input  logic CHIP,   // chip stream (normal mode); the sequencer's clock (test mode)
@@ -102,9 +103,12 @@ module lira_seq (
     else         sel <= mode;
 
   // outputs: in normal mode ON follows CHIP through the select and the reset gate; every output passes
-  // a gate of RST_N, so all fall together, at once, when it goes low
-  assign ON_A  = RST_N & (sel ? on_a_q : CHIP);
-  assign ON_B  = RST_N & (sel ? on_b_q : CHIP);
+  // a gate of RST_N, so all fall together, at once, when it goes low. ON's gate also waits for the
+  // release to pass rst_s2 (two rising edges of CHIP): after power-up, ON stays low until CHIP runs,
+  // never following an input that has not settled (the registers are held by rst_s2 already).
+  wire run = RST_N & rst_s2;
+  assign ON_A  = run & (sel ? on_a_q : CHIP);
+  assign ON_B  = run & (sel ? on_b_q : CHIP);
   assign HIZ   = RST_N & hiz_q;
   assign TAP_A = RST_N & tap_a_q;
   assign TAP_B = RST_N & tap_b_q;

@@ -156,7 +156,7 @@ def test_reset_tb_catches_a_register_out_of_reset(tmp_path):
     bad = tmp_path / "lira_seq_bad.sv"
     bad.write_text(rtl.replace(line, line.replace("hiz_q, ", "")))
     values = logic.parse_reset(logic.compile_run(str(tmp_path), "reset_bad", "reset_tb", [logic.TB, str(bad)]))
-    assert values["unknown_outputs"] == 1 and values["low_failures"] == 0
+    assert values["unknown_outputs"] == 1 and values["low_failures"] > 0   # HIZ unknown once released too
 
 
 def test_compile_error_fails(tmp_path):
