@@ -19,6 +19,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS     = $(LIRA_TOP)/flow/make_tracks.tcl
 export FASTROUTE_TCL   = $(LIRA_TOP)/flow/fastroute.tcl
 export FILL_CELLS      = sg13g2_fill_1 sg13g2_fill_2
+export IO_CONSTRAINTS  = $(LIRA_TOP)/flow/io.tcl
 # the clock tree keeps out of the ON select (flow/pre_cts.tcl), and is built before timing is repaired
 # against it (flow/post_cts.tcl)
 export PRE_CTS_TCL     = $(LIRA_TOP)/flow/pre_cts.tcl
