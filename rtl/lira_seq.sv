@@ -16,9 +16,9 @@
 // and ON returns to CHIP at the falling edge after it (ON changes a period after HIZ falls).
 // RST_N is asynchronous: every output is low while it is low (each through its gate, at once, whatever
 // CHIP does); its release reaches the registers through two flops clocked by CHIP, so no register
-// leaves reset at an edge, and every output stays low until CHIP has clocked them (the architecture's
-// "every output low in reset and while unknown inputs settle"). TEST's and STEP's synchronisers are two flops each. The logic bench
-// (benches/logic_tb.sv) checks these orders on this RTL and on the flow's gate netlist.
+// leaves reset at an edge, and every output stays low until CHIP has clocked them ("every output low in
+// reset and while unknown inputs settle"). TEST's and STEP's synchronisers are two flops each. The logic
+// bench (benches/logic_tb.sv) checks these orders on this RTL and on the flow's gate netlist.
 module lira_seq (
   input  logic CHIP,   // chip stream (normal mode); the sequencer's clock (test mode)
   input  logic TEST,   // test-mode enable, from the tester, asynchronous to CHIP
