@@ -126,19 +126,23 @@ ds-pn127: layout
 	  --title "PN127 at RFOUT, lira_model at tt (model, not transistors); make ds-pn127 at $(TREE)"
 # The sequencer's one gate netlist (design review P4, P8): the flow's own synthesis (ORFS's synth step,
 # flow/config.mk) of rtl/lira_seq.sv, build/seq/lira_seq.v, which the logic bench simulates with the
-# kit's cell models, and the same as SPICE on the kit's sg13g2_stdcell subcircuits, build/seq/lira_seq.spice,
-# which ip/lira.spice includes. signoff builds nothing, so .ci/run, make test and make modulate make it first.
+# kit's cell models beside the RTL, and the same as SPICE on the kit's sg13g2_stdcell subcircuits,
+# build/seq/lira_seq.spice, which ip/lira.spice includes. signoff builds nothing, so .ci/run, make test
+# and the main job make it first. Its run folder is emptied first, so a changed RTL (a planted fault's
+# copy too) is always synthesised again (about 5 s); a failing synthesis fails the target.
 SEQ = build/seq
 FLOW_HOME ?= /opt/orfs/flow
+ORFS_SYNTH = $(SEQ)/orfs/results/ihp-sg13g2/lira_seq/base/1_2_yosys.v
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-seq: $(SEQ)/lira_seq.spice
-$(SEQ)/lira_seq.v: rtl/lira_seq.sv flow/config.mk flow/lira_seq.sdc
-	@mkdir -p $(SEQ); rm -rf $(SEQ)/orfs
+seq:
+	rm -rf $(SEQ)/orfs $(SEQ)/lira_seq.v $(SEQ)/lira_seq.spice
+	@mkdir -p $(SEQ)
 	TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk LIRA_TOP=$(CURDIR) \
-	  WORK_HOME=$(CURDIR)/$(SEQ)/orfs synth >$(SEQ)/synth.log 2>&1 || { tail -20 $(SEQ)/synth.log; exit 1; }
-	cp $(SEQ)/orfs/results/ihp-sg13g2/lira_seq/base/1_2_yosys.v $@
-$(SEQ)/lira_seq.spice: $(SEQ)/lira_seq.v tools/seq_spice.py
-	$(PY) tools/seq_spice.py $< --cells $(STDCELL_SPICE) --source "$< (ORFS synthesis of rtl/lira_seq.sv)" --out $@
+	  WORK_HOME=$(CURDIR)/$(SEQ)/orfs synth >$(SEQ)/synth.log 2>&1 || { tail -30 $(SEQ)/synth.log; exit 1; }
+	@grep -q 'sg13g2_' $(ORFS_SYNTH) || { echo "make seq: $(ORFS_SYNTH) holds no standard cell"; exit 1; }
+	cp $(ORFS_SYNTH) $(SEQ)/lira_seq.v
+	$(PY) tools/seq_spice.py $(SEQ)/lira_seq.v --cells $(STDCELL_SPICE) \
+	  --source "$(SEQ)/lira_seq.v (ORFS synthesis of rtl/lira_seq.sv)" --out $(SEQ)/lira_seq.spice
 
 # Every whole-circuit bench starts its operating point from the commanded state: benches/opstate.spice,
 # made by tools/opstate.py from the opstate bench at tt. signoff's rebuilt check compares the committed
