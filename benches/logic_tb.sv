@@ -19,8 +19,8 @@
 //             ON_A or ON_B changes at j only with HIZ low at j - 2, j - 1 and j (HIZ low a period
 //               before any change of ON: in test mode, at entry and on exit);
 //             a TAP rises only with HIZ low at j - 2 to j; a TAP falls only with HIZ low after it;
-//             HIZ rises at j only if the last change of ON or TAP was at j - 2 exactly (one period
-//               later) and at least 50 ns before;
+//             HIZ rises at j only if the last change of ON or TAP was at j - 4 exactly (two periods
+//               later: rtl/lira_seq.sv's header says why) and at least 50 ns before;
 //             HIZ falling at j without a TAP change (a STEP) is followed by a change of ON or TAP at
 //               j + 2 exactly (ON one period after HIZ drops);
 //             TAP_A and TAP_B never both high; HIZ high only with one TAP high;
@@ -198,7 +198,7 @@ module logic_tb #(
     if (j == want_chg) check(on_chg || tap_chg, "HIZ fell for a change, but ON and TAP did not change a period later");
     if (on_chg || tap_chg) last_chg = j;
     if (o[2] && !h[1][2]) begin      // HIZ rose
-      check(last_chg == j - 2, $sformatf("HIZ rose %0d half-periods after the last change of ON or TAP, not 2", j - last_chg));
+      check(last_chg == j - 4, $sformatf("HIZ rose %0d half-periods after the last change of ON or TAP, not 4", j - last_chg));
       check(t_edge - t_last_on >= NS50, $sformatf("HIZ rose %0.3f ns after ON changed, under 50 ns", (t_edge - t_last_on) / 1000.0));
       if (t_edge - t_last_on < min_on_to_hiz) min_on_to_hiz = t_edge - t_last_on;
       s = decode(o[4], o[3], o[1], o[0]);

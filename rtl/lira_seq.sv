@@ -10,7 +10,10 @@
 //                                                leaves CHIP for the safe state, both stacks off, at
 //                                                the falling edge after it)
 //   edge k+1   ON (and TAP) take the new state (the bias of the stack under test still driving)
-//   edge k+2   HIZ rises                       (a period after ON: at least 50 ns at 20 MHz)
+//   edge k+3   HIZ rises                       (two periods after ON: 100 ns at 20 MHz. One period is
+//                                                the 50 ns that the architecture asks at 20 MHz with
+//                                                no margin: ON's output passes one gate more than
+//                                                HIZ's, and ron read 49.71 to 49.82 ns with one)
 // Only the stack under test is tapped; lira_bias opens on HIZ and its own TAP alone.
 // Exit (TEST low, synchronised): HIZ and both TAPs fall at one edge; at the next both stacks go off,
 // and ON returns to CHIP at the falling edge after it (ON changes a period after HIZ falls).
@@ -45,13 +48,14 @@ module lira_seq (
   wire step_rise = step_s2 & ~step_d;
 
   // the ring: 0 A on, 1 A off, 2 B on, 3 B off
-  localparam logic [1:0] SETTLED = 2'd0,  // HIZ high, nothing pending
-                         LOAD    = 2'd1,  // HIZ low: ON and the taps load at the next edge
-                         RAISE   = 2'd2,  // ON loaded: HIZ rises at the next edge
-                         EXIT    = 2'd3;  // leaving: HIZ and the taps fell, both stacks go off next
+  localparam logic [2:0] SETTLED = 3'd0,  // HIZ high, nothing pending
+                         LOAD    = 3'd1,  // HIZ low: ON and the taps load at the next edge
+                         HOLD    = 3'd2,  // ON loaded: HIZ stays low a period more
+                         RAISE   = 3'd3,  // HIZ rises at the next edge
+                         EXIT    = 3'd4;  // leaving: HIZ and the taps fell, both stacks go off next
   logic       mode;     // test mode: the outputs come from the registers below
   logic [1:0] ring;     // the state the registers hold or are about to load
-  logic [1:0] phase;
+  logic [2:0] phase;
   logic       pend;     // a STEP seen during a change, served when it ends
   logic       on_a_q, on_b_q, hiz_q, tap_a_q, tap_b_q;
 
@@ -84,13 +88,16 @@ module lira_seq (
           on_b_q  <= (ring == 2'd2);
           tap_a_q <= ~ring[1];
           tap_b_q <=  ring[1];
-          phase   <= RAISE;
+          phase   <= HOLD;
           pend    <= pend | step_rise;
         end
-        RAISE: begin                           // HIZ rises a period after ON
+        HOLD: begin                            // a period after ON, HIZ still low
+          phase <= RAISE; pend <= pend | step_rise;
+        end
+        RAISE: begin                           // HIZ rises two periods after ON
           hiz_q <= 1'b1; phase <= SETTLED; pend <= pend | step_rise;
         end
-        default: phase <= SETTLED;             // EXIT is served above
+        default: phase <= SETTLED;             // EXIT is served above; 5 to 7 unused
       endcase
     end
 
