@@ -765,3 +765,40 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
   fault at any corner, and the unfaulted figures are unchanged to the last digit.
 - Run: `signoff sim signoff/lira.toml model --corner tt,ss_cold,ss_hot,ff_hot,sf_cold` with and without
   the patch, after the fix.
+
+## The sequencer's first cut: a runt pulse on ON at test entry
+- Symptom: the logic bench on the first cut of rtl/lira_seq.sv flagged "ON_A/ON_B changed twice in one
+  instant" at every entry (206 failures on the RTL); the gate netlist's zero-delay run showed none.
+- Cause: the output select switched at CHIP's rising edge, so CHIP's rise passed to ON for the select
+  flop's clock-to-output time.
+- Fix: the select (sel) takes the mode at CHIP's falling edge, while CHIP is low.
+- Run: `signoff sim signoff/lira.toml logic --corner tt` on the first cut (4039151), then at 7460056.
+
+## The sequencer's outputs followed unsettled inputs after reset, and fell apart in reset
+- Symptom: the first cut's reset test read ON unknown while RST_N was high and the inputs still unknown
+  (40 samples on each netlist); and with RST_N pulled low in test mode HIZ and TAP fell two flop delays
+  after ON, where the model counted 10 ON changes with a pad B open (reset_rings 10).
+- Cause: ON followed CHIP as soon as RST_N rose; HIZ and TAP left reset only through the reset
+  synchroniser's flops.
+- Fix: ON passes a gate of RST_N and the synchronised release (rst_s2): after power-up it stays low
+  until CHIP has clocked twice; every output passes a gate of RST_N.
+- Run: `signoff sim signoff/lira.toml logic --corner tt` at 7460056 and f999b91.
+
+## The clock tree put 1.8 ns between CHIP and ON
+- Symptom: the flow bench's first run placed eight clock-tree buffers (four of them delay buffers)
+  between CHIP and ON_A: 1.81 ns at the slow corner against the 2 ns budget.
+- Cause: the tree builder took the ON select for a clock gate and does not read the SDC's stop of the
+  clock's sense there.
+- Fix: flow/pre_cts.tcl leaves the select's nets out of the tree and sets the delay buffers' derate to
+  0: 1.10 ns. A later run spent 161 of its 174 s on one Metal3 spacing fault beside CHIP's pin at the
+  die's edge; the pins now sit in the middle of the top edge (flow/io.tcl) and routing takes 10 s.
+- Run: `signoff sim signoff/lira.toml flow --corner tt` at 487e410.
+
+## HIZ rose 49.7 ns after ON: one period is the 50 ns with no margin
+- Symptom: ron through the top cell, with HIZ rising one CHIP period after ON as the plan words it, read
+  hiz_after_on_ns 49.82 (tt), 49.71 (ss_hot), 49.72 (ss_cold), 49.75 (sf_cold) against the 50 ns row.
+- Cause: at the 20 MHz test clock one period is exactly the 50 ns that the plan asks, and ON's output
+  passes one gate more than HIZ's (the select), about 0.2 ns.
+- Fix: HIZ rises two periods after ON (100 ns at 20 MHz); HIZ still falls one period ahead of ON's
+  change, where the same skew adds to the lead (50.14 to 50.23 ns).
+- Run: ron at the five corners on h_top's tree at ec0b215; the logic bench at 3c9abca.
