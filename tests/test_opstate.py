@@ -117,3 +117,78 @@ def test_side_a_fails_without_a_net_or_an_instance():
     lines = [".nodeset v(on_a)={0}", ".nodeset v(xc.xdra.t1)={1}"]
     with pytest.raises(MeasureError, match="side A"):
         opstate.side_a(lines)
+
+
+# ---- the top cell lira (--seq, --lira): the core's nodesets under xl., the sequencer's from its run
+
+def seq_state(chip, vddl=1.2, rst=1.0):
+    """The last line of a made-up sequencer run: a flop output, a clock buffer that follows CHIP, an
+    inner node between two series devices, the logic inputs; node names as ngspice writes them."""
+    return {"time": 1e-7, "vddl": vddl, "chip": chip * vddl, "test": 0.0, "step": 0.0, "rst_n": vddl,
+            "xs.rst_s2": rst * vddl, "xs.x1.clkneg": (1 - chip) * vddl, "xs.x1.net9": 0.064,
+            "on_a": chip * vddl, "n.xs.x1.xn0.nsg13_lv_nmos#GP": 0.3, "vdl#branch": -1e-8}
+
+
+def write_seq(folder, states=(seq_state(0), seq_state(1))):
+    """Each state as a transient's wrdata file: names (time first, then again among all), two rows."""
+    for state, values in enumerate(states):
+        names = ["time"] + list(values)
+        first = [0.0] * len(names)
+        last = [values["time"]] + list(values.values())
+        (folder / f"opstate_seq_{state}.txt").write_text(
+            "\n".join(" ".join(str(x) for x in row) for row in (names, first, last)) + "\n")
+    return folder
+
+
+def test_sequencer_nodes_are_shares_of_vddl_in_each_state(tmp_path):
+    folder = write_seq(tmp_path)
+    lines = opstate.seq_nodesets(*(opstate.read_last(folder / f"opstate_seq_{s}.txt") for s in (0, 1)))
+    names = [evaluate(line, 3.3, 1.2, 0)[0] for line in lines]
+    assert names == ["chip", "test", "step", "rst_n", "xl.xs.rst_s2", "xl.xs.x1.clkneg", "xl.xs.x1.net9"]
+    for op_on in (0, 1):
+        got = dict(evaluate(line, 3.6, 1.08, op_on) for line in lines)
+        # at another VDDL: the clock buffer is VDDL when CHIP is low and 0 when high (not swapped), the
+        # reset release VDDL in both, the inner node the same share of VDDL
+        assert got == pytest.approx({"chip": op_on * 1.08, "test": 0.0, "step": 0.0, "rst_n": 1.08,
+                                     "xl.xs.rst_s2": 1.08, "xl.xs.x1.clkneg": (1 - op_on) * 1.08,
+                                     "xl.xs.x1.net9": 0.064 * 1.08 / 1.2}, abs=2e-4)
+
+
+def test_lira_renames_the_core_and_adds_the_sequencer(tmp_path):
+    (tmp_path / "core").mkdir()
+    (tmp_path / "seq").mkdir()
+    folder, seq = write(tmp_path / "core"), write_seq(tmp_path / "seq")
+    out = tmp_path / "opstate_lira.spice"
+    assert opstate.main([str(folder), "--out", str(tmp_path / "core.spice"), "--seq", str(seq),
+                         "--lira", str(out)]) == 0
+    names = [evaluate(line, 3.3, 1.2, 0)[0] for line in out.read_text().splitlines() if line.startswith(".nodeset")]
+    assert names[:5] == ["xl.xc.n1", "xl.xc.vb", "xl.on_a", "xl.xc.xdra.pb", "xl.xc.nl"]
+    assert "xl.xs.rst_s2" in names and "chip" in names and "on_a" not in names
+    # the core's own file is unchanged by --seq
+    plain = tmp_path / "plain.spice"
+    assert opstate.main([str(folder), "--out", str(plain)]) == 0
+    assert plain.read_text() == (tmp_path / "core.spice").read_text()
+
+
+@pytest.mark.parametrize("states, says", [
+    ((seq_state(0, rst=0.0), seq_state(1)), "still in reset"),
+    ((seq_state(0, vddl=0.0), seq_state(1)), "no VDDL"),
+    ((seq_state(0), {k: v for k, v in seq_state(1).items() if k != "xs.x1.net9"}), "xs.x1.net9"),
+])
+def test_a_sequencer_run_that_cannot_give_the_state_fails(tmp_path, states, says):
+    folder = write_seq(tmp_path, states)
+    with pytest.raises(MeasureError, match=says):
+        opstate.seq_nodesets(*(opstate.read_last(folder / f"opstate_seq_{s}.txt") for s in (0, 1)))
+
+
+def test_garbled_or_missing_sequencer_run_fails(tmp_path):
+    (tmp_path / "opstate_seq_0.txt").write_text("time xs.a\n0 0\n1e-7 1.2x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        opstate.read_last(tmp_path / "opstate_seq_0.txt")
+    (tmp_path / "opstate_seq_0.txt").write_text("time xs.a time\n1e-7 1.2 2e-7\n")
+    with pytest.raises(MeasureError, match="two values"):
+        opstate.read_last(tmp_path / "opstate_seq_0.txt")
+    core = write(tmp_path)
+    assert opstate.main([str(core), "--out", str(tmp_path / "x"), "--seq", str(tmp_path / "none"),
+                         "--lira", str(tmp_path / "y")]) == 2
+    assert opstate.main([str(core), "--out", str(tmp_path / "x"), "--seq", str(tmp_path)]) == 2
