@@ -3,18 +3,19 @@
 PY ?= python3
 CORNER ?= tt
 
-.PHONY: help setup modulate model pn127 model-vs-circuit test unit seq opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
+.PHONY: help setup modulate testmode-plot model pn127 model-vs-circuit test unit seq opstate opstate-update layout layout-png sparam-rc signoff sweep-taper sweep-bias crossings pending clean
 
 help:
 	@echo "make setup        install the Python packages the tools and tests use (Debian packages)"
 	@echo "make modulate     the main job: the modulate bench at CORNER (default tt) and its plot"
+	@echo "make testmode-plot  test entry and the STEPs through the sequencer: the ron bench at tt and its plot, docs/ds_testmode.png"
 	@echo "make model        the model against the transistors at CORNER (bench model: block runs, the model in Icarus, the whole circuit's .ac)"
 	@echo "make pn127        the 127-chip PN spectrum on the model at tt (bench pn127) and its plot, docs/pn127.png"
 	@echo "make model-vs-circuit  the model's compression curve and edge against p1db's and modulate's at tt and ss_hot, docs/model-vs-circuit.md"
 	@echo "make test         unit tests, the drawn stack (make layout), the sequencer's netlist (make seq), the nodesets (make opstate), then signoff run on each configuration"
 	@echo "make seq          the sequencer's gate netlist: the flow's synthesis of rtl/lira_seq.sv (ORFS), as SPICE for ip/lira.spice (build/seq/)"
-	@echo "make opstate      the core's DC state at tt as nodesets (the core's and side A's for blk_drv), and the stress node list (build/opstate/)"
-	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/)"
+	@echo "make opstate      the core's DC state at tt as nodesets (the core's, side A's for blk_drv, the top cell lira's with its sequencer after reset; needs make seq), and the stress node list (build/opstate/)"
+	@echo "make opstate-update  the same, copied to benches/ (after a change in ip/ or the sequencer)"
 	@echo "make layout       the drawn stack from ip/lira_stack.spice's sizes: build/layout/lira_stack.gds"
 	@echo "make layout-png   its picture, docs/lira_stack_layout.png"
 	@echo "make sparam-rc    the whole circuit's sparam at tt and ss_hot on the stack extracted with resistance, docs/sparam-rc.md"
@@ -36,6 +37,17 @@ modulate: layout seq
 	signoff sim signoff/lira.toml modulate --corner $(CORNER) || \
 	  echo "make modulate: a row above is not met at $(CORNER) (make test is the gate); plotting the run"; \
 	$$py tools/plot_modulate.py build/signoff/lira.sim.modulate/spec/modulate/$(CORNER) docs/modulate_$(CORNER).png
+
+# Test entry and the STEPs through the sequencer (the ron bench at tt: the top cell lira in test mode,
+# CHIP a 20 MHz clock) and its plot for the datasheet: the logic pins, lira_core's control pins and pads
+# B, with the HIZ order that ron prints. A missed row is printed and does not stop the plot; a run that
+# gave no data does.
+TESTMODE = build/testmode
+testmode-plot: layout seq
+	@py="$(PLOTPY)"; if [ -z "$$py" ]; then $(MAKE) setup && py=/usr/bin/python3; fi; \
+	signoff sim signoff/lira.toml ron --corner tt -j 1 --out $(TESTMODE) || \
+	  echo "make testmode-plot: a row above is not met at tt (make test is the gate); plotting the run"; \
+	$$py tools/plot_testmode.py $(TESTMODE)/spec/ron/tt docs/ds_testmode.png --vddl 1.2 --vdd 3.3
 
 # The model bench at one corner: its block runs, the model in Icarus and the whole circuit's .ac; it prints
 # the model's loss and phase beside the transistors' (a missed row is printed by signoff sim)
@@ -90,14 +102,19 @@ $(SEQ)/lira_seq.spice: $(SEQ)/lira_seq.v tools/seq_spice.py
 # file with the one made here, so `make test` makes it first.
 # The same target writes the stress figures' node list (benches/stress_save.spice) from ip/.
 STRESS_LIBS = --lib ip/lira_core.spice --lib ip/lira_stack.spice --lib ip/lira_tap.spice
-opstate: layout
+# The top cell lira's nodesets (benches/opstate_lira.spice) add the sequencer's flops in normal mode
+# after reset, from a transient of the gate netlist (bench opstate_seq), so make opstate needs make seq.
+opstate: layout seq
 	signoff sim signoff/lira.toml opstate --corner tt --out build/opstate
-	$(PY) tools/opstate.py build/opstate/spec/opstate/tt --out build/opstate/opstate.spice --side-a build/opstate/opstate_side_a.spice
+	signoff sim signoff/lira.toml opstate_seq --corner tt --out build/opstate/seq
+	$(PY) tools/opstate.py build/opstate/spec/opstate/tt --out build/opstate/opstate.spice --side-a build/opstate/opstate_side_a.spice \
+	  --seq build/opstate/seq/spec/opstate_seq/tt --lira build/opstate/opstate_lira.spice
 	$(PY) tools/stress.py save $(STRESS_LIBS) --top xc:lira_core --out build/opstate/stress_save.spice
 
 opstate-update: opstate
 	cp build/opstate/opstate.spice benches/opstate.spice
 	cp build/opstate/opstate_side_a.spice benches/opstate_side_a.spice
+	cp build/opstate/opstate_lira.spice benches/opstate_lira.spice
 	cp build/opstate/stress_save.spice benches/stress_save.spice
 
 # The drawn stack: Magic draws it from the kit's generators with the schematic's sizes, then EXTBlock
