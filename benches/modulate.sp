@@ -1,6 +1,8 @@
 LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run twice with the carrier inverted
-* ON_A = ON_B = CHIP, driven through 50 ohm with 0.1 ns edges at {rate} chips/s (default 100e6), code
-* 0001001101011110 (chip 1 = stacks on), first chip at t0 = 20 ns, stacks off before and after.
+* The top cell lira (ip/lira.spice: the sequencer's gate netlist on the kit's standard cells drives
+* lira_core) in normal mode: TEST = STEP = 0, RST_N high (VDDL through 50 ohm), so ON_A = ON_B = CHIP
+* through the logic. CHIP is driven through 50 ohm with 0.1 ns edges at {rate} chips/s (default 100e6),
+* code 0001001101011110 (chip 1 = stacks on), first chip at t0 = 20 ns, stacks off before and after.
 * The carrier is 10 dBm available at RFIN (2 V open-circuit through 50 ohm), cos in run 1 and
 * inverted in run 2. tools/modulate.py takes the half-difference of the two runs (what follows the
 * carrier), projects it on the line between the two settled states, and prints edge_ns (worst
@@ -12,11 +14,13 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * b_fall_ns, b_rise_ns; design review R6), VDDH's lowest at the pin and its droop below {vdd}, and
 * the off-level taps' mean shift. b_excursion_v: how far pads BA and BB leave the chip's own rails
 * (VSS and VDDH at lira_core's pins), instant by instant, over both runs (benches/bexcursion.ctl),
-* with the on-chip VDDH's highest beside it (vddh_max_v).
+* with the on-chip VDDH's highest beside it (vddh_max_v). seq_delay_ns: the logic's delay, CHIP's 50 %
+* at lira's pin to ON_A's and ON_B's 50 % at lira_core's pins (both against the chip's VSS), the worst
+* over every rising and falling edge of run 1 (the architecture's budget for lira_seq: 2 ns).
 .include benches/board.spice
-.include ip/lira_core.spice
-* the operating point starts from the commanded state: stacks off
-.include benches/opstate.spice
+.include ip/lira.spice
+* the operating point starts from the commanded state: normal mode after reset, CHIP low, stacks off
+.include benches/opstate_lira.spice
 .param op_on=0
 * abstol 1e-10 A (default 1e-12): the taps' holds and the regulators' references are nanoampere
 * nodes, and with the default the first step after the operating point failed in some corners and
@@ -28,6 +32,7 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 .csparam tb={t0+16/rate}
 .csparam ta={t0}
 .csparam vddv={vdd}
+.csparam vddlv={vddl}
 * the carrier rises over its first 2 ns (raised cosine): switched on at full amplitude at t = 0 from the
 * operating point, the first steps stopped on a time step at sf_cold and ss_hot (docs/design-notes.md)
 Brf src 0 V = 2*cph*(time < 2n ? 0.5*(1 - cos(3.14159265358979*time/2n)) : 1)*sin(2*3.14159265358979*1e9*time)
@@ -35,21 +40,22 @@ Rs src RFIN 50
 RL RFOUT 0 50
 Vdh VDDH_S 0 {vdd}
 Vdl VDDL_S 0 {vddl}
-Vchip chip 0 PWL(0 0 {t0+3/rate} 0 {t0+3/rate+0.1n} {vddl} {t0+4/rate} {vddl} {t0+4/rate+0.1n} 0
+Vchip cchip 0 PWL(0 0 {t0+3/rate} 0 {t0+3/rate+0.1n} {vddl} {t0+4/rate} {vddl} {t0+4/rate+0.1n} 0
 + {t0+6/rate} 0 {t0+6/rate+0.1n} {vddl} {t0+8/rate} {vddl} {t0+8/rate+0.1n} 0 {t0+9/rate} 0
 + {t0+9/rate+0.1n} {vddl} {t0+10/rate} {vddl} {t0+10/rate+0.1n} 0 {t0+11/rate} 0
 + {t0+11/rate+0.1n} {vddl} {t0+15/rate} {vddl} {t0+15/rate+0.1n} 0)
-Rona chip ON_A 50
-Ronb chip ON_B 50
-Rhiz HIZ 0 50
-Rtpa TAP_A 0 50
-Rtpb TAP_B 0 50
+Rchip cchip CHIP 50
+Vrst crst 0 {vddl}
+Rrst crst RST_N 50
+Rtest TEST 0 50
+Rstep STEP 0 50
 Rfo FORCE 0 10meg
 Rsp SENSEP 0 10meg
 Rsn SENSEN 0 10meg
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
-Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
-.save v(RFOUT) v(BA) v(BB) v(VSS) v(VDDH) v(VDDL) v(VDDH_S) v(VDDL_S) i(Vdh) i(Vdl) v(xc.xdra.t1) v(xc.xdra.t2)
+Xl RFA RFB LA LB BA BB CHIP TEST STEP RST_N FORCE SENSEP SENSEN VDDH VDDL VSS lira
+.save v(RFOUT) v(BA) v(BB) v(VSS) v(VDDH) v(VDDL) v(VDDH_S) v(VDDL_S) i(Vdh) i(Vdl) v(xl.xc.xdra.t1) v(xl.xc.xdra.t2)
++ v(CHIP) v(xl.on_a) v(xl.on_b)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -94,8 +100,8 @@ echo "b_rise_ns = $&br"
 echo "vddh_min_v = $&vddh_lo"
 let droop = vddv - vddh_lo
 echo "vddh_droop_v = $&droop"
-let t1 = v(xc.xdra.t1) - v(VSS)
-let t2 = v(xc.xdra.t2) - v(VSS)
+let t1 = v(xl.xc.xdra.t1) - v(VSS)
+let t2 = v(xl.xc.xdra.t2) - v(VSS)
 meas tran t1_pre avg t1 from=5n to=$&ta
 meas tran t1_run avg t1 from=$&ta to=$&tb
 meas tran t2_pre avg t2 from=5n to=$&ta
@@ -104,6 +110,22 @@ let d1 = t1_run - t1_pre
 let d2 = t2_run - t2_pre
 echo "tap1_shift_v = $&d1"
 echo "tap2_shift_v = $&d2"
+* the logic's delay: each of the code's four rising and four falling edges, CHIP to ON_A and to ON_B
+* (each measure has its own name: a failed one stops the run, never a stale value)
+let chv = v(CHIP) - v(VSS)
+let ona = v(xl.on_a) - v(VSS)
+let onb = v(xl.on_b) - v(VSS)
+let hl = vddlv/2
+let sqd = 0
+foreach k 1 2 3 4
+  meas tran dar$k TRIG chv VAL=$&hl RISE=$k TARG ona VAL=$&hl RISE=$k
+  meas tran daf$k TRIG chv VAL=$&hl FALL=$k TARG ona VAL=$&hl FALL=$k
+  meas tran dbr$k TRIG chv VAL=$&hl RISE=$k TARG onb VAL=$&hl RISE=$k
+  meas tran dbf$k TRIG chv VAL=$&hl FALL=$k TARG onb VAL=$&hl FALL=$k
+  let sqd = max(sqd, max(max(dar$k, daf$k), max(dbr$k, dbf$k)))
+end
+let sqn = sqd*1e9
+echo "seq_delay_ns = $&sqn"
 * ---- run 2: carrier inverted
 alterparam cph=-1
 reset
