@@ -1,90 +1,127 @@
-LIRA ron: four-wire DC on-resistance in test mode against the real part of each stack's 1 GHz on-state reflection
-* Test mode as the sequencer will set it (until it exists the bench drives lira_core's control
-* ports through 50 ohm with 0.1 ns edges): the stack under test on, its tap on, the bias of that
-* stack open (HIZ and its TAP), raised 60 ns after ON changed; the other stack off and biased.
-* The tester forces 10 mA into FORCE from 100 ns (a current source with 1 Mohm compliance) and reads
-* SENSEP - SENSEN with 10 Mohm; R_4wire = the mean over 300 to 400 ns divided by 10 mA. Run 1 tests
-* stack A, run 2 stack B; each prints the other stack's X, which must stay at VDDH (second review,
-* case 5). Then, in normal mode with both stacks on, a 1 A AC current into X of each stack in turn,
-* returned at the stack's bottom source (VSS, the four-wire reading's other Kelvin point), gives
-* Z = V(X) - V(VSS) and Gamma = (Z - 50)/(Z + 50) (tools/ron.py: Re Z and ron_err_a_pct,
-* ron_err_b_pct). Probed against the board's ground, Z took the 0.1 nH ground bond in series, which
-* near 1 GHz resonates with the chip's capacitance from VSS (ss_cold: 1.32 + j0.75 ohm at 1 GHz
-* against 0.99 - j0.03 ohm between X and VSS; docs/design-notes.md).
+LIRA ron: test mode through the sequencer; four-wire DC on-resistance against each stack's 1 GHz on-state real part
+* The top cell lira (ip/lira.spice: the sequencer's gate netlist drives lira_core), every input from
+* the tester through 50 ohm with 0.5 ns edges: CHIP a 20 MHz clock (rising at 25 ns + k*50 ns), RST_N
+* high (normal mode after reset at t = 0, benches/opstate_lira.spice), TEST raised at 13.7 ns and STEP
+* pulsed high for 100 ns at 313.3 and 633.3 ns (odd phases of CHIP, asynchronous to it). The
+* sequencer enters test mode (HIZ falls: already low; both stacks off at 125 ns, A on with its tap at
+* 175 ns, HIZ high at 225 ns) and each STEP moves the ring a period after its second synchronising
+* edge: A off (HIZ low at 425, ON_A low at 475, HIZ high at 525 ns), then B on (775, 825, 875 ns).
+* B off, the ring's fourth state, would take a third STEP and about 400 ns more of a run already over
+* its time budget, so B's leakage is not read here.
+* The tester (an SMU on FORCE, a behavioural source: the bench's, outside the IP) forces 10 mA with
+* stack A on (230 to 320 ns) and B on (880 to 975 ns); R_4wire = the mean of SENSEP - SENSEN over
+* 280 to 320 ns (r4_a) and 935 to 975 ns (r4_b) divided by 10 mA. In A off (tap on; the bias drives
+* X to VDDH from 475 ns and opens at 525 ns) it forces VDDH through 100 ohm from 480 to 770 ns;
+* leak_a_ua: its mean current over 690 to 770 ns, less what SENSEP's and FORCE's 10 Mohm meters take.
+* Expected beside it (leak_a_expected_ua): a second lira_stack (the same netlist, Xref) alone, its X
+* following stack A's X (a source of the bench), its bottom source and substrate at ground and its
+* gates at 0 V (firmly off, where the product's are about 0.5 V below each source): the current of
+* the R_ds string and the junctions at that X. Both read 215 to 295 ns after stack A turned off, as
+* its inner nodes recharge through the R_ds string; the reference recharges alike.
+* Each stack not under test must keep X at VDDH (second review, case 5): other_x_min_a_v (XB while
+* A is tested, 230 to 770 ns), other_x_min_b_v (XA while B is on, 830 to 975 ns).
+* The run's control pins (CHIP, TEST, STEP, lira_core's ON_A, ON_B, HIZ, TAP_A, TAP_B, the chip's
+* VSS) and pads BA, BB go to ron_tm.txt: tools/ron.py prints hiz_lead_ns (HIZ's fall ahead of each
+* ON change after TEST rose, the least) and hiz_after_on_ns (each ON change to HIZ's next rise, the
+* least); b_excursion_v is pad B beyond the chip's own rails over the run (benches/bexcursion.ctl).
+* Then, in normal mode with both stacks on (CHIP high from t = 0, TEST low), a 1 A AC current into X
+* of each stack in turn, returned at the stack's bottom source (VSS, the four-wire reading's other
+* Kelvin point), gives Z = V(X) - V(VSS) and Gamma = (Z - 50)/(Z + 50) (tools/ron.py: Re Z and
+* ron_err_a_pct, ron_err_b_pct). Probed against the board's ground, Z took the 0.1 nH ground bond in
+* series, which near 1 GHz resonates with the chip's capacitance from VSS (ss_cold: 1.32 + j0.75 ohm
+* at 1 GHz against 0.99 - j0.03 ohm between X and VSS; docs/design-notes.md).
 .include benches/board.spice
-.include ip/lira_core.spice
-.include benches/opstate.spice
-.param side=1 ac_mode=0 op_on=0
+.include ip/lira.spice
+.include benches/opstate_lira.spice
+.param ac_mode=0 op_on=0
+* method=gear: with the trapezoidal rule the test-mode run at tt stopped on a time step ('trouble with
+* node rfin') at 1.327 us, 2 ns after a HIZ fall, in the bench's first cut (three STEPs, 1.6 us)
+.options method=gear
 .csparam vddv={vdd}
+.csparam vddlv={vddl}
+.param tm={1 - ac_mode}
 Vrf src 0 dc 0
 Rs src RFIN 50
 RL RFOUT 0 50
 Vdh VDDH_S 0 {vdd}
 Vdl VDDL_S 0 {vddl}
-* side 1: A under test; side 2: B under test; ac_mode 1: normal mode, both on (held from t = 0,
-* so that the operating point for the .ac has them)
-.param ona={(side == 1 || ac_mode == 1) ? vddl : 0} onb={(side == 2 || ac_mode == 1) ? vddl : 0}
-.param hizv={ac_mode == 1 ? 0 : vddl}
-.param tpav={(side == 1 && ac_mode == 0) ? vddl : 0} tpbv={(side == 2 && ac_mode == 0) ? vddl : 0}
-.param st={ac_mode}
-Vona cona 0 PWL(0 {st*ona} 10n {st*ona} 10.1n {ona})
-Vonb conb 0 PWL(0 {st*onb} 10n {st*onb} 10.1n {onb})
-Vhiz chiz 0 PWL(0 {st*hizv} 70n {st*hizv} 70.1n {hizv})
-Vtpa ctpa 0 PWL(0 {st*tpav} 10n {st*tpav} 10.1n {tpav})
-Vtpb ctpb 0 PWL(0 {st*tpbv} 10n {st*tpbv} 10.1n {tpbv})
-Rona cona ON_A 50
-Ronb conb ON_B 50
-Rhiz chiz HIZ 50
-Rtpa ctpa TAP_A 50
-Rtpb ctpb TAP_B 50
-Ifo 0 FORCE PWL(0 0 100n 0 110n {ac_mode == 1 ? 0 : 10m})
-Rfo FORCE 0 1meg
+* the tester's logic drive: in ac_mode CHIP is held high, TEST and STEP low
+Vch cchip 0 PULSE({ac_mode*vddl} {vddl} 25n 0.5n 0.5n 24.5n 50n)
+Vte ctest 0 PWL(0 0 13.7n 0 14.2n {tm*vddl})
+Vst cstep 0 PWL(0 0 313.3n 0 313.8n {tm*vddl} 413.3n {tm*vddl} 413.8n 0 633.3n 0 633.8n {tm*vddl}
++ 733.3n {tm*vddl} 733.8n 0)
+Vrs crst 0 {vddl}
+Rch cchip CHIP 50
+Rte ctest TEST 50
+Rst cstep STEP 50
+Rrs crst RST_N 50
+* the SMU: force current (ifc = 1: 10 mA) or force VDDH through 100 ohm (gfv = 10 mS); off, open
+Vifc ifc 0 PWL(0 0 230n 0 231n {tm} 320n {tm} 321n 0 880n 0 881n {tm})
+Vgfv gfv 0 PWL(0 0 480n 0 481n {tm*10m} 770n {tm*10m} 771n 0)
+Bfo 0 FORCE I = v(ifc)*10m + v(gfv)*({vdd} - v(FORCE))
+Rfo FORCE 0 10meg
 Rsp SENSEP 0 10meg
 Rsn SENSEN 0 10meg
 Iaa VSS LA dc 0 ac 0
 Iab VSS LB dc 0 ac 0
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
-Xc RFA RFB LA LB BA BB ON_A ON_B HIZ TAP_A TAP_B FORCE SENSEP SENSEN VDDH VDDL VSS lira_core
-.save v(SENSEP) v(SENSEN) v(LA) v(LB) v(VSS) v(VDDH) v(BA) v(BB) v(FORCE) v(xc.gga1) v(xc.ggb1) v(xc.xtpa.a1f)
-+ v(xc.xtpa.gn1f) v(xc.xtpb.a1f) v(xc.xtpb.gn1f) i(Vdh)
+Xl RFA RFB LA LB BA BB CHIP TEST STEP RST_N FORCE SENSEP SENSEN VDDH VDDL VSS lira
+* the expected leakage's reference: the stack alone, X following stack A's X
+Bref xref 0 V = v(LA) - v(VSS)
+Vref xref xr 0
+Xref xr 0 0 0 0 0 0 0 0 lira_stack
+.save v(SENSEP) v(SENSEN) v(LA) v(LB) v(VSS) v(VDDH) v(BA) v(BB) v(FORCE) v(CHIP) v(TEST) v(STEP)
++ v(xl.on_a) v(xl.on_b) v(xl.hiz) v(xl.tap_a) v(xl.tap_b) v(gfv) i(Vref) i(Vdh) v(xl.xc.gga1) v(xl.xc.ggb1)
 .control
 set wr_singlescale
 set wr_vecnames
-* ---- run 1: stack A under test
-alterparam side=1
+* the op check reads the core's gates under xl.xc (saved above: .save limits the operating point's vectors too)
+set opcore = xl.xc
+set bex = -1e9
+set vdhx = -1e9
+* ---- test mode: entry, A on, A off, B on
 alterparam ac_mode=0
+alterparam op_on=0
 reset
-tran 0.1n 400n 0 1n
+tran 0.1n 975n 0 1n
+let tran_end = 975n
+source benches/tranend.ctl
+if tran_short
+  quit 1
+end
 let vs = v(SENSEP) - v(SENSEN)
-meas tran vsa avg vs from=300n to=400n
+meas tran vsa avg vs from=280n to=320n
 let r4a = vsa/10m
 echo "r4_a = $&r4a"
-* the force path's levels while the current flows (a force pin above VDDH forward-biases the taps'
-* junctions and steals current from the stack)
-let vfo = v(FORCE) - v(VSS)
-meas tran force_a_v avg vfo from=300n to=400n
-let va1 = v(xc.xtpa.a1f) - v(VSS)
-meas tran a1f_a_v avg va1 from=300n to=400n
-let vgn = v(xc.xtpa.gn1f) - v(VSS)
-meas tran gn1f_a_v avg vgn from=300n to=400n
-let xbo = v(LB) - v(VSS)
-meas tran xb_min min xbo from=100n to=400n
-echo "other_x_min_a_v = $&xb_min"
-* ---- run 2: stack B under test
-alterparam side=2
-reset
-tran 0.1n 400n 0 1n
-let vs = v(SENSEP) - v(SENSEN)
-meas tran vsb avg vs from=300n to=400n
+meas tran vsb avg vs from=935n to=975n
 let r4b = vsb/10m
 echo "r4_b = $&r4b"
 let vfo = v(FORCE) - v(VSS)
-meas tran force_b_v avg vfo from=300n to=400n
+meas tran force_a_v avg vfo from=280n to=320n
+meas tran force_b_v avg vfo from=935n to=975n
+* the SMU's current into FORCE, less the two meters' (FORCE's and SENSEP's 10 Mohm, SENSEP sitting at X)
+let ilk = v(gfv)*(vddv - v(FORCE)) - v(FORCE)/10meg - v(SENSEP)/10meg
+meas tran lka avg ilk from=690n to=770n
+let iref = i(Vref)
+meas tran lra avg iref from=690n to=770n
+let xlk = v(LA) - v(VSS)
+meas tran xlk_a avg xlk from=690n to=770n
+let la_ua = lka*1e6
+let ra_ua = lra*1e6
+echo "leak_a_ua = $&la_ua"
+echo "leak_a_expected_ua = $&ra_ua"
+echo "leak_x_a_v = $&xlk_a"
+let xbo = v(LB) - v(VSS)
+meas tran xb_min min xbo from=230n to=770n
+echo "other_x_min_a_v = $&xb_min"
 let xao = v(LA) - v(VSS)
-meas tran xa_min min xao from=100n to=400n
+meas tran xa_min min xao from=830n to=975n
 echo "other_x_min_b_v = $&xa_min"
+source benches/bexcursion.ctl
+echo "b_excursion_v = $bex"
+wrdata ron_tm.txt v(CHIP) v(TEST) v(STEP) v(xl.hiz) v(xl.on_a) v(xl.on_b) v(xl.tap_a) v(xl.tap_b) v(VSS) v(BA) v(BB)
 * ---- normal mode, both on: Z at X of each stack from a 1 A AC probe. The operating point starts
-* from the commanded state (both on, benches/opstate.ctl); each ac solves it again from there.
+* from the commanded state (CHIP high, both on, benches/opstate.ctl); each ac solves it again from there.
 alterparam ac_mode=1
 alterparam op_on=1
 set want = 1

@@ -103,3 +103,107 @@ def test_failures(tmp_path, tool):
                                                                "gamma_b": good["gamma_b"]})
     code, figures, err = tool("ron", path, "--r4a", 1, "--r4b", 1)
     assert code == 2 and figures == {} and "not positive" in err
+
+
+# ---- the sequencer's HIZ order in test mode (--test-mode)
+
+VDDL = 1.2
+T = np.arange(0.0, 800e-9, 0.05e-9)
+
+
+def logic(edges, start=0.0, ramp=0.2e-9):
+    """A VDDL-level pin with 0.2 ns ramps: edges are the times of its 50 % crossings, alternating."""
+    v = np.full_like(T, start * VDDL)
+    level = start
+    for te in edges:
+        level = 1 - level
+        ramp_v = np.clip((T - te) / ramp + 0.5, 0, 1)
+        v = np.where(T >= te - ramp / 2, (1 - level) * VDDL + (2 * level - 1) * VDDL * ramp_v, v)
+    return v
+
+
+def record(tmp_path, hiz, on_a, on_b, test=(10e-9,), vss=0.0, drop=None):
+    columns = {"v(chip)": logic([]), "v(test)": logic(test), "v(step)": logic([]),
+               "v(xl.hiz)": logic(hiz), "v(xl.on_a)": logic(on_a), "v(xl.on_b)": logic(on_b),
+               "v(vss)": np.full_like(T, vss)}
+    columns = {k: (v + vss if k != "v(vss)" else v) for k, v in columns.items()}
+    if drop:
+        del columns[drop]
+    return write_wrdata(tmp_path / "ron_tm.txt", "time", T, columns)
+
+
+def ac_file(tmp_path):
+    return write_wrdata(tmp_path / "ron.txt", "frequency", FREQ,
+                        {"gamma_a": gamma(stack_z(1.5)), "gamma_b": gamma(stack_z(1.0))})
+
+
+def test_crossings_are_interpolated_with_their_direction():
+    got = ron.crossings(T, logic([100e-9, 250.02e-9]), VDDL / 2)
+    assert [d for _, d in got] == [1, -1]
+    assert [tc for tc, _ in got] == pytest.approx([100e-9, 250.02e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ["short_first", "short_last"])
+def test_known_edges_give_known_lead_and_after(tmp_path, tool, order):
+    # normal-mode chips at 30 and 60 ns and the entry's ON_A rise at 150 ns with HIZ low from the
+    # start (no lead judged); HIZ rises at 200. Then two changes: one led by 53 ns and followed by
+    # HIZ's rise 48 ns later, the other 55 and 55 (A off, then B on), in either order.
+    short, long_ = (53e-9, 48e-9), (55e-9, 55e-9)
+    first, second = (short, long_) if order == "short_first" else (long_, short)
+    hiz = [200e-9, 300e-9, 300e-9 + first[0] + first[1], 500e-9, 500e-9 + second[0] + second[1]]
+    on_a = [30e-9, 60e-9, 150e-9, 300e-9 + first[0]]
+    on_b = [500e-9 + second[0]]
+    path = record(tmp_path, hiz, on_a, on_b, vss=0.05)
+    code, figures, err = tool("ron", ac_file(tmp_path), "--r4a", 1.2, "--r4b", 1.05,
+                              "--test-mode", path, "--vddl", VDDL)
+    assert code == 0, err
+    assert figures["hiz_lead_ns"] == pytest.approx(53.0, abs=0.01)
+    assert figures["hiz_after_on_ns"] == pytest.approx(48.0, abs=0.01)
+    assert figures["hiz_changes"] == 5
+    assert figures["ron_err_a_pct"] == pytest.approx(20.0, abs=1e-4)
+
+
+def test_hiz_high_at_a_change_gives_a_negative_lead():
+    # HIZ rises at 200 ns and ON_A changes at 230 ns with it still high: lead -30 ns
+    lead, after, n = ron.hiz_order(T, logic([10e-9]), logic([200e-9, 400e-9, 500e-9]),
+                                   logic([150e-9, 230e-9]), logic([]), VDDL / 2)
+    assert lead == pytest.approx(-30e-9, abs=1e-11)
+    assert after == pytest.approx(50e-9, abs=1e-11)  # 150 ns to the rise at 200
+    assert n == 2
+
+
+def test_changes_before_test_rises_are_not_judged():
+    # a change at 30 ns led by HIZ's fall 5 ns before, but TEST rises only at 40 ns; the one judged
+    # comes 50 ns after HIZ's fall at 300 ns and 60 ns before its rise at 410 ns
+    lead, after, n = ron.hiz_order(T, logic([40e-9]), logic([20e-9, 25e-9, 200e-9, 300e-9, 410e-9]),
+                                   logic([30e-9, 350e-9]), logic([]), VDDL / 2)
+    assert (lead, n) == (pytest.approx(50e-9, abs=1e-11), 1)
+    assert after == pytest.approx(60e-9, abs=1e-11)
+
+
+@pytest.mark.parametrize("case, says", [
+    ({"test": ()}, "TEST never rises"),
+    ({"on_a": [], "on_b": []}, "no change of ON"),
+    ({"hiz": []}, "led by a fall"),
+    ({"hiz": [200e-9, 300e-9], "on_a": [350e-9]}, "never rises after"),
+    ({"drop": "v(xl.hiz)"}, "v(xl.hiz)"),
+])
+def test_a_record_that_cannot_be_judged_fails(tmp_path, tool, case, says):
+    args = {"hiz": [200e-9, 300e-9, 400e-9], "on_a": [150e-9, 350e-9], "on_b": [], **case}
+    path = record(tmp_path, **args)
+    code, _, err = tool("ron", ac_file(tmp_path), "--r4a", 1.2, "--r4b", 1.05, "--test-mode", path,
+                        "--vddl", VDDL)
+    assert code == 2 and says in err, err
+
+
+def test_test_mode_needs_vddl_and_a_file(tmp_path, tool):
+    code, _, err = tool("ron", ac_file(tmp_path), "--r4a", 1.2, "--r4b", 1.05, "--test-mode",
+                        tmp_path / "ron_tm.txt", "--vddl", VDDL)
+    assert code == 2 and "ron_tm.txt" in err
+    path = record(tmp_path, [200e-9, 300e-9, 400e-9], [150e-9, 350e-9], [])
+    code, _, err = tool("ron", ac_file(tmp_path), "--r4a", 1.2, "--r4b", 1.05, "--test-mode", path)
+    assert code == 2 and "--vddl" in err
+    (tmp_path / "bad.txt").write_text(" time v(test)\n 0.0 nan\n")
+    code, _, err = tool("ron", ac_file(tmp_path), "--r4a", 1.2, "--r4b", 1.05, "--test-mode",
+                        tmp_path / "bad.txt", "--vddl", VDDL)
+    assert code == 2

@@ -8,9 +8,23 @@ FILE:NAME, the last 'NAME = number' line of FILE (for instance the deck's own ru
 Z = Z0 (1 + Gamma) / (1 - Gamma), or Z = v / i; ron_err_pct = 100 |R_4wire / Re Z - 1|.
 Figures: rez_a_ohm, rez_b_ohm, ron_err_a_pct, ron_err_b_pct.
 
+With --test-mode FILE (the transient's control pins: v(test), v(xl.hiz), v(xl.on_a), v(xl.on_b) and
+v(vss), the chip's ground, each pin read against it at --vddl / 2) it also prints the sequencer's HIZ
+order (the architecture's Modes; second review of the plan, case 4), over every change of ON_A or
+ON_B (a 50 % crossing) from TEST's rise on:
+    hiz_lead_ns      the least time from HIZ's last fall to a change; negative if HIZ was high at a
+                     change (then minus the time since it rose). A change before HIZ has ever been high
+                     (the normal-mode chips and the entry, with the biases driving since before test
+                     mode) has no fall to lead it and is not judged here
+    hiz_after_on_ns  the least time from a change to HIZ's next rise (a change after which HIZ never
+                     rises in the record is not judged: the bias keeps driving)
+    hiz_changes      the number of ON changes judged
+A record with no TEST rise, no ON change after it, no change led by a HIZ fall or none followed by
+a HIZ rise fails.
+
     python3 tools/ron.py FILE --r4a R|FILE:NAME --r4b R|FILE:NAME
                          [--gamma-a gamma_a --gamma-b gamma_b | --va C --ia C --vb C --ib C]
-                         [--z0 50] [--f0 1e9]
+                         [--z0 50] [--f0 1e9] [--test-mode FILE --vddl V]
 """
 
 import argparse
@@ -49,6 +63,58 @@ def ron_err_pct(r_4wire, rez):
     return 100.0 * abs(r_4wire / rez - 1.0)
 
 
+def crossings(t, v, level):
+    """[(time, +1 rising or -1 falling)] of v through level, linearly interpolated, in time order."""
+    t, v = np.asarray(t, float), np.asarray(v, float) - level
+    out = []
+    for k in np.nonzero((v[:-1] < 0) != (v[1:] < 0))[0]:
+        tc = t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k])
+        out.append((float(tc), 1 if v[k + 1] > v[k] else -1))
+    return out
+
+
+def hiz_order(t, test, hiz, on_a, on_b, half):
+    """(hiz_lead, hiz_after_on, changes judged) in the units of t, as the module's docstring defines."""
+    t = np.asarray(t, float)
+    rises = [tc for tc, d in crossings(t, test, half) if d > 0]
+    if not rises:
+        raise MeasureError("TEST never rises: no test mode in the record")
+    t_test = rises[0]
+    changes = sorted(tc for v in (on_a, on_b) for tc, _ in crossings(t, v, half) if tc >= t_test)
+    if not changes:
+        raise MeasureError("no change of ON_A or ON_B after TEST rose")
+    edges = crossings(t, hiz, half)
+    high_at_start = float(np.asarray(hiz, float)[0]) > half
+    leads, afters = [], []
+    for tc in changes:
+        before = [(te, d) for te, d in edges if te <= tc]
+        if before:
+            te, d = before[-1]
+            leads.append(tc - te if d < 0 else -(tc - te))
+        elif high_at_start:
+            leads.append(-(tc - t[0]))
+        later = [te for te, d in edges if te > tc and d > 0]
+        if later:
+            afters.append(later[0] - tc)
+    if not leads:
+        raise MeasureError("no ON change is led by a fall of HIZ: its lead cannot be judged")
+    if not afters:
+        raise MeasureError("HIZ never rises after an ON change: its order after ON cannot be judged")
+    return min(leads), min(afters), len(changes)
+
+
+def test_mode(path, vddl):
+    """The HIZ order figures from the test-mode transient's file (ns)."""
+    if not vddl > 0:
+        raise MeasureError(f"VDDL {vddl} must be positive")
+    data = wrdata.read(path)
+    data.expect_scale("time")
+    vss = data.real("v(vss)")
+    pins = [data.real(name) - vss for name in ("v(test)", "v(xl.hiz)", "v(xl.on_a)", "v(xl.on_b)")]
+    lead, after, n = hiz_order(data.scale, *pins, vddl / 2)
+    return {"hiz_lead_ns": lead * 1e9, "hiz_after_on_ns": after * 1e9, "hiz_changes": n}
+
+
 def measure(path, r4_a, r4_b, gamma=("gamma_a", "gamma_b"), vi=None, z0=50.0, f0=1e9):
     data = wrdata.read(path)
     data.expect_scale("frequency")
@@ -81,13 +147,20 @@ def main(argv=None):
     parser.add_argument("--z0", type=float, default=50.0, help="Gamma's reference impedance, ohm (50)")
     parser.add_argument("--f0", type=float, default=1e9, help="frequency, Hz (1e9), within 1 MHz")
     parser.add_argument("--dir", default=None, help="folder of relative file names (default $SIGNOFF_DIR, else .)")
+    parser.add_argument("--test-mode", help="the test-mode transient's control pins (wrdata file)")
+    parser.add_argument("--vddl", type=float, help="the logic supply, V (with --test-mode)")
     args = parser.parse_args(argv)
+    if args.test_mode and args.vddl is None:
+        raise MeasureError("--test-mode needs --vddl")
     vi = (args.va, args.ia, args.vb, args.ib)
     if any(vi) and not all(vi):
         raise MeasureError("give all four of --va --ia --vb --ib, or none")
     r4_a, r4_b = wrdata.value_arg(args.r4a, args.dir), wrdata.value_arg(args.r4b, args.dir)
-    return measure(wrdata.resolve(args.file, args.dir), r4_a, r4_b, (args.gamma_a, args.gamma_b),
-                   vi if all(vi) else None, args.z0, args.f0)
+    figures = measure(wrdata.resolve(args.file, args.dir), r4_a, r4_b, (args.gamma_a, args.gamma_b),
+                      vi if all(vi) else None, args.z0, args.f0)
+    if args.test_mode:
+        figures.update(test_mode(wrdata.resolve(args.test_mode, args.dir), args.vddl))
+    return figures
 
 
 if __name__ == "__main__":
