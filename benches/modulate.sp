@@ -16,7 +16,8 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * (VSS and VDDH at lira_core's pins), instant by instant, over both runs (benches/bexcursion.ctl),
 * with the on-chip VDDH's highest beside it (vddh_max_v). seq_delay_ns: the logic's delay, CHIP's 50 %
 * at lira's pin to ON_A's and ON_B's 50 % at lira_core's pins (both against the chip's VSS), the worst
-* over every rising and falling edge of run 1 (the architecture's budget for lira_seq: 2 ns).
+* over every rising and falling edge of run 1 (the architecture's budget for lira_seq: 2 ns); on_rise_ns,
+* on_fall_ns: ON_A's first rise and fall at that pin, 10-90 % (lira_ls's IN as the sequencer's load).
 .include benches/board.spice
 .include ip/lira.spice
 * the operating point starts from the commanded state: normal mode after reset, CHIP low, stacks off
@@ -27,6 +28,12 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * designs (timestep too small at 1e-20 to 1e-14 s, "trouble with node rfin": the taper sweep's
 * xds = 0 at tt and xds = -1 at ss_hot); the bench's currents are milliamperes
 .options abstol=1e-10
+* The step is capped at 20 ps (50 points a carrier period). With the sequencer's 904 lv MOS beside the
+* core's devices each step costs about 3.4 times what the core's did, and the cap sets the step count:
+* at ss_hot and 200 Mchip/s the run took 537 s at 10 ps and 326 s at 20 ps, with every figure within
+* 0.7 % (settled amplitude 0.3031 against 0.3010 V, edge_rise_ns 0.3944 against 0.3921, power_mw
+* 121.18 against 121.22, b_excursion_v 0.6289 against 0.6293, seq_delay_ns 0.7885 against 0.7885,
+* chip_errors 8 in both).
 .param rate=100e6 t0=20n cph=1
 .csparam tstop={t0+16/rate+5n}
 .csparam tb={t0+16/rate}
@@ -64,7 +71,7 @@ set vdhx = -1e9
 * ---- run 1: carrier cos
 alterparam cph=1
 reset
-tran 5p $&tstop 0 10p
+tran 5p $&tstop 0 20p
 * a run that stopped short gives no figure (never a partial one): the post step then finds no file
 let tran_end = tstop
 source benches/tranend.ctl
@@ -126,10 +133,22 @@ foreach k 1 2 3 4
 end
 let sqn = sqd*1e9
 echo "seq_delay_ns = $&sqn"
+* the sequencer's output edge at lira_core's pin, loaded by lira_ls's IN and the line's wire (signoff/pending,
+* ls_in_load): ON_A's first rise and fall, 10-90 %, each timed from CHIP's own edge on
+let l10 = 0.1*vddlv
+let l90 = 0.9*vddlv
+meas tran tc_r WHEN chv=$&hl RISE=1
+meas tran tc_f WHEN chv=$&hl FALL=1
+meas tran on_rise TRIG ona VAL=$&l10 TD=$&tc_r RISE=1 TARG ona VAL=$&l90 TD=$&tc_r RISE=1
+meas tran on_fall TRIG ona VAL=$&l90 TD=$&tc_f FALL=1 TARG ona VAL=$&l10 TD=$&tc_f FALL=1
+let onr = on_rise*1e9
+let onf = on_fall*1e9
+echo "on_rise_ns = $&onr"
+echo "on_fall_ns = $&onf"
 * ---- run 2: carrier inverted
 alterparam cph=-1
 reset
-tran 5p $&tstop 0 10p
+tran 5p $&tstop 0 20p
 let tran_end = tstop
 source benches/tranend.ctl
 if tran_short
