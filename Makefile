@@ -70,7 +70,7 @@ MVC_RUNS = signoff sim -j 2 signoff/lira.toml model_cmp --corner tt,ss_hot --out
 	signoff sim -j 1 signoff/lira.toml p1db --corner tt --at vdd=3.3 --out $(MVC)/p1db_tt; \
 	signoff sim -j 1 signoff/lira.toml p1db --corner ss_hot --at vdd=3.0 --out $(MVC)/p1db_ss_hot; \
 	signoff sim -j 2 signoff/lira.toml modulate --corner tt,ss_hot --out $(MVC)/modulate
-model-vs-circuit: layout
+model-vs-circuit: layout seq
 	-$(MVC_RUNS)
 	$(PY) tools/model_vs_circuit.py \
 	  --corner tt $(MVC)/model/spec/model_cmp/tt $(MVC)/p1db_tt/spec/p1db/tt_vdd_3.3 $(MVC)/modulate/spec/modulate/tt \
@@ -169,10 +169,10 @@ signoff:
 
 test: unit layout seq opstate signoff
 
-sweep-taper:
+sweep-taper: seq
 	$(PY) tools/sweep_taper.py --jobs 3 --out docs/taper.md
 
-sweep-bias: layout
+sweep-bias: layout seq
 	$(PY) tools/sweep_bias.py --corner tt,sf_cold,ss_hot --jobs 3 --out docs/bias-edge.md
 
 crossings:

@@ -99,15 +99,17 @@ def set_stack_sizes(stack_text, xds, xg):
 
 
 def copy_project(root, work, reuse=False, layout=False):
-    """A copy of the project's ip/, benches/, tools/ and signoff/ in work (build/sweep/<point>/), and
-    with layout the drawn stack that `make layout` built (build/layout/), which must be there."""
+    """A copy of the project's ip/, benches/, tools/ and signoff/ in work (build/sweep/<point>/), the
+    sequencer's gate netlist that `make seq` built (build/seq/, which the top cell lira includes in
+    modulate, startup and ron), and with layout the drawn stack that `make layout` built
+    (build/layout/); each must be there."""
     if not reuse:
         shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work, exist_ok=True)
-    dirs = ["ip", "benches", "tools", "signoff"] + (["build/layout"] if layout else [])
+    dirs = ["ip", "benches", "tools", "signoff", "build/seq"] + (["build/layout"] if layout else [])
     for d in dirs:
         if not os.path.isdir(os.path.join(root, d)):
-            raise SweepError("no %s/ to copy (make layout builds build/layout/)" % d)
+            raise SweepError("no %s/ to copy (make seq builds build/seq/, make layout build/layout/)" % d)
         shutil.rmtree(os.path.join(work, d), ignore_errors=True)
         shutil.copytree(os.path.join(root, d), os.path.join(work, d))
 
