@@ -1,19 +1,23 @@
 LIRA startup: the logic and the level shifters settle to the safe state, then to their inputs, after power-up in either supply order
 * The top cell lira (the sequencer's gate netlist drives lira_core) with the board, 15 dBm available
-* at RFIN throughout, normal mode (TEST = STEP = 0), so the commanded state is ON_A = ON_B = CHIP once
-* RST_N is released, every output low before. Two runs:
+* at RFIN throughout, normal mode (TEST = STEP = 0). The sequencer's contract (rtl/lira_seq.sv): every
+* output low while RST_N is low, and ON = CHIP only once RST_N's release has passed its two flops, at
+* CHIP's second rising edge after it; HIZ, TAP_A, TAP_B low. Two runs:
 *  1. VDDH first: ramped over 100 ns from t = 0, VDDL held off until 1.1 us, then ramped over
-*     100 ns; RST_N released at 1.22 us; CHIP high, then low from 1.30 us; end at 1.38 us.
-*  2. VDDL first: VDDL from t = 0, VDDH from 100 ns; RST_N released at 0.12 us; CHIP low throughout;
-*     end at 0.35 us. So the runs power up under both CHIP levels.
+*     100 ns; CHIP high from the start; RST_N released at 1.22 us; CHIP low at 1.23 us, then two
+*     10 ns clocks (rising at 1.24 and 1.26 us, so ON follows CHIP from 1.26 us), high until 1.30 us,
+*     then low; end at 1.38 us.
+*  2. VDDL first: VDDL from t = 0, VDDH from 100 ns; RST_N released at 0.12 us; CHIP low throughout
+*     (never clocked, so ON stays low); end at 0.35 us. So the runs power up under both CHIP levels.
 * The inputs come from logic on VDDL: each is its command times VDDL (0 while VDDL is off), through
 * 50 ohm; RST_N's command is a supervisor's, released once VDDL is up.
 * wrong_states: on a 10 ns grid from the board's VDDH passing 2.5 V, the samples where a level
 * shifter's output (ON_A, ON_B, HIZ, TAP_A, TAP_B, read as above or below VDDH/2) or the sequencer's
 * output at lira_core's pin (the same five, above or below VDDL/2) differs from its expected state:
-* 0 (the safe state) while the board's VDDL is below 0.5 V; the commanded state once VDDL has been
-* above 0.9*vddl and the commands (CHIP, RST_N) unchanged for 20 ns. Samples in between (VDDL
-* ramping, or within 20 ns of a command change) are not judged; their count is printed.
+* 0 (the safe state) while the board's VDDL is below 0.5 V; the commanded state (ON: the expected
+* ON above, a PWL of the bench; the others low) once VDDL has been above 0.9*vddl and the commands
+* (CHIP, RST_N, the expected ON) unchanged for 20 ns. Samples in between (VDDL ramping, or within
+* 20 ns of a command change) are not judged; their count is printed.
 * safe_out_max_v: the highest sum of the five level-shifter outputs sampled while VDDL is absent and
 * VDDH above 2.5 V.
 .include benches/board.spice
@@ -34,8 +38,10 @@ LIRA startup: the logic and the level shifters settle to the safe state, then to
 .options method=gear trtol=20 reltol=2e-3 rshunt=1e12 klu
 .param order=1
 .param th_on={order == 1 ? 0 : 100n} tl_on={order == 1 ? 1.1u : 0}
-* commands: CHIP, run 1 high then low, run 2 low throughout; RST_N released once VDDL is up
-.param ca0={order == 1 ? 1 : 0} ca1=0 tr_on={order == 1 ? 1.22u : 0.12u}
+* commands: CHIP (run 1 high, clocked twice after RST_N's release, high, then low; run 2 low
+* throughout); RST_N released once VDDL is up; ON's expected state (run 1 high from CHIP's second
+* rising edge after the release to 1.30 us; run 2 low)
+.param o1={order == 1 ? 1 : 0} tr_on={order == 1 ? 1.22u : 0.12u}
 .csparam tend={order == 1 ? 1.38u : 0.35u}
 .csparam vddv={vdd}
 .csparam vddlv={vddl}
@@ -45,7 +51,9 @@ RL RFOUT 0 50
 Vdh VDDH_S 0 PWL(0 0 {th_on} 0 {th_on+100n} {vdd})
 Vdl VDDL_S 0 PWL(0 0 {tl_on} 0 {tl_on+100n} {vddl})
 * control inputs from VDDL logic: the command times the logic supply
-Vcma cmda 0 PWL(0 {ca0} 1.30u {ca0} 1.3001u {ca1})
+Vcma cmda 0 PWL(0 {o1} 1.23u {o1} 1.2301u 0 1.24u 0 1.2401u {o1} 1.25u {o1} 1.2501u 0 1.26u 0 1.2601u {o1}
++ 1.30u {o1} 1.3001u 0)
+Vcmo cmdo 0 PWL(0 0 1.26u 0 1.2601u {o1} 1.30u {o1} 1.3001u 0)
 Vcmr cmdr 0 PWL(0 0 {tr_on} 0 {tr_on+0.1n} 1)
 Bcta cta 0 V = v(cmda)*v(VDDL)
 Bctr ctr 0 V = v(cmdr)*v(VDDL)
@@ -58,7 +66,7 @@ Rsp SENSEP 0 10meg
 Rsn SENSEN 0 10meg
 Xb RFIN RFOUT RFA RFB LA LB BA BB VDDH_S VDDL_S VDDH VDDL VSS board
 Xl RFA RFB LA LB BA BB CHIP TEST STEP RST_N FORCE SENSEP SENSEN VDDH VDDL VSS lira
-.save v(cmda) v(cmdr) v(VDDH_S) v(VDDL_S) v(VSS) v(xl.xc.ona) v(xl.xc.onb) v(xl.xc.hizh) v(xl.xc.tpa) v(xl.xc.tpb)
+.save v(cmda) v(cmdr) v(cmdo) v(VDDH_S) v(VDDL_S) v(VSS) v(xl.xc.ona) v(xl.xc.onb) v(xl.xc.hizh) v(xl.xc.tpa) v(xl.xc.tpb)
 + v(xl.on_a) v(xl.on_b) v(xl.hiz) v(xl.tap_a) v(xl.tap_b)
 .control
 set tot = 0
@@ -75,12 +83,13 @@ foreach r 1 2
     if tran_short
       set stopped = 1
     end
-    linearize v(cmda) v(cmdr) v(VDDH_S) v(VDDL_S) v(VSS) v(xl.xc.ona) v(xl.xc.onb) v(xl.xc.hizh) v(xl.xc.tpa) v(xl.xc.tpb) v(xl.on_a) v(xl.on_b) v(xl.hiz) v(xl.tap_a) v(xl.tap_b)
+    linearize v(cmda) v(cmdr) v(cmdo) v(VDDH_S) v(VDDL_S) v(VSS) v(xl.xc.ona) v(xl.xc.onb) v(xl.xc.hizh) v(xl.xc.tpa) v(xl.xc.tpb) v(xl.on_a) v(xl.on_b) v(xl.hiz) v(xl.tap_a) v(xl.tap_b)
     * supplies as the board delivers them (the pins bounce with the RF return on the ground bond)
     let vh = v(VDDH_S)
     let vl = v(VDDL_S)
     let ca = v(cmda) gt 0.5
     let cr = v(cmdr) gt 0.5
+    let co = v(cmdo) gt 0.5
     let h = vddv/2
     let hl = vddlv/2
     * judged window: VDDH above 2.5 V
@@ -95,14 +104,14 @@ foreach r 1 2
     let k = 2
     while k lt n
       let up[k] = up0[k] and up0[k-1] and up0[k-2]
-      let st[k] = (ca[k] eq ca[k-1]) and (ca[k] eq ca[k-2]) and (cr[k] eq cr[k-1]) and (cr[k] eq cr[k-2])
+      let st[k] = (ca[k] eq ca[k-1]) and (ca[k] eq ca[k-2]) and (cr[k] eq cr[k-1]) and (cr[k] eq cr[k-2]) and (co[k] eq co[k-1]) and (co[k] eq co[k-2])
       let k = k + 1
     end
     let ok = up and st
     let off = vl lt 0.5
     let judged = live and (off or ok)
-    * ON's commanded state: CHIP once RST_N is released
-    let con = ok*ca*cr
+    * ON's commanded state: the expected ON (CHIP once the release has passed two clocks)
+    let con = ok*co
     let w_ona = judged and ((v(xl.xc.ona) - v(VSS) gt h) ne con)
     let w_onb = judged and ((v(xl.xc.onb) - v(VSS) gt h) ne con)
     let w_hiz = judged and (v(xl.xc.hizh) - v(VSS) gt h)
