@@ -2,24 +2,26 @@ LIRA ron: test mode through the sequencer; four-wire DC on-resistance against ea
 * The top cell lira (ip/lira.spice: the sequencer's gate netlist drives lira_core), every input from
 * the tester through 50 ohm with 0.5 ns edges: CHIP a 20 MHz clock (rising at 25 ns + k*50 ns), RST_N
 * high (normal mode after reset at t = 0, benches/opstate_lira.spice), TEST raised at 13.7 ns and STEP
-* pulsed high for 100 ns at 313.3 and 633.3 ns (odd phases of CHIP, asynchronous to it). The
-* sequencer enters test mode (HIZ falls: already low; both stacks off at 125 ns, A on with its tap at
-* 175 ns, HIZ high at 225 ns) and each STEP moves the ring a period after its second synchronising
-* edge: A off (HIZ low at 425, ON_A low at 475, HIZ high at 525 ns), then B on (775, 825, 875 ns).
+* pulsed high for 100 ns at 363.3 and 683.3 ns (odd phases of CHIP, asynchronous to it). The
+* sequencer enters test mode (HIZ already low; both stacks off from 150 ns, A on with its tap at
+* 175 ns, HIZ high at 275 ns, two periods after ON) and each STEP moves the ring a period after its
+* second synchronising edge: A off (HIZ low at 475, ON_A low at 525, HIZ high at 625 ns), then B on
+* (825, 875, 975 ns).
 * B off, the ring's fourth state, would take a third STEP and about 400 ns more of a run already over
 * its time budget, so B's leakage is not read here.
 * The tester (an SMU on FORCE, a behavioural source: the bench's, outside the IP) forces 10 mA with
-* stack A on (230 to 320 ns) and B on (880 to 975 ns); R_4wire = the mean of SENSEP - SENSEN over
-* 280 to 320 ns (r4_a) and 935 to 975 ns (r4_b) divided by 10 mA. In A off (tap on; the bias drives
-* X to VDDH from 475 ns and opens at 525 ns) it forces VDDH through 100 ohm from 480 to 770 ns;
-* leak_a_ua: its mean current over 690 to 770 ns, less what SENSEP's and FORCE's 10 Mohm meters take.
+* stack A on (280 to 370 ns) and B on (980 to 1075 ns), each once its bias has opened; R_4wire = the
+* mean of SENSEP - SENSEN over 330 to 370 ns (r4_a) and 1035 to 1075 ns (r4_b) divided by 10 mA. In
+* A off (tap on; the bias drives X to VDDH from 525 ns and opens at 625 ns) it forces VDDH through
+* 100 ohm from 530 to 820 ns; leak_a_ua: its mean current over 740 to 820 ns, less what SENSEP's and
+* FORCE's 10 Mohm meters take.
 * Expected beside it (leak_a_expected_ua): a second lira_stack (the same netlist, Xref) alone, its X
 * following stack A's X (a source of the bench), its bottom source and substrate at ground and its
 * gates at 0 V (firmly off, where the product's are about 0.5 V below each source): the current of
 * the R_ds string and the junctions at that X. Both read 215 to 295 ns after stack A turned off, as
 * its inner nodes recharge through the R_ds string; the reference recharges alike.
 * Each stack not under test must keep X at VDDH (second review, case 5): other_x_min_a_v (XB while
-* A is tested, 230 to 770 ns), other_x_min_b_v (XA while B is on, 830 to 975 ns).
+* A is tested, 280 to 820 ns), other_x_min_b_v (XA while B is on, 880 to 1075 ns).
 * The run's control pins (CHIP, TEST, STEP, lira_core's ON_A, ON_B, HIZ, TAP_A, TAP_B, the chip's
 * VSS) and pads BA, BB go to ron_tm.txt: tools/ron.py prints hiz_lead_ns (HIZ's fall ahead of each
 * ON change after TEST rose, the least) and hiz_after_on_ns (each ON change to HIZ's next rise, the
@@ -48,16 +50,16 @@ Vdl VDDL_S 0 {vddl}
 * the tester's logic drive: in ac_mode CHIP is held high, TEST and STEP low
 Vch cchip 0 PULSE({ac_mode*vddl} {vddl} 25n 0.5n 0.5n 24.5n 50n)
 Vte ctest 0 PWL(0 0 13.7n 0 14.2n {tm*vddl})
-Vst cstep 0 PWL(0 0 313.3n 0 313.8n {tm*vddl} 413.3n {tm*vddl} 413.8n 0 633.3n 0 633.8n {tm*vddl}
-+ 733.3n {tm*vddl} 733.8n 0)
+Vst cstep 0 PWL(0 0 363.3n 0 363.8n {tm*vddl} 463.3n {tm*vddl} 463.8n 0 683.3n 0 683.8n {tm*vddl}
++ 783.3n {tm*vddl} 783.8n 0)
 Vrs crst 0 {vddl}
 Rch cchip CHIP 50
 Rte ctest TEST 50
 Rst cstep STEP 50
 Rrs crst RST_N 50
 * the SMU: force current (ifc = 1: 10 mA) or force VDDH through 100 ohm (gfv = 10 mS); off, open
-Vifc ifc 0 PWL(0 0 230n 0 231n {tm} 320n {tm} 321n 0 880n 0 881n {tm})
-Vgfv gfv 0 PWL(0 0 480n 0 481n {tm*10m} 770n {tm*10m} 771n 0)
+Vifc ifc 0 PWL(0 0 280n 0 281n {tm} 370n {tm} 371n 0 980n 0 981n {tm})
+Vgfv gfv 0 PWL(0 0 530n 0 531n {tm*10m} 820n {tm*10m} 821n 0)
 Bfo 0 FORCE I = v(ifc)*10m + v(gfv)*({vdd} - v(FORCE))
 Rfo FORCE 0 10meg
 Rsp SENSEP 0 10meg
@@ -83,39 +85,39 @@ set vdhx = -1e9
 alterparam ac_mode=0
 alterparam op_on=0
 reset
-tran 0.1n 975n 0 1n
-let tran_end = 975n
+tran 0.1n 1075n 0 1n
+let tran_end = 1075n
 source benches/tranend.ctl
 if tran_short
   quit 1
 end
 let vs = v(SENSEP) - v(SENSEN)
-meas tran vsa avg vs from=280n to=320n
+meas tran vsa avg vs from=330n to=370n
 let r4a = vsa/10m
 echo "r4_a = $&r4a"
-meas tran vsb avg vs from=935n to=975n
+meas tran vsb avg vs from=1035n to=1075n
 let r4b = vsb/10m
 echo "r4_b = $&r4b"
 let vfo = v(FORCE) - v(VSS)
-meas tran force_a_v avg vfo from=280n to=320n
-meas tran force_b_v avg vfo from=935n to=975n
+meas tran force_a_v avg vfo from=330n to=370n
+meas tran force_b_v avg vfo from=1035n to=1075n
 * the SMU's current into FORCE, less the two meters' (FORCE's and SENSEP's 10 Mohm, SENSEP sitting at X)
 let ilk = v(gfv)*(vddv - v(FORCE)) - v(FORCE)/10meg - v(SENSEP)/10meg
-meas tran lka avg ilk from=690n to=770n
+meas tran lka avg ilk from=740n to=820n
 let iref = i(Vref)
-meas tran lra avg iref from=690n to=770n
+meas tran lra avg iref from=740n to=820n
 let xlk = v(LA) - v(VSS)
-meas tran xlk_a avg xlk from=690n to=770n
+meas tran xlk_a avg xlk from=740n to=820n
 let la_ua = lka*1e6
 let ra_ua = lra*1e6
 echo "leak_a_ua = $&la_ua"
 echo "leak_a_expected_ua = $&ra_ua"
 echo "leak_x_a_v = $&xlk_a"
 let xbo = v(LB) - v(VSS)
-meas tran xb_min min xbo from=230n to=770n
+meas tran xb_min min xbo from=280n to=820n
 echo "other_x_min_a_v = $&xb_min"
 let xao = v(LA) - v(VSS)
-meas tran xa_min min xao from=830n to=975n
+meas tran xa_min min xao from=880n to=1075n
 echo "other_x_min_b_v = $&xa_min"
 source benches/bexcursion.ctl
 echo "b_excursion_v = $bex"
