@@ -58,26 +58,37 @@ Operating range of the sign-off corners: VDDH 3.0 to 3.6 V, VDDL 1.08 to 1.32 V,
 - **Normal** (TEST = 0): ON_A = ON_B = CHIP; each bias drives its pad B (VSS when its stack is on,
   VDDH when off); the taps are off. A chip of 1 turns both stacks on.
 - **Test** (TEST = 1): the states A on, A off, B on, B off, in a ring, one step on each STEP, from
-  A on after RST_N or entry. In test mode CHIP is the sequencer's clock, at most 20 MHz. Every change
-  of ON happens with the bias driving: HIZ drops, ON changes one clock period later, HIZ rises one
-  period after that (at least 50 ns after ON), at entry too; on exit HIZ drops before ON changes, so
-  Cb never rings through Lf unloaded (the plan's review, L2; its second review, case 4). Only the stack
-  under test is tapped and its bias opened; the other is held off and biased, its X at VDDH. Leaving
-  test mode returns to normal within one chip.
+  A on after RST_N or entry. In test mode CHIP is the sequencer's clock, at most 20 MHz; TEST and STEP
+  are asynchronous to it (two synchronising flops each; a STEP acts at its rising edge, and one STEP
+  that comes during a change is served after it). Every change of ON happens with the bias driving:
+  HIZ drops, ON changes one clock period later, HIZ rises two periods after ON (100 ns at 20 MHz: one
+  period would be the 50 ns asked with no margin, as ON's output passes one gate more than HIZ's), at
+  entry too; on exit HIZ drops before ON changes, so Cb never rings through Lf unloaded (the plan's
+  review, L2; its second review, case 4). Only the stack under test is tapped and its bias opened;
+  the other is held off and biased, its X at VDDH. The tester keeps CHIP a clock of at most 20 MHz
+  from 3 periods before TEST rises until 8 periods after it falls: entry takes three rising edges of
+  CHIP to A on's loading and two more to HIZ's rise; on exit HIZ and the taps fall at the third edge
+  after TEST falls, both stacks go off at the fourth and ON follows CHIP again from the falling edge
+  after it (4.5 periods, not the one chip that the plan words: the synchronisers and HIZ's lead take
+  the rest).
+- **Reset**: RST_N is asynchronous and active low; every output is low while it is low. Its release
+  reaches the sequencer's registers through two flops clocked by CHIP, and ON stays low until CHIP's
+  second rising edge after the release: ON follows CHIP from then on.
 - **Power-up**, either supply order, RF present: until both supplies are up and RST_N is released,
   every level shifter sits at its safe state: stacks off, bias driving VDDH, taps off (row startup).
 
-Test-mode entry and exit, from the ron bench through the sequencer:
+Test-mode entry and two STEPs (A on, A off, B on), from the ron bench through the sequencer at tt (the
+logic bench checks exit from every state, in Icarus):
 
-{{image ds_testmode.png the timing diagram of test entry and exit (TEST, CHIP, STEP, HIZ, ON_A, TAP_A, pad BA), from the ron bench through the sequencer}}
+{{image ds_testmode.png the timing diagram of test entry and two STEPs (CHIP, TEST, STEP, HIZ, ON_A, ON_B, TAP_A, TAP_B, pads BA and BB), from the ron bench through the sequencer}}
 
 The test mode's timing, from the ron bench through the sequencer, at every corner:
 
 {{slot ron hiz_lead_ns HIZ's fall ahead of ON's change, ns}}
 
-{{slot ron hiz_rise_ns ON's change to HIZ's rise, ns}}
+{{slot ron hiz_after_on_ns ON's change to HIZ's next rise, ns}}
 
-{{slot ron b_excursion_test_v pad B beyond the chip's rails during the changes, V}}
+{{slot ron b_excursion_v pad B beyond the chip's rails during entry and the STEPs, V}}
 
 ## Test procedure
 
@@ -85,7 +96,8 @@ The test mode's timing, from the ron bench through the sequencer, at every corne
 STEPs), and wait until HIZ has risen (its bias open). Force 10 mA into FORCE, with a compliance above
 the FORCE pin's voltage in the last column, and read SENSEP - SENSEN with at least 10 Mohm:
 R_4wire = reading / 10 mA. The force path (FORCE to X through the tap) is not in the reading. The ron
-bench raises HIZ 60 ns after ON, forces from 100 ns and reads the mean over 300 to 400 ns. Expected
+bench, through the sequencer at a 20 MHz CHIP, forces from 5 ns after HIZ has risen and reads the mean
+over the last 40 ns of a 90 ns force (330 to 370 ns for A on, 1035 to 1075 ns for B on). Expected
 readings, from the ron bench, and the window that row 6 sets on them (within 20 % of the real part of
 the stack's 1 GHz on-state impedance, Re Z, at X against its bottom source):
 
@@ -97,12 +109,18 @@ at every corner; the readings above come from the capacitance-only netlist, whos
 resistance.
 
 **Leakage, each stack**: in test mode at the stack's off state (A off, or B off), force VDDH at FORCE
-and read the current into FORCE: the stack's R_ds string (180 kohm: 18.3 uA at 3.3 V) and the
-junctions at X. Expected currents, from the ron bench:
+and read the current into FORCE: the stack's R_ds string and the junctions at X, with the inner nodes
+still recharging after the stack turned off. The ron bench forces VDDH through 100 ohm from 5 ns after
+ON_A fell, through HIZ's rise, and reads the mean over 740 to 820 ns, 215 to 295 ns after stack A turned
+off; the expected value beside it comes from a reference stack in the same bench read over the same
+window. Measured and expected, from the ron bench:
 
 {{slot ron leak_a_ua stack A off-state leakage at VDDH, uA}}
 
-{{slot ron leak_b_ua stack B off-state leakage at VDDH, uA}}
+{{slot ron leak_a_expected_ua the expected current: a reference stack alone, its X following stack A's, its gates at 0 V, uA}}
+
+Stack B's is read the same way at B off (a third STEP); the ron bench stops at B on to keep within its
+time, so no figure for B is given here.
 
 ## Specification at every corner
 
