@@ -49,23 +49,24 @@ def metrics(path, keys):
     return out
 
 
-def drc_violations(path):
-    """The detailed router's DRC report: its count of 'violation type:' lines (an empty file is 0)."""
+def read_text(path):
+    """A report's text; an unreadable file is an error."""
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read: {error}") from None
+
+
+def drc_violations(path):
+    """The detailed router's DRC report: its count of 'violation type:' lines (an empty file is 0)."""
+    text = read_text(path)
     return sum(1 for line in text.splitlines() if line.strip().lower().startswith("violation type:"))
 
 
 def finish_report(path):
     """(worst setup slack in ns, corners named by the timed paths) from ORFS's 6_finish.rpt."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
     found = re.findall(r"^worst slack max\s+(\S+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise MeasureError(f"{path}: {len(found)} lines 'worst slack max', one expected")
