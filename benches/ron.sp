@@ -20,8 +20,12 @@ LIRA ron: test mode through the sequencer; four-wire DC on-resistance against ea
 * gates at 0 V (firmly off, where the product's are about 0.5 V below each source): the current of
 * the R_ds string and the junctions at that X. Both read 215 to 295 ns after stack A turned off, as
 * its inner nodes recharge through the R_ds string; the reference recharges alike.
-* Each stack not under test must keep X at VDDH (second review, case 5): other_x_min_a_v (XB while
-* A is tested, 280 to 820 ns), other_x_min_b_v (XA while B is on, 880 to 1075 ns).
+* Each stack not under test must keep X at VDDH while the tested stack's bias is open (second review,
+* case 5: HIZ high, so only its own TAP keeps the other bias driving): other_x_min_a_v (XB while A is
+* tested, A on 280 to 470 ns and A off 630 to 820 ns), other_x_min_b_v (XA while B is on, 980 to
+* 1075 ns). Between them, with HIZ low and both biases driving, the tested stack changes state and the
+* supply's ring reaches the other X: other_x_change_min_v, the least of XB over 475 to 625 ns and XA
+* over 825 to 975 ns, is printed beside them (signoff/pending: other_x_change).
 * The run's control pins (CHIP, TEST, STEP, lira_core's ON_A, ON_B, HIZ, TAP_A, TAP_B, the chip's
 * VSS) and pads BA, BB go to ron_tm.txt: tools/ron.py prints hiz_lead_ns (HIZ's fall ahead of each
 * ON change after TEST rose, the least) and hiz_after_on_ns (each ON change to HIZ's next rise, the
@@ -114,11 +118,17 @@ echo "leak_a_ua = $&la_ua"
 echo "leak_a_expected_ua = $&ra_ua"
 echo "leak_x_a_v = $&xlk_a"
 let xbo = v(LB) - v(VSS)
-meas tran xb_min min xbo from=280n to=820n
+meas tran xb_min_on min xbo from=280n to=470n
+meas tran xb_min_off min xbo from=630n to=820n
+let xb_min = (xb_min_on + xb_min_off - abs(xb_min_on - xb_min_off))/2
 echo "other_x_min_a_v = $&xb_min"
 let xao = v(LA) - v(VSS)
-meas tran xa_min min xao from=880n to=1075n
+meas tran xa_min min xao from=980n to=1075n
 echo "other_x_min_b_v = $&xa_min"
+meas tran xb_chg min xbo from=475n to=625n
+meas tran xa_chg min xao from=825n to=975n
+let x_chg = (xb_chg + xa_chg - abs(xb_chg - xa_chg))/2
+echo "other_x_change_min_v = $&x_chg"
 source benches/bexcursion.ctl
 echo "b_excursion_v = $bex"
 wrdata ron_tm.txt v(CHIP) v(TEST) v(STEP) v(xl.hiz) v(xl.on_a) v(xl.on_b) v(xl.tap_a) v(xl.tap_b) v(VSS) v(BA) v(BB)

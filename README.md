@@ -31,95 +31,75 @@ device at the RF node, which takes 88% of the RF swing.
         lira_ls <- ON_A        lira_ls <- HIZ, TAP_A, TAP_B, ON_B (one per control line, VDDL to VDDH)
 ```
 
-## Pins (cell lira_core, ip/lira_core.spice)
+## Pins (cell lira, ip/lira.spice)
+
+The IP's top cell lira joins the test-mode sequencer lira_seq (rtl/lira_seq.sv, as the kit's standard
+cells: `make seq`) to lira_core (ip/lira_core.spice), which takes the sequencer's outputs ON_A, ON_B,
+HIZ, TAP_A and TAP_B at VDDL level.
 
 | pin | domain | role |
 |---|---|---|
 | RFA, RFB | RF | to the hybrid's direct and coupled ports through the bond wires |
 | LA, LB | RF | the stacks' RF nodes XA, XB, to the hot ends of the feed inductors |
 | BA, BB | VDDH | bias outputs, to the cold ends of the feed inductors (Cb on chip) |
-| ON_A, ON_B, HIZ, TAP_A, TAP_B | VDDL | stack A and B on; bias open; test access of stack A, B (the test-mode sequencer that will drive them from CHIP, TEST, STEP, RST_N is not built yet) |
+| CHIP, TEST, STEP, RST_N | VDDL | chip stream (the test mode's clock, at most 20 MHz); test-mode enable; tester strobe; reset, active low |
 | FORCE, SENSEP, SENSEN | test | four-wire access, routed to the stack under test |
 | VDDH, VDDL, VSS | supply | driver 3.0-3.6 V; logic 1.08-1.32 V; ground and substrate (the GND pin: ngspice reads a node named GND as its own ground, so the netlists call it VSS) |
 
+The datasheet, docs/datasheet.md (`make datasheet`, from one signoff run), gives the modes with a timing
+diagram of test entry, the test procedure with expected readings, every row at every corner with its
+margin, device stress, power, the pulse at RFOUT, the highest chip rate and the main curves.
+
 ## Results
 
-Every figure below is from one run unless it names another: `bash .ci/run` (`make test`) in a fresh
-clone of commit 1a73fa7 with an empty HOME and ../shared beside it, 21.0 minutes on 8 cores. Its spec
-tables are those of CI at 805d631 (the previous issue's circuit, unchanged here) with the model's rows
-added. lira.toml's benches simulate the drawn lira_stack extracted with capacitance only (Magic's
-fingers joined into the schematic's ringed units by layout/units.py); the other cells, lira_ls,
-lira_drv, lira_bias and lira_tap, are simulated from their schematics, as none of them is drawn
-(signoff's status column says "on the schematic" for every row of lira.toml). signoff/lira.toml
-ended SIGNOFF FAIL there on one item: the planted model fault tap_width was caught at four corners
-and its rerun at ss_cold went to gmin stepping, which the model bench refuses (fixed since, in
-1ec3b45: docs/design-notes.md; the final CI is in the issue's closing note); lock and rebuilt passed,
-cc_units was caught, and spec is open with 23 of 28 items met, the five others being the sequencer's
-and its flow's rows (not built yet, on signoff/pending). signoff/stack.toml, the drawn stack alone
-extracted with resistance, ended SIGNOFF PASS (drc, lvs, pex, row 6 and the four-wire Ron rows on the
-stack with its wires, and the planted layout fault unit_width caught by lvs).
+Every figure below is from one run unless it names another: RUN_LINE lira.toml's benches simulate the
+drawn lira_stack extracted with capacitance only (Magic's fingers joined into the schematic's ringed
+units by layout/units.py); lira_ls, lira_drv, lira_bias and lira_tap are simulated from their
+schematics, as none of them is drawn (signoff's status column says "on the schematic" for every row of
+lira.toml), and modulate, startup and ron run the top cell lira, the sequencer's gate netlist from the
+flow's synthesis with lira_core. The datasheet (docs/datasheet.md) gives every row at every corner with
+its margin, from the same run.
 
 Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), from the run folders of that CI run:
 
-| row | bench | figure at tt | limit | margin |
-|---|---|---|---|---|
-| 1 insertion loss, stacks off | sparam | 0.604 dB | at most 2 dB | 1.40 dB |
-| 1 insertion loss, stacks on | sparam | 0.962 dB | at most 2 dB | 1.04 dB |
-| 2 phase error, 0.9 to 1.1 GHz | sparam | 6.85 deg | at most 10 deg | 3.2 deg |
-| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.56 dBm) | p1db | 19.57 dBm | at least 15 dBm (18 stretch) | 4.6 dB |
-| 4 10-90% phase transition, 100 Mchip/s | modulate | 1.075 ns | at most 2.5 ns | 1.43 ns |
-| 5 driver, bias and level-shifter power | modulate | 84.91 mW | at most 120 mW | 35.1 mW |
-| 6 four-wire Ron against Re Z at 1 GHz, stack A and B | ron | 3.38 % | at most 20 % | 16.6 % |
+TT_TABLE
 
 signoff's spec table of signoff/lira.toml in the same run (every corner; mismatch at tt, 10 samples
-for phase_mc and 8 for startup_mc; a row reads "not measured" where its bench belongs to the next
-issue):
+for phase_mc and 8 for startup_mc):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Insertion loss at 1 GHz, stacks off | at most 2 | 0.64119 | dB | ss_hot | 0.59014 | 0.64119 | met on the schematic |
-| Insertion loss at 1 GHz, stacks on | at most 2 | 1.2721 | dB | ss_hot | 0.87828 | 1.2721 | met on the schematic |
-| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 7.8496 | deg | ss_cold | 6.2509 | 7.8496 | met on the schematic |
-| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 6.8932 | deg | tt sample 4 | 6.8195 | 6.8932 | met on the schematic |
-| Input P1dB, stacks off, gates held by the driver | at least 15 | 19.089 | dBm | ff_hot vdd=3.0 | 19.089 | 21.079 | met on the schematic |
-| Input P1dB, stacks off (stretch) | at least 18 | 19.089 | dBm | ff_hot vdd=3.0 | 19.089 | 21.079 | met on the schematic (stretch) |
-| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.2309 | ns | ff_hot | 0.99462 | 1.2309 | met on the schematic |
-| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 | 1.2644 | ns | sf_cold rate=200000000.0 | 0.78495 | 1.2644 | met on the schematic (stretch) |
-| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 84.912 | mW | tt | 84.912 | 84.912 | met on the schematic |
-| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0751 | % | ss_hot | 2.7659 | 5.0751 | met on the schematic |
-| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 5.0751 | % | ss_hot | 2.7659 | 5.0751 | met on the schematic |
-| Chips demodulated wrong, whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Chips demodulated wrong, whole circuit, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Outputs in the wrong state after power-up, both supply orders | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Outputs in the wrong state after power-up, with mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Phase margin of lira_drv's off-level tap regulator loops, the worse loop and load | at least 45 | 82.207 | deg | sf_cold | 82.207 | 83.31 | met on the schematic |
-| Model insertion loss against transistors, worse state | at most 0.3 | 0.040594 | dB | ss_cold | 0.0037624 | 0.040594 | met on the schematic |
-| Adjacent-channel leakage of a 127-chip PN code, model | no limit | -13.156 | dB | tt | -13.156 | -13.156 | measured on the schematic (stretch) |
-| Sequencer self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer routed violations, stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.28203 | V | ff_hot | 0.17488 | 0.28203 | met on the schematic |
-| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.015799 | V | ss_hot | 0.001244 | 0.015799 | met on the schematic |
-| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.021047 | V | ss_hot | 0.0020715 | 0.021047 | met on the schematic |
-| Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 | 2.9995 | V | ss_cold | 2.9995 | 3.5995 | met on the schematic |
-| Pad B beyond the chip's own rails, max(VSS - B, B - VDDH) instant by instant, 100 Mchip/s | at most 0.3 | 0.19569 | V | ss_hot | 0.17189 | 0.19569 | met on the schematic |
-| As b_excursion, at 200 Mchip/s (printed) | at most 0.3 | 0.46301 | V | ss_hot rate=200000000.0 | 0.34677 | 0.46301 | missed on the schematic (stretch) |
-| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | met on the schematic |
-| As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | missed on the schematic (stretch) |
-| The model's insertion loss at 1 GHz, stacks off (row 1's limit on the model) | at most 2 | 0.64743 | dB | ss_hot | 0.5939 | 0.64743 | met on the schematic |
-| The model's insertion loss at 1 GHz, stacks on (row 1's limit on the model) | at most 2 | 1.2325 | dB | ss_hot | 0.87688 | 1.2325 | met on the schematic |
+LIRA_TABLE
 
 signoff/stack.toml in the same run, the drawn stack alone, Magic's extraction with resistance (each
 finger a device of its own; its on-state rows don't rest on the body resistance that the fingers
 halve):
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| One stack alone: four-wire DC on-resistance against the real part of its 1 GHz on-state reflection | at most 20 | 1.6109 | % | ss_hot | 0.83649 | 1.6109 | met |
-| Four-wire DC on-resistance of the drawn stack with its wires, X to S, at typical | at most 1.3 | 1.2976 | ohm | tt | 1.2976 | 1.2976 | met |
-| Four-wire DC on-resistance of the drawn stack with its wires, X to S, every corner | at most 2.5 | 1.935 | ohm | ss_hot | 1.0586 | 1.935 | met |
+STACK_TABLE
+
+### The sequencer and the test mode
+
+rtl/lira_seq.sv: in normal mode ON_A = ON_B = CHIP through a select and a reset gate (CHIP to ON at
+lira_core's pins 0.38 to 0.73 ns in modulate at the five corners, row seq_delay at most 2 ns); in test
+mode CHIP is the clock (at most 20 MHz), STEP moves the ring A on, A off, B on, B off, and every change
+of ON comes with HIZ low a period before it and rising two periods after it (100 ns at 20 MHz; one
+period is the 50 ns asked with no margin, as ON's output passes one gate more than HIZ's); TEST and
+STEP pass two synchronising flops each; RST_N is asynchronous, every output low in reset and until CHIP
+has clocked twice after it. `make seq` runs the flow's own synthesis (ORFS's synth step, ihp-sg13g2) and
+writes the gate netlist both as Verilog (for the logic bench) and as SPICE on the kit's sg13g2_stdcell
+subcircuits (tools/seq_spice.py), which ip/lira.spice includes: 78 cells, 1008 sg13_lv MOS. Its flops
+start from the commanded state like every latch (benches/opstate_lira.spice, from the opstate_seq
+bench by `make opstate`).
+
+- logic (tools/logic.py, benches/logic_tb.sv): the RTL and the gate netlist with the kit's cell models
+  in Icarus, into the model, every ordering rule checked at every CHIP half-period while TEST and STEP
+  are swept across the CHIP period, exit from every state, a STEP during a change, re-entry during an
+  exit and RST_N in test mode; then the reset test (inputs unknown at RST_N's release, then driven).
+  LOGIC_LINE
+- flow (flow/run.sh, tools/flow_report.py): ORFS from synthesis to final reports on one thread, CORNERS
+  = slow fast, a 5 % derate, CHIP a 100 MHz clock (200 Mchip/s alternating chips) and at most 2 ns from
+  CHIP to ON. FLOW_LINE
+- ron through lira at every corner (CHIP 20 MHz, entry, STEP to A off and to B on): RON_LINE
+- The planted fault seq_hiz (tests/faults/seq_hiz.patch: HIZ raised at the edge where ON changes),
+  rebuilt by `make seq` in signoff's copy: FAULT_LINE
 
 The stability row is the servo bench (tools/servo.py): each of lira_drv's two tap regulators, its
 loop broken at the OTA's input gate by double injection in a copy of lira_drv that the script splices
@@ -213,23 +193,13 @@ passives against transistors): docs/crossings.md (`make crossings`, remade on th
 taper at every corner: docs/taper.md (`make sweep-taper`); pad B's edge rate: docs/bias-edge.md
 (`make sweep-bias`); both were made before this issue's changes (signoff/pending,
 docs_stale_sweeps). The main job's plot, docs/modulate_tt.png: `make modulate` at commit 3d3841a (the
-circuit of 805d631; the drawn stack, tt; edge_ns 1.075, no chip wrong, power 84.91
-mW, the same figures as CI's run).
+circuit of 805d631, lira_core driven through 50 ohm before the sequencer was in the path; the drawn
+stack, tt; edge_ns 1.075, no chip wrong, power 84.91 mW); the datasheet's curve of the modulated
+output comes from this README's run, through lira.
 
 ## Status
 
-Not signed off. In the CI run named above every run of every bench gave its figures, at every corner
-and mismatch sample; every row of the specification that has a bench is met on the netlists signoff
-simulates, with the project's own rows on VDDH's droop, the off-level taps' rise, the other stack's X,
-pad B within the rails, device stress (3.54 V at most at VDDH 3.6 V, the drawn stack's device 1, against
-3.6 V) and the model's own loss. The model is held to the transistors within 0.041 dB at every corner
-(model_il, at most 0.3 dB). The drawn stack meets row 6 and its Ron rows with its wires. Open, on
-signoff/pending: rows 1 and 2 with the stack's wiring resistance (the off state through the tie rings'
-Metal1 mesh; row 2 missed by up to 3.2 deg in the recorded run), the stack's Ron aim (1.2976 against
-about 1.28 ohm), three stretch rows (stress_aim, b_excursion_200, and edge_200, met as an edge but with 4
-chips wrong at ss_hot at 200 Mchip/s), the chips' on/off delay asymmetry and the model's edge reading,
-the open block budgets, and every part of the next issue (the sequencer, its bench and flow, the top
-cell with the logic in the circuit, its fault, the datasheet).
+STATUS_TEXT
 
 ## What the project needs
 
@@ -240,7 +210,10 @@ cell with the logic in the circuit, its fault, the datasheet).
 - ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2), Python 3 with NumPy, pytest and
   Matplotlib (`make setup` installs Debian's packages for them).
 - Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the real-number model (model/lira_model.sv), whose
-  analog pins are `real` ports; Magic and KLayout's Python module for the drawn stack.
+  analog pins are `real` ports, and the logic bench; Magic and KLayout's Python module for the drawn
+  stack.
+- Yosys (with read_slang) and OpenROAD with OpenROAD-flow-scripts and its ihp-sg13g2 platform at
+  $FLOW_HOME (default /opt/orfs/flow): `make seq` (the sequencer's synthesis) and the flow bench.
 
 ## Two commands
 
@@ -248,10 +221,12 @@ cell with the logic in the circuit, its fault, the datasheet).
                      # the 16-chip code on the carrier at tt; prints edge_ns, chip_errors,
                      # power_mw and writes docs/modulate_tt.png, whatever a row says
     make test        # the tests: unit tests of the measurement code, the drawn stack (make
-                     # layout), the benches' starting state (make opstate), then signoff run on
-                     # each configuration in signoff/
+                     # layout), the sequencer's gate netlist (make seq), the benches' starting
+                     # state (make opstate), then signoff run on each configuration in signoff/
 
-`make help` lists the rest (`make model`, the model against the transistors at a corner; `make pn127`
+`make help` lists the rest (`make seq`, the sequencer's gate netlist; `make datasheet`, the datasheet
+from a signoff run, and `make ds-plots`, `make testmode-plot`, `make chip-rate`, its curves and table
+each from a run of its own; `make model`, the model against the transistors at a corner; `make pn127`
 and `make model-vs-circuit`, the model's spectrum and its record beyond its row; `make sweep-taper`,
 `make sweep-bias`, `make crossings`, `make sparam-rc`, the recorded runs; `make layout-png`; `make opstate-update`, after a change in ip/; `make pending`). The tools
 it needs beyond the two above: Magic and KLayout's Python module with the kit (make layout). One bench at one corner: `signoff sim signoff/lira.toml BENCH
@@ -260,40 +235,50 @@ it needs beyond the two above: Magic and KLayout's Python module with the kit (m
 Every whole-circuit bench finds its operating point by one path: Newton starts from the commanded
 state, a nodeset for every node of lira_core (benches/opstate.spice, written by tools/opstate.py from
 the opstate bench at tt; signoff's rebuilt check compares it with the one `make opstate` makes from
-ip/). sparam and ron check the state through one sourced control file, benches/opstate.ctl. The opstate
+ip/), and, for the top cell, benches/opstate_lira.spice: the core's nodes under lira's instance and
+every node of the sequencer's flops and gates in normal mode after reset, from the opstate_seq bench
+(`make opstate` makes `make seq` first). sparam and ron check the state through one sourced control file, benches/opstate.ctl. The opstate
 bench itself starts from zero with `.option rshunt=1e12` (1 pA/V), as startup does: the taps'
 tracker-held nodes have no DC path but leakage (signoff/pending, budget_tap_dc_path).
 
 ## Files
 
-- ip/: one cell a file: lira_stack, lira_drv, lira_bias, lira_ls, lira_tap (the signoff cells) and
-  lira_core, which wires them. lira_stack takes no parameters: its sizes are literals on its device
+- ip/: one cell a file: lira_stack, lira_drv, lira_bias, lira_ls, lira_tap (the signoff cells),
+  lira_core, which wires them, and lira, the top cell: the sequencer's gate netlist (build/seq/, made
+  by `make seq`) joined to lira_core.
+- rtl/: lira_seq.sv, the test-mode sequencer (synthesisable SystemVerilog).
+- flow/: the sequencer's ORFS design configuration (config.mk, lira_seq.sdc and the flow's hooks) and
+  run.sh, the flow bench's one script. lira_stack takes no parameters: its sizes are literals on its device
   lines, which the drawing script reads too.
 - layout/: lira_stack.tcl (Magic Tcl: draws one stack from the kit's generators, reading the sizes
   from ip/lira_stack.spice), extblock.py (adds the rppd marker Magic leaves out), units.py (joins
   Magic's fingers into the schematic's ringed units: the netlist every bench simulates), plot.py.
   `make layout` builds them under build/layout/ (never committed).
 - benches/: plain ngspice decks (sparam, p1db, modulate, ron, startup; stack, the drawn stack alone;
-  blk_* block benches; opstate), board.spice (the off-core hybrid, bond wires, feed inductors and
-  supply bonds), the model's Icarus testbenches (model_tb.sv, pn127_tb.sv, model_cmp_tb.sv),
-  opstate.spice and opstate_side_a.spice (the generated nodesets), opstate.ctl (the shared operating-point
+  blk_* block benches; opstate and opstate_seq), board.spice (the off-core hybrid, bond wires, feed
+  inductors and supply bonds), the Icarus testbenches (model_tb.sv, pn127_tb.sv, model_cmp_tb.sv for
+  the model; logic_tb.sv, the sequencer's bench and reset test), opstate.spice, opstate_side_a.spice and
+  opstate_lira.spice (the generated nodesets; the last the top cell's, with the sequencer's flops), opstate.ctl (the shared operating-point
   control), tranend.ctl (the shared check that a transient reached its end), bexcursion.ctl (pad B
-  against the chip's own rails, sourced by modulate) and stress_save.spice (the generated node list
+  against the chip's own rails, sourced by modulate and ron) and stress_save.spice (the generated node list
   of the stress figures).
 - model/: lira_model.sv, the real-number model of lira_core on its board (Icarus 13).
 - tools/: the measurement code the benches' post steps run (sparam, p1db, stress, modulate, ron,
   opstate), the command benches (servo.py: the tap regulators' loops; model.py: the model against the
   transistors; pn127.py: the PN spectrum on the model; model_ls.py and model_cmp.py: the model's
-  large-signal parameters and its compression and edge as p1db and modulate read them), the sweeps
-  (sweep_taper, sweep_bias), the tables (crossings, sparam_rc, model_vs_circuit) and the plots, with
-  their tests in tests/.
+  large-signal parameters and its compression and edge as p1db and modulate read them; logic.py: the
+  sequencer's bench; flow_report.py, the flow bench's figures), seq_spice.py (the gate netlist as
+  SPICE), the sweeps (sweep_taper, sweep_bias, chip_rate), the tables (crossings, sparam_rc,
+  model_vs_circuit), datasheet.py (the datasheet from a signoff run) and the plots, with their tests in
+  tests/.
 - signoff/: lira.limits.toml and stack.limits.toml (locked copies), lira.toml, stack.toml (the drawn
   stack alone, extracted with resistance: drc, lvs, pex, row 6 and its four-wire Ron), crossings/crossings.toml (the crossing corners, for `make
   crossings` only), pending.
 - tests/: unit tests of the tools and the model, tests/cases/ (inputs written here), tests/faults/ (the
   planted faults: cc_units, a circuit fault outside the model's reach; tap_width, a circuit fault that
-  the model follows; unit_width, a layout fault).
-- docs/: design-notes.md (each design failure met), design-review.md (every finding of the design
-  review with the run that closes it), taper.md, bias-edge.md, crossings.md, sparam-rc.md,
-  model-vs-circuit.md (generated tables), block notes (notes-model.md, notes-pn127.md among them), and
-  the plots (pn127.png among them).
+  the model follows; unit_width, a layout fault; seq_hiz, a logic fault).
+- docs/: datasheet.md (generated by `make datasheet` from datasheet.in.md and a signoff run),
+  design-notes.md (each design failure met), design-review.md (every finding of the design review with
+  the run that closes it), taper.md, bias-edge.md, crossings.md, sparam-rc.md, model-vs-circuit.md,
+  chip-rate.md (generated tables), block notes (notes-model.md, notes-pn127.md among them), and the
+  plots (the datasheet's ds_*.png, lira_stack_layout.png, pn127.png among them).

@@ -90,6 +90,10 @@ The test mode's timing, from the ron bench through the sequencer, at every corne
 
 {{slot ron b_excursion_v pad B beyond the chip's rails during entry and the STEPs, V}}
 
+{{slot ron other_x_min_a_v the stack not under test: its X while the tested stack's bias is open (row review_other_x, at least 2.7 V), V}}
+
+{{slot ron other_x_change_min_v the same X while the tested stack changes state, both biases driving (no row), V}}
+
 ## Test procedure
 
 **Ron, each stack** (row 6): enter test mode and step to the stack's on state (A on, or B on after two
@@ -209,8 +213,11 @@ At 200 Mchip/s (the stretch rows):
 Row 4 is held at 100 Mchip/s and the stretch row edge_200 judges the edge alone at 200 Mchip/s, where
 a finished edge can still leave a chip read wrong (design review R12). The highest rate with every chip
 right at every corner comes from a recorded run of its own, `make chip-rate` (the modulate bench at
-100 to 200 Mchip/s at the five corners; docs/chip-rate.md, which names its commit; the circuit and
-benches are those of this datasheet's run):
+100 to 200 Mchip/s at the five corners; docs/chip-rate.md, which names its commit). It was run on
+lira_core with its control pins driven through 50 ohm, before the sequencer was in the path; through
+the top cell, the 200 Mchip/s run of this datasheet's run (above) reads more chips wrong (the
+sequencer's ON output rises in about 1.4 ns into the level shifters' input), so the rate through lira
+is not recorded yet:
 
 {{include chip-rate.md}}
 

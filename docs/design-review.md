@@ -17,7 +17,7 @@ the plan for the rest (P1-P5).
 | O4 the test switches' PMOS have no workable body | closed in lira_tap: each stage-1 PMOS well follows max(VDDH, X) through tracker devices (not a large rppd: the kit's rppd adds 90 fF at X for 1 Mohm); the tap loads X in p1db and modulate | blk_tap after the third attempt at the stress row: tap_leak_xpos_ua 0.0007 (tt), 0.013 (ff_hot) from X = 0 to VDDH + 3.6 V; tap_cx_off_pf 0.037 (docs/notes-tap.md) |
 | O5 the top device's gate oxide over its rating | improved, not closed: each gate has its own off level (T1 = 0.533 VDDH, T2 = 0.2 VDDH, 0) from lira_drv's divider; with bulk pinning device 1's gate (gate-to-substrate capacitance in accumulation) its |Vgd| still reaches 3.18 V at 15 dBm and 3.0 V, 3.40 V at 3.6 V, over the 3.3 V budget and the model cards' 3.0 V | p1db: stress15_vgd1_v 3.18 (tt, VDDH 3.0 V), 3.40 (tt, 3.6 V), 3.43 (ss_hot, 3.6 V) |
 | L1 the same at its limit (ff_hot, no RF; Vds of device 1) | as O5; device 1's DC share is 0.17 of VDDH, its Vds at 15 dBm 2.79 V (tt, 3.3 V) | p1db: dc_share1, stress15_vds1_v |
-| L2 pad B rings below ground | open: R_out is under 1/4 of sqrt(Lf/Cb), yet B rings below ground in the whole circuit and more in blk_bias, where the stack switch model shorts X 0.1 ns after ON (signoff/pending, budget_bias_ring); the test-mode ordering of HIZ is the sequencer's (not built yet) | modulate at tt: b_min_v -0.30 V (100 Mchip/s), -0.66 V (200 Mchip/s) (signoff sim, build/t3_mod_tt); blk_bias at commit 584d167: bias_b_min_v -1.20 (tt), -1.84 (ss_hot); the first cut's -0.164 and -0.187 V at tt |
+| L2 pad B rings below ground | open: R_out is under 1/4 of sqrt(Lf/Cb), yet B rings below ground in the whole circuit and more in blk_bias, where the stack switch model shorts X 0.1 ns after ON (signoff/pending, budget_bias_ring); the test-mode ordering of HIZ and B in test mode: see the section on the test mode below | modulate at tt: b_min_v -0.30 V (100 Mchip/s), -0.66 V (200 Mchip/s) (signoff sim, build/t3_mod_tt); blk_bias at commit 584d167: bias_b_min_v -1.20 (tt), -1.84 (ss_hot); the first cut's -0.164 and -0.187 V at tt |
 | L3 power-up leaves the level shifters random | closed: lira_ls holds OUT = 0 while VDDL is absent (a VDDL-absent detector, and n2 held high), both supply orders, 15 dBm applied, samples every 10 ns from VDDH passing 2.5 V | startup: wrong_states 0 at tt; other corners and 8 mismatch samples in the run's table |
 | L4 the test PMOS conduct above VDDH | closed as O4 | blk_tap: tap_leak_xpos_ua as above; tap_stress_xside_v 3.22 (tt), 3.35 (sf_cold) |
 | L5 the level shifter's worst case outside the corners | closed: sf_cold is a corner of the locked limits; lira_ls sized there | blk_ls at sf_cold: ls_delay_rise_ns 0.638, ls_delay_fall_ns 0.653, ls_wrong_states 0 |
@@ -33,7 +33,7 @@ the plan for the rest (P1-P5).
 | 1 the lumped branch-line hybrid cannot meet rows 1 and 2 | held: with ideal terminations it lost 2.09 dB off at 1 GHz and missed 180 deg by 51 deg at 0.9 GHz | fixed: a two-winding quadrature hybrid (3.95 nH windings, k 0.95, 1.55 pF at each end) in benches/board.spice | nodal solution during design (docs/design-notes.md); sparam: il_off_db, il_on_db, phase_err_deg met at every corner (table above) |
 | 2 the benches omit the VDDH bond | held | closed: the bonds are in every bench; the droop (row review_droop, at most 0.3 V) is met with B's slower make side (design review R6) and 1.3 nF of decoupling | signoff sim modulate: vddh_droop_v 0.229 (tt), 0.275 (sf_cold, drawn stack); CI at 78a77ed |
 | 3 gate off-levels ratchet upwards | held (measured: 0.14 and 0.20 V with a 1.2 kohm divider) | closed: shunt regulators hold each tap (design review R5); under 0.022 V at every corner under continuous alternating chips; at the start of a code, before the servo settles (0.3 us), modulate's 16 chips see 0.06 V | blk_drv: tap1_shift_v 0.0038 (tt), 0.0045 (ss_cold), 0.0161 (ss_hot), 0.0013 (sf_cold), 0.0044 (ff_hot), tap2_shift_v 0.0055 to 0.0215 (rows review_tap_shift, review_tap2_shift; CI at 78a77ed) |
-| 4 the sequencer has no clock for the 50 ns HIZ delay | held | not built yet: the rule is in the sequencer's pending row (CHIP as a test clock of at most 20 MHz; drop HIZ, change ON one period later, raise HIZ one period after that, at entry too; on exit drop HIZ before ON changes) | none yet |
+| 4 the sequencer has no clock for the 50 ns HIZ delay | held | closed: see the section on the test mode below | as there |
 | 5 one shared HIZ line floats the stack that should stay biased | held | fixed: lira_bias opens only when HIZ and its own TAP are both high; the ron bench prints the other stack's X during each test; row review_other_x holds it at 2.7 V or more, met at every corner | ron in CI at 6abce58: other_x_min_a_v 3.299 (tt), 2.999 (ss_cold, ss_hot), 3.599 (sf_cold, ff_hot) |
 
 ## Review of the first cut, and of the plan for the rest
@@ -51,7 +51,7 @@ the plan for the rest (P1-P5).
 | P1 a stress row on every device at 3.3 V can't pass | as planned: the row holds 3.6 V, the 3.3 V aim is a stretch row; see R4 | as R4 |
 | P2 a stack drawn before its taper is settled is drawn twice | closed: lira_stack takes no parameters; its sizes are literals on its device lines, which layout/lira_stack.tcl reads, so a size change redraws; the taper sweep rewrites those literals in its copies and runs with --schematic at every corner (docs/taper.md): xds = -1 stays (xds = 0 puts device 1 at 3.7 to 4.2 V; xds = -2 holds it under 3.05 V, meeting the 3.3 V aim, for about 1 dB of P1dB: 18.1 dBm at ff_hot, VDDH 3.0 V) | docs/taper.md, from one run of tools/sweep_taper.py on 2026-12-23 (08:14 to 09:40 UTC) while the working tree changed: each point copied it when it started, so the tt, ss_cold and ss_hot points carry the first cut's driver and tap and the later points the new driver, and the ff_hot points' stress figure failed on a stale node list; three modulate points stopped at their first step, before modulate's abstol fix. Not rerun on the final commit; the choice rests on the stack's own figures there (P1dB and device 1's gate-drain voltage) |
 | P3 four minutes a run doesn't make 30 minutes of CI | see R2 | as R2 |
-| P4 the whole circuit with its logic depends on a flow output | open (issue LIRA 5): no sequencer yet | none |
+| P4 the whole circuit with its logic depends on a flow output | closed: see the section on the test mode below | as there |
 | P5 a model from the stack's block runs alone can't hold 0.3 dB | closed: see the section on the model below | as there |
 
 ## Review of the drawn design, and of the plan for the model and test mode
@@ -68,13 +68,13 @@ in signoff/stack.toml.
 | R11 no feedback amplifier's stability is shown | closed: command bench servo, each tap regulator's loop broken at its OTA's input gate by double injection in a spliced copy of lira_drv (the product carries no probe), with no edges and with the charge 200 Mchip/s chips return, measured at the corner; locked row stability met at every corner | servo in CI: pm_deg 82.2 deg at worst (sf_cold, loop T1, no edges), 83.3 at best; gain margin 27.6 dB, crossover 1.23 MHz at sf_cold |
 | P6 a stability probe can't be placed from a plain deck | closed: tools/servo.py copies lira_drv out of $SIGNOFF_NETLIST as lira_drv_servo and fails unless each splice (the .subckt line, each OTA input gate, each shunt) matches exactly one line; tests/test_servo.py has netlists with the gate line missing and doubled | make unit (tests/test_servo.py) in CI: passed |
 | P9 B's upper excursion against the nominal supply | closed: b_excursion_v is taken against lira_core's own VSS and VDDH pins after the bonds, instant by instant (benches/bexcursion.ctl), with the on-chip VDDH's highest printed beside it | as R10 |
-| R12 wrong chips at 200 Mchip/s behind a met edge | waiting (after the specification is built): every edge finishes at 200 Mchip/s since Lf went to 15 nH, yet 4 chips are wrong at ss_hot (pending edge_200) | modulate in CI: ss_hot at 200 Mchip/s edge_ns 0.785, chip_errors 4 |
-| R13 the pulse at RFOUT | waiting (datasheet figure, LIRA 5) | modulate in CI: pulse_v 2.32 (ss_hot) to 3.43 V (ff_hot) |
+| R12 wrong chips at 200 Mchip/s behind a met edge | the datasheet's figure is made: see the section on the test mode below | as there |
+| R13 the pulse at RFOUT | the datasheet's figure is made: see the section on the test mode below | as there |
 | R14 the taper's choice rests on a sweep of a changing tree | waiting; docs/taper.md predates the redrawn stack (pending docs_stale_sweeps) | none this issue |
 | R15 the design notes have grown | waiting; the notes added here are a few lines each | none |
-| R16 the drawn stack's picture can't be read | improved: docs/lira_stack_layout.png (make layout-png) shows the whole cell with its devices and resistors named beside a zoom; the datasheet's plot waits for LIRA 5 | make layout-png |
+| R16 the drawn stack's picture can't be read | closed: see the section on the test mode below | as there |
 | P7, P10 the model's CI time, a model fault | closed: see the section on the model below | as there |
-| P8 the test mode through the real logic | waiting for LIRA 5 (signoff/pending: sequencer) | none yet |
+| P8 the test mode through the real logic | closed: see the section on the test mode below | as there |
 
 ## The model (issue LIRA 4)
 
@@ -88,3 +88,22 @@ extracted with capacitance only, model figures are lira_model's (model/lira_mode
 | P7 the model bench and the logic would take CI past 30 minutes | closed for the model: its bench runs small-signal block runs only (about 45 s a corner on one core: `signoff sim signoff/lira.toml model --corner tt`, 45.0 s), compression and edges run in pn127 at tt alone (about 2.4 minutes) and in model_cmp, which only `make model-vs-circuit` runs; the logic's share waits for LIRA 5 | CI at 1a73fa7, 21 minutes on 8 cores in all; its run folders' file times: startup 48 core-minutes, modulate 37, p1db 34, blk_drv 5, servo 4, sparam, ron, model and pn127 about 2 each (137 core-minutes); the planted faults' reruns 66 s |
 | P10 a model fault caught by model_il shows the model not following the circuit | closed: the planted fault tap_width (tests/faults/tap_width.patch, lira_tap's N1F 4000 um in 400 fingers for 40 um in 4) is in a block the model is built from; the project rows model_il_off and model_il_on hold the model's own loss to row 1's 2.0 dB and model_il_off catches it, while model_il stays met under it | `signoff sim signoff/lira.toml model` at the five corners on a copy with the patch, at 1ec3b45's tree: model il_off_db 2.89 (ff_hot) to 3.18 dB (ss_hot) against the transistors' 2.88 to 3.16, il_err_db 0.004 to 0.041; the CI run at 1a73fa7 caught it at four corners and lost ss_cold to gmin stepping, since fixed (docs/design-notes.md); the final CI is in the closing note |
 
+
+## The test mode, the top cell and the datasheet (issue LIRA 5)
+
+Figures from CI at commit 14bd7d3 (`bash .ci/run` in a fresh clone with an empty HOME; its time is in
+the issue's closing note) unless a line names another run; circuit figures are the schematics' with the
+drawn stack extracted with capacitance only, now through the top cell lira (ip/lira.spice: the
+sequencer's gate netlist on the kit's sg13g2_stdcell subcircuits joined to lira_core) in modulate,
+startup and ron.
+
+| finding | where it stands | run and figure |
+|---|---|---|
+| P4 the whole circuit with its logic depends on a flow output | closed: `make seq` runs the flow's own synthesis (ORFS's synth step on flow/config.mk, ihp-sg13g2) of rtl/lira_seq.sv and turns its netlist into SPICE on the kit's cells (tools/seq_spice.py: pins in the .subckt lines' order, VDD and VSS added, no 0 V alias); .ci/run (through make test), make modulate and the sweeps make it before anything simulates it; the flow bench runs the stock flow on its own; nothing of either is committed | CI: make seq, then the rebuilt check on the nodesets that start from it (benches/opstate_lira.spice) passed; 78 cells, 1008 sg13_lv MOS |
+| P8 the test mode through the real logic | closed: ron runs lira in test mode at every corner (CHIP a 20 MHz clock through 50 ohm, TEST and STEP asynchronous to it, entry to A on, STEP to A off, STEP to B on), so row 6 and review_other_x are judged through the sequencer; project rows hiz_lead (HIZ's fall ahead of each ON change, at least one period), hiz_after_on (at least 50 ns) and b_excursion_test (at most 0.3 V) at every corner; modulate and startup run the top cell (rows main_tt, main_all, startup, startup_mc with the logic in the path; seq_delay, CHIP to ON at most 2 ns); the logic bench runs the RTL and the gate netlist that lira includes; the planted fault seq_hiz (HIZ raised at the edge where ON changes) is caught by logic_bench | RON_FIGURES; modulate: seq_delay_ns 0.376 (ff_hot) to 0.734 ns (ss_hot); logic: failures 0 on both netlists (28,479 and 28,476 checks), the fault 2,900 |
+| case 4 (second review) the sequencer has no clock for the 50 ns HIZ delay | closed: CHIP is the test-mode clock (at most 20 MHz); HIZ drops, ON changes a period later, HIZ rises two periods after ON (one period is the 50 ns asked with no margin: ron read hiz_after_on_ns 49.71 to 49.82 ns with one, as ON's output passes one gate more than HIZ's; docs/design-notes.md), at entry too; on exit HIZ and the taps fall a period before ON changes; TEST and STEP through two flops each; RST_N asynchronous with a synchronised release, every output low in reset and until CHIP has clocked twice after it | logic bench (rows logic_bench, logic_reset): 0 failures and 0 unknown outputs, STEP and TEST swept across the CHIP period, exit from every state, a STEP during a change, re-entry during an exit, RST_N in test mode; ron's hiz rows as above |
+| L2 pad B rings below ground (its test-mode part) | closed for the test mode: every change of ON comes with the biases driving, and the model's count of ON changes with a pad B open (RINGS) stays 0 in the logic bench; B within the rails through entry and the STEPs | RON_BEXC |
+| R12 wrong chips at 200 Mchip/s behind a met edge | the datasheet's figure: 125 Mchip/s is the highest rate with every chip right at every corner (`make chip-rate` at 387e5b1, on lira_core before the logic was in the path: ss_hot reads 1 chip wrong at 150 and 4 at 175 and 200 Mchip/s; docs/chip-rate.md); through lira the 200 Mchip/s run reads more chips wrong (4 at tt, ss_cold and ff_hot, 3 at sf_cold, 8 at ss_hot, whose off-edges don't finish, so edge_200 has no value there): the sequencer's ON output rises in 1.38 ns into lira_ls's 66 fF (signoff/pending: edge_200, ls_in_load) | modulate at 200 Mchip/s in CI: chip_errors as listed |
+| R13 the pulse at RFOUT | the datasheet's figure, with the note that keeps it from the PA's input (the datasheet, section "The pulse at RFOUT and pad B's excursion"); not reduced | modulate in CI: pulse_v as the datasheet's table |
+| R16 the drawn stack's picture can't be read | closed: docs/lira_stack_layout.png shows the whole cell at datasheet size with its devices (M1 to M3), resistors (R_g1 to 3, R_ds1 to 3) and ports (X, S, GR1 to 3, GG1 to 3, VSS) named, beside a zoom | `make layout-png` at b9ddeb9 |
+| P7 the logic would take CI past 30 minutes | open: runs through lira cost 3.4 to 4 times those on lira_core (the sequencer's 1008 lv MOS against the core's devices, evaluated at every carrier-bound step; KLU and bypass gave nothing); modulate's step cap went from 10 to 20 ps (every figure within 0.7 % at ss_hot, 200 Mchip/s); startup and ron stay over 4 minutes a run on one core (signoff/pending: ci_time) | CI_TIME |
