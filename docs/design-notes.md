@@ -802,3 +802,31 @@ docs/notes-tap.md. Runs: scratch decks on the blk_tap bench (build/scr, not comm
 - Fix: HIZ rises two periods after ON (100 ns at 20 MHz); HIZ still falls one period ahead of ON's
   change, where the same skew adds to the lead (50.14 to 50.23 ns).
 - Run: ron at the five corners on h_top's tree at ec0b215; the logic bench at 3c9abca.
+
+## Runs through the top cell cost 3.4 to 4 times their runs on lira_core
+- Symptom: modulate at ss_hot and 200 Mchip/s took 518 s through lira against 140 s on lira_core (10 ps
+  step cap); startup at tt 797 s against 186 s; ron 6.5 to 8 minutes a corner; CI at 14bd7d3 took 59
+  minutes (signoff/pending, ci_time).
+- Cause: the sequencer's 1008 sg13_lv MOS are evaluated at every step that the carrier sets, beside
+  lira_core's devices; the plan's review (P7) had counted about 500 for a dozen flops.
+- Tried: KLU and device bypass on the sequencer alone (opstate_seq: 36.9 s by default, 37.9 s with
+  KLU, 39.5 s with bypass=1): nothing. Modulate's step cap from 10 to 20 ps: 305 s, every figure within
+  0.7 % (amplitude 0.3031 against 0.3010 V, power 121.18 against 121.22 mW, chip errors 8 in both).
+  Startup's 60 ps cap is its convergence limit (the note on startup's time steps above).
+- Run: `signoff sim signoff/lira.toml modulate --corner ss_hot --at rate=2e8` and startup at tt, on
+  lira_core and through lira, in the top-cell work (7a4149b).
+
+## ron through lira stopped on a time step after a HIZ fall
+- Symptom: the first ron through the top cell stopped at 1.327 us ("timestep too small", trouble with
+  node rfin), 2 ns after a HIZ fall, in a 1.6 us run with three STEPs.
+- Cause: not traced; the trapezoidal rule's ringing at an edge is the usual suspect on this kit.
+- Fix: `.options method=gear`, and a run of 1075 ns (two STEPs), which never reaches that instant, so
+  gear alone is not shown to cure it.
+- Run: ron at tt in the top-cell work (before 39dcb64).
+
+## ngspice control language: two traps met in ron through lira
+- An `if` joins its words: `if (op_ga gt 0.9)` was read as the vector `op_gagt0.9`; benches/opstate.ctl
+  puts vector names in parentheses of their own.
+- `.save` limits the operating point's vectors too: ron's check of the on state before its .ac failed
+  until the gates it reads (xl.xc.gga1, xl.xc.ggb1) were saved.
+- Run: ron at tt in the top-cell work (39dcb64).

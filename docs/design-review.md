@@ -100,10 +100,10 @@ startup and ron.
 | finding | where it stands | run and figure |
 |---|---|---|
 | P4 the whole circuit with its logic depends on a flow output | closed: `make seq` runs the flow's own synthesis (ORFS's synth step on flow/config.mk, ihp-sg13g2) of rtl/lira_seq.sv and turns its netlist into SPICE on the kit's cells (tools/seq_spice.py: pins in the .subckt lines' order, VDD and VSS added, no 0 V alias); .ci/run (through make test), make modulate and the sweeps make it before anything simulates it; the flow bench runs the stock flow on its own; nothing of either is committed | CI: make seq, then the rebuilt check on the nodesets that start from it (benches/opstate_lira.spice) passed; 78 cells, 1008 sg13_lv MOS |
-| P8 the test mode through the real logic | closed: ron runs lira in test mode at every corner (CHIP a 20 MHz clock through 50 ohm, TEST and STEP asynchronous to it, entry to A on, STEP to A off, STEP to B on), so row 6 and review_other_x are judged through the sequencer; project rows hiz_lead (HIZ's fall ahead of each ON change, at least one period), hiz_after_on (at least 50 ns) and b_excursion_test (at most 0.3 V) at every corner; modulate and startup run the top cell (rows main_tt, main_all, startup, startup_mc with the logic in the path; seq_delay, CHIP to ON at most 2 ns); the logic bench runs the RTL and the gate netlist that lira includes; the planted fault seq_hiz (HIZ raised at the edge where ON changes) is caught by logic_bench | RON_FIGURES; modulate: seq_delay_ns 0.376 (ff_hot) to 0.734 ns (ss_hot); logic: failures 0 on both netlists (28,479 and 28,476 checks), the fault 2,900 |
+| P8 the test mode through the real logic | closed: ron runs lira in test mode at every corner (CHIP a 20 MHz clock through 50 ohm, TEST and STEP asynchronous to it, entry to A on, STEP to A off, STEP to B on), so row 6 and review_other_x are judged through the sequencer; project rows hiz_lead (HIZ's fall ahead of each ON change, at least one period), hiz_after_on (at least 50 ns) and b_excursion_test (at most 0.3 V) at every corner; modulate and startup run the top cell (rows main_tt, main_all, startup, startup_mc with the logic in the path; seq_delay, CHIP to ON at most 2 ns); the logic bench runs the RTL and the gate netlist that lira includes; the planted fault seq_hiz (HIZ raised at the edge where ON changes) is caught by logic_bench | ron in CI at 14bd7d3, through the sequencer: ron_err 2.69 (ss_cold) to 4.97 % (ss_hot), hiz_lead_ns 50.11 to 50.24, hiz_after_on_ns 99.70 to 99.84, b_excursion_v 0.102 to 0.148 V; review_other_x read 2.645 V at ss_cold there, its window then taking in A's off change, and 2.993 V in the held test states (`signoff sim signoff/lira.toml ron --corner ss_cold` at 989c185; the dip at a change, 2.20 V, is printed beside it: signoff/pending, other_x_change); modulate: seq_delay_ns 0.376 (ff_hot) to 0.734 ns (ss_hot); logic: failures 0 on both netlists (28,479 and 28,476 checks), the fault 2,900 |
 | case 4 (second review) the sequencer has no clock for the 50 ns HIZ delay | closed: CHIP is the test-mode clock (at most 20 MHz); HIZ drops, ON changes a period later, HIZ rises two periods after ON (one period is the 50 ns asked with no margin: ron read hiz_after_on_ns 49.71 to 49.82 ns with one, as ON's output passes one gate more than HIZ's; docs/design-notes.md), at entry too; on exit HIZ and the taps fall a period before ON changes; TEST and STEP through two flops each; RST_N asynchronous with a synchronised release, every output low in reset and until CHIP has clocked twice after it | logic bench (rows logic_bench, logic_reset): 0 failures and 0 unknown outputs, STEP and TEST swept across the CHIP period, exit from every state, a STEP during a change, re-entry during an exit, RST_N in test mode; ron's hiz rows as above |
-| L2 pad B rings below ground (its test-mode part) | closed for the test mode: every change of ON comes with the biases driving, and the model's count of ON changes with a pad B open (RINGS) stays 0 in the logic bench; B within the rails through entry and the STEPs | RON_BEXC |
+| L2 pad B rings below ground (its test-mode part) | closed for the test mode: every change of ON comes with the biases driving, and the model's count of ON changes with a pad B open (RINGS) stays 0 in the logic bench; B within the rails through entry and the STEPs | ron in CI at 14bd7d3: b_excursion_v 0.102 (ff_hot) to 0.148 V (ss_hot) through entry and two STEPs; logic bench: RINGS 0 and reset_rings 0 |
 | R12 wrong chips at 200 Mchip/s behind a met edge | the datasheet's figure: 125 Mchip/s is the highest rate with every chip right at every corner (`make chip-rate` at 387e5b1, on lira_core before the logic was in the path: ss_hot reads 1 chip wrong at 150 and 4 at 175 and 200 Mchip/s; docs/chip-rate.md); through lira the 200 Mchip/s run reads more chips wrong (4 at tt, ss_cold and ff_hot, 3 at sf_cold, 8 at ss_hot, whose off-edges don't finish, so edge_200 has no value there): the sequencer's ON output rises in 1.38 ns into lira_ls's 66 fF (signoff/pending: edge_200, ls_in_load) | modulate at 200 Mchip/s in CI: chip_errors as listed |
 | R13 the pulse at RFOUT | the datasheet's figure, with the note that keeps it from the PA's input (the datasheet, section "The pulse at RFOUT and pad B's excursion"); not reduced | modulate in CI: pulse_v as the datasheet's table |
 | R16 the drawn stack's picture can't be read | closed: docs/lira_stack_layout.png shows the whole cell at datasheet size with its devices (M1 to M3), resistors (R_g1 to 3, R_ds1 to 3) and ports (X, S, GR1 to 3, GG1 to 3, VSS) named, beside a zoom | `make layout-png` at b9ddeb9 |
-| P7 the logic would take CI past 30 minutes | open: runs through lira cost 3.4 to 4 times those on lira_core (the sequencer's 1008 lv MOS against the core's devices, evaluated at every carrier-bound step; KLU and bypass gave nothing); modulate's step cap went from 10 to 20 ps (every figure within 0.7 % at ss_hot, 200 Mchip/s); startup and ron stay over 4 minutes a run on one core (signoff/pending: ci_time) | CI_TIME |
+| P7 the logic would take CI past 30 minutes | open: runs through lira cost 3.4 to 4 times those on lira_core (the sequencer's 1008 lv MOS against the core's devices, evaluated at every carrier-bound step; KLU and bypass gave nothing); modulate's step cap went from 10 to 20 ps (every figure within 0.7 % at ss_hot, 200 Mchip/s); startup and ron stay over 4 minutes a run on one core (signoff/pending: ci_time) | CI at 14bd7d3: 59.1 minutes on 8 cores, about 378 core-minutes (startup 200, modulate 78, ron 44, p1db 37, the rest 20; 123 before the top cell); the final CI's time is in the issue's closing note |
