@@ -204,9 +204,10 @@ its pin while the code runs is beside it (row review_droop). At 100 Mchip/s:
 
 {{figures modulate pulse_v,b_excursion_v,b_min_v,b_max_v,vddh_droop_v units=V,V,V,V,V}}
 
-At 200 Mchip/s (the stretch rows):
+At 200 Mchip/s (the stretch rows; the edge is the stretch row edge_200 in the specification table,
+which has no value where an off-edge does not finish within its chip and no edge is printed):
 
-{{figures modulate pulse_v,b_excursion_v,edge_ns,chip_errors at=rate_200000000.0 units=V,V,ns,}}
+{{figures modulate pulse_v,b_excursion_v,chip_errors at=rate_200000000.0 units=V,V,}}
 
 ## The highest chip rate
 
