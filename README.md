@@ -52,7 +52,7 @@ margin, device stress, power, the pulse at RFOUT, the highest chip rate and the 
 
 ## Results
 
-Every figure below is from one run unless it names another: RUN_LINE lira.toml's benches simulate the
+Every figure below is from one run unless it names another: `bash .ci/run` (`make test`) in a fresh clone of commit 13c4372 with an empty HOME and ../shared beside it, 68.5 minutes on 8 cores. lira.toml's benches simulate the
 drawn lira_stack extracted with capacitance only (Magic's fingers joined into the schematic's ringed
 units by layout/units.py); lira_ls, lira_drv, lira_bias and lira_tap are simulated from their
 schematics, as none of them is drawn (signoff's status column says "on the schematic" for every row of
@@ -62,18 +62,68 @@ its margin, from the same run.
 
 Rows 1 to 6 at the typical corner (tt, 3.3 V, 27 C), from the run folders of that CI run:
 
-TT_TABLE
+| row | bench | figure at tt | limit | margin |
+|---|---|---|---|---|
+| 1 insertion loss, stacks off | sparam | 0.604 dB | at most 2 dB | 1.40 dB |
+| 1 insertion loss, stacks on | sparam | 0.962 dB | at most 2 dB | 1.04 dB |
+| 2 phase error, 0.9 to 1.1 GHz | sparam | 6.85 deg | at most 10 deg | 3.15 deg |
+| 3 input P1dB, stacks off, VDDH 3.0 V (3.6 V: 20.56 dBm) | p1db | 19.57 dBm | at least 15 dBm (18 stretch) | 4.57 dB |
+| 4 10-90% phase transition, 100 Mchip/s, through lira | modulate | 1.012 ns | at most 2.5 ns | 1.49 ns |
+| 5 driver, bias, level-shifter and logic power | modulate | 84.37 mW | at most 120 mW | 35.6 mW |
+| 6 four-wire Ron against Re Z at 1 GHz, stack A and B, through the sequencer | ron | 3.30 % | at most 20 % | 16.7 % |
 
 signoff's spec table of signoff/lira.toml in the same run (every corner; mismatch at tt, 10 samples
 for phase_mc and 8 for startup_mc):
 
-LIRA_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Insertion loss at 1 GHz, stacks off | at most 2 | 0.64119 | dB | ss_hot | 0.59014 | 0.64119 | met on the schematic |
+| Insertion loss at 1 GHz, stacks on | at most 2 | 1.2721 | dB | ss_hot | 0.87828 | 1.2721 | met on the schematic |
+| Phase difference error from 180 deg, 0.9 to 1.1 GHz | at most 10 | 7.8496 | deg | ss_cold | 6.2509 | 7.8496 | met on the schematic |
+| Phase difference error from 180 deg, with mismatch between the two stacks | at most 10 | 6.8932 | deg | tt sample 4 | 6.8195 | 6.8932 | met on the schematic |
+| Input P1dB, stacks off, gates held by the driver | at least 15 | 19.089 | dBm | ff_hot vdd=3.0 | 19.089 | 21.079 | met on the schematic |
+| Input P1dB, stacks off (stretch) | at least 18 | 19.089 | dBm | ff_hot vdd=3.0 | 19.089 | 21.079 | met on the schematic (stretch) |
+| 10-90% phase transition, 16-chip code at 100 Mchip/s, 10 dBm | at most 2.5 | 1.3214 | ns | ss_hot | 1.0122 | 1.3214 | met on the schematic |
+| 10-90% phase transition, 16-chip code at 200 Mchip/s (stretch) | at most 2.5 |  | ns |  |  |  | not measured (stretch) |
+| Driver, bias and level-shifter power, 100 Mchip/s PN code | at most 120 | 84.369 | mW | tt | 84.369 | 84.369 | met on the schematic |
+| Stack A: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 4.9645 | % | ss_hot | 2.6891 | 4.9645 | met on the schematic |
+| Stack B: four-wire DC on-resistance against 1 GHz on-state real part | at most 20 | 4.9738 | % | ss_hot | 2.6941 | 4.9738 | met on the schematic |
+| Chips demodulated wrong, whole circuit, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Chips demodulated wrong, whole circuit, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs in the wrong state after power-up, both supply orders | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Outputs in the wrong state after power-up, with mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Phase margin of lira_drv's off-level tap regulator loops, the worse loop and load | at least 45 | 82.207 | deg | sf_cold | 82.207 | 83.31 | met on the schematic |
+| Model insertion loss against transistors, worse state | at most 0.3 | 0.040594 | dB | ss_cold | 0.0037624 | 0.040594 | met on the schematic |
+| Adjacent-channel leakage of a 127-chip PN code, model | no limit | -13.156 | dB | tt | -13.156 | -13.156 | measured on the schematic (stretch) |
+| Sequencer self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Sequencer routed violations, stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Sequencer worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.86516 | ns | tt | 0.86516 | 0.86516 | met |
+| Sequencer worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.11753 | ns | tt | 0.11753 | 0.11753 | met |
+| Second review, case 2: VDDH droop at the pin while the code runs (bonds in the bench) | at most 0.3 | 0.25843 | V | sf_cold | 0.16724 | 0.25843 | met on the schematic |
+| Second review, case 3: off-level tap T1's rise under continuous alternating chips | at most 0.1 | 0.015799 | V | ss_hot | 0.001244 | 0.015799 | met on the schematic |
+| Second review, case 3: off-level tap T2's rise under continuous alternating chips | at most 0.1 | 0.021047 | V | ss_hot | 0.0020715 | 0.021047 | met on the schematic |
+| Second review, case 5: the stack not under test keeps X at VDDH (0.9 of 3.0 V) in test mode | at least 2.7 | 2.9928 | V | ss_cold | 2.9928 | 3.5881 | met on the schematic |
+| Pad B beyond the chip's own rails, max(VSS - B, B - VDDH) instant by instant, 100 Mchip/s | at most 0.3 | 0.24781 | V | ss_cold | 0.15904 | 0.24781 | met on the schematic |
+| Sequencer's normal-mode delay, CHIP's 50 % to ON_A's and ON_B's 50 % at lira_core's pins, worst edge | at most 2 | 0.73412 | ns | ss_hot | 0.37583 | 0.73412 | met on the schematic |
+| As b_excursion, at 200 Mchip/s (printed) | at most 0.3 | 0.60544 | V | ss_hot rate=200000000.0 | 0.4235 | 0.60544 | missed on the schematic (stretch) |
+| Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of both stacks and both taps, stacks off, 15 dBm (the driver supply's top) | at most 3.6 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | met on the schematic |
+| As stress, at the 3.3 V the plan aims at (stretch) | at most 3.3 | 3.5431 | V | ss_hot vdd=3.6 | 3.2683 | 3.5431 | missed on the schematic (stretch) |
+| Test mode: HIZ's fall ahead of each ON change at lira_core's pins, the least (one 20 MHz CHIP period) | at least 50 | 50.112 | ns | ff_hot | 50.112 | 50.239 | met on the schematic |
+| Test mode: each ON change to HIZ's next rise at lira_core's pins, the least | at least 50 | 99.698 | ns | ss_hot | 99.698 | 99.841 | met on the schematic |
+| Test mode: pads BA and BB beyond the chip's own rails during entry and the STEPs | at most 0.3 | 0.14769 | V | ss_hot | 0.10186 | 0.14769 | met on the schematic |
+| The model's insertion loss at 1 GHz, stacks off (row 1's limit on the model) | at most 2 | 0.64743 | dB | ss_hot | 0.5939 | 0.64743 | met on the schematic |
+| The model's insertion loss at 1 GHz, stacks on (row 1's limit on the model) | at most 2 | 1.2325 | dB | ss_hot | 0.87688 | 1.2325 | met on the schematic |
 
 signoff/stack.toml in the same run, the drawn stack alone, Magic's extraction with resistance (each
 finger a device of its own; its on-state rows don't rest on the body resistance that the fingers
 halve):
 
-STACK_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| One stack alone: four-wire DC on-resistance against the real part of its 1 GHz on-state reflection | at most 20 | 1.6109 | % | ss_hot | 0.83649 | 1.6109 | met |
+| Four-wire DC on-resistance of the drawn stack with its wires, X to S, at typical | at most 1.3 | 1.2976 | ohm | tt | 1.2976 | 1.2976 | met |
+| Four-wire DC on-resistance of the drawn stack with its wires, X to S, every corner | at most 2.5 | 1.935 | ohm | ss_hot | 1.0586 | 1.935 | met |
 
 ### The sequencer and the test mode
 
@@ -93,13 +143,13 @@ bench by `make opstate`).
   in Icarus, into the model, every ordering rule checked at every CHIP half-period while TEST and STEP
   are swept across the CHIP period, exit from every state, a STEP during a change, re-entry during an
   exit and RST_N in test mode; then the reset test (inputs unknown at RST_N's release, then driven).
-  LOGIC_LINE
+  In that run: logic.failures 0 (the RTL's 0, the gate netlist's 0, of about 28,500 checks each), logic.unknown_outputs 0; the least time from a change of ON to HIZ's rise 100 ns; 2.9 minutes of one core, most of it the model's block runs.
 - flow (flow/run.sh, tools/flow_report.py): ORFS from synthesis to final reports on one thread, CORNERS
   = slow fast, a 5 % derate, CHIP a 100 MHz clock (200 Mchip/s alternating chips) and at most 2 ns from
-  CHIP to ON. FLOW_LINE
-- ron through lira at every corner (CHIP 20 MHz, entry, STEP to A off and to B on): RON_LINE
+  CHIP to ON. In that run: route_violations 0, setup slack 0.865 ns, hold slack 0.118 ns (the smallest margin), 1.2 minutes of one core.
+- ron through lira at every corner (CHIP 20 MHz, entry, STEP to A off and to B on): row 6 (ron_err) 2.69 to 4.96 %, hiz_lead_ns 50.11 to 50.24, hiz_after_on_ns 99.70 to 99.84, b_excursion_v 0.102 to 0.148 V, the other stack's X in the held states 2.993 to 3.588 V (row review_other_x, at least 2.7) and during a change 2.202 to 2.684 V (printed: signoff/pending, other_x_change), stack A's off-state leakage at VDDH 11.9 to 40.9 uA against its reference's 24.8 to 33.7 uA (signoff/pending, leak_rows).
 - The planted fault seq_hiz (tests/faults/seq_hiz.patch: HIZ raised at the edge where ON changes),
-  rebuilt by `make seq` in signoff's copy: FAULT_LINE
+  rebuilt by `make seq` in signoff's copy: caught by logic_bench (2900 failures) in that run.
 
 The stability row is the servo bench (tools/servo.py): each of lira_drv's two tap regulators, its
 loop broken at the OTA's input gate by double injection in a copy of lira_drv that the script splices
@@ -199,7 +249,21 @@ output comes from this README's run, through lira.
 
 ## Status
 
-STATUS_TEXT
+signoff/lira.toml ended SIGNOFF PASS and signoff/stack.toml SIGNOFF PASS in the CI run named above; every run of every bench gave its figures at every corner
+and mismatch sample, except the 200 Mchip/s stretch run at ss_hot, whose off-edges don't finish within
+their chips (no edge printed; a stretch row gates nothing). Every row of the specification exists and
+has a bench; every locked row is met on the netlists signoff simulates, with the logic in the path of
+modulate, startup and ron, and with the project's own rows (VDDH's droop, the off-level taps' rise,
+the other stack's X, pad B within the rails at 100 Mchip/s and in test mode, HIZ's order in test mode,
+the sequencer's delay, device stress and the model's own loss). The four planted faults (two circuit,
+one layout, one logic) are caught. Open, on signoff/pending: CI's time (about an hour on 8 cores
+against the 30 minutes aimed at, the whole-circuit runs through the top cell costing 3.4 to 4 times
+those on lira_core), rows 1 and 2 with the stack's wiring resistance (the off state through the tie
+rings' Metal1 mesh), the stack's Ron aim, three stretch rows (stress_aim, b_excursion_200, edge_200,
+the last with chips wrong at 200 Mchip/s, more of them through the sequencer, whose ON output rises in
+1.4 ns into the level shifters: ls_in_load), the other stack's X during a change in test mode, the
+leakage reading's agreement with its reference, the test mode's exit time, the synchronisers'
+metastability, the chips' on/off asymmetry, the model's edge reading and the open block budgets.
 
 ## What the project needs
 
