@@ -157,9 +157,11 @@ loop broken at the OTA's input gate by double injection in a copy of lira_drv th
 alternating 200 Mchip/s chips return, measured at the corner. Margin 82.2 deg at worst (sf_cold, loop
 T1, no edges), gain margin 27.6 dB, crossover 0.55 to 1.23 MHz; about 45 s a corner under CI's load.
 
-Pad B against the chip's own rails (row b_excursion, modulate): 0.17 to 0.20 V at 100 Mchip/s at the
-five corners, where B fell to -0.69 V at ss_hot before lira_bias's NMOS make side went to 150u
-(docs/notes-lsbias.md); at 200 Mchip/s 0.35 to 0.46 V (stretch row, printed, missed).
+Pad B against the chip's own rails (row b_excursion, modulate through lira): 0.16 to 0.25 V at 100
+Mchip/s at the five corners (0.17 to 0.20 V on lira_core before the logic was in the path), where B
+fell to -0.69 V at ss_hot before lira_bias's NMOS make side went to 150u (docs/notes-lsbias.md); at
+200 Mchip/s 0.42 to 0.61 V (stretch row, printed, missed; 0.35 to 0.46 V on lira_core); in test mode
+0.10 to 0.15 V (row b_excursion_test).
 
 ### The model (model/lira_model.sv)
 
