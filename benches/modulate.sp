@@ -28,7 +28,7 @@ LIRA modulate: the whole circuit puts a 16-chip code on a 10 dBm carrier, run tw
 * designs (timestep too small at 1e-20 to 1e-14 s, "trouble with node rfin": the taper sweep's
 * xds = 0 at tt and xds = -1 at ss_hot); the bench's currents are milliamperes
 .options abstol=1e-10
-* The step is capped at 20 ps (50 points a carrier period). With the sequencer's 904 lv MOS beside the
+* The step is capped at 20 ps (50 points a carrier period). With the sequencer's lv MOS (904 in its first cut, 1008 now) beside the
 * core's devices each step costs about 3.4 times what the core's did, and the cap sets the step count:
 * at ss_hot and 200 Mchip/s the run took 537 s at 10 ps and 326 s at 20 ps, with every figure within
 * 0.7 % (settled amplitude 0.3031 against 0.3010 V, edge_rise_ns 0.3944 against 0.3921, power_mw
