@@ -44,6 +44,7 @@ the plan for the rest (P1-P5).
 | R2 CI took 66 minutes | closed: CI takes 17.8 minutes on 8 cores, 122 core-minutes of whole-circuit and block runs; startup runs in two power-ups (ON_A high and ON_B low in one) with reltol 2e-3 and KLU | CI at 6e0c1b1 (fresh clone), runs x mean minutes under CI's load: sparam 15 x 0.13, ron 5 x 0.50, p1db 10 x 3.36, modulate 10 x 3.63 (longest 4.96, ss_hot at 200 Mchip/s), startup 13 x 3.31 (longest 3.48), blk_drv 5 x 0.91; the planted fault's reruns 13 s; signoff/stack.toml about 1 minute |
 | R3 the main job fails for a new user | closed: `make modulate` finds a Python with NumPy and Matplotlib (or installs Debian's), prints the figures and plots the run whatever a row says | `make modulate` on this commit: see the closing note of the issue |
 | R4 stress beyond the plan | closed for the row: stress (p1db.stress_rf_max_v at most 3.6 V, both supplies, every corner), measured by tools/stress.py on every device of both stacks and both taps at the 15 dBm step, is met: lira_tap's third attempt (GP1 rides with X through a 15 fF MIM, so P1 no longer pumps A1; stage 2's PMOS gates 2% below VDDH) left the drawn stack's device 1 as the worst device; the stretch row stress_aim (3.3 V) is missed (signoff/pending) | CI at 6e0c1b1: 3.30 to 3.35 V at VDDH 3.0 V, 3.56 to 3.58 V at 3.6 V (device 1's Vgd; the taps at 3.53 V at most); before it, CI at 78a77ed: 3.61 to 3.85 V at 3.6 V on lira_tap's XMSFP and XP2F |
+| LIRA 6 off-edge stress | stated: row stress reads the held off state; at normal-mode off-edges device 1 and the taps' N1F exceed 3.6 V \|Vds\| briefly (the datasheet, "Device stress at 15 dBm") | none: modulate saves no device nodes |
 | R5 static power in the off-level dividers | closed: each tap is a shunt regulator (a 120 kohm reference, an NMOS shunt whose gate is coupled to the tap, an OTA servo); the driver draws 1.57 mW between edges at tt (18 mW before); power 83.7 mW at tt against the 90 mW aimed at | signoff sim modulate at tt after the bias change: power_mw 83.70; blk_drv: tap1_shift_v 0.004 (tt) to 0.016 (ss_hot), tap2_shift_v 0.006 to 0.022 |
 | R6 the bias edge's costs | closed: sweep of B's make-side drive (tools/sweep_bias.py, make sweep-bias) against droop, pulse_v, edge_ns, chip_errors and power; chosen 40u/20u (from 300u/200u): B swings in 0.75 to 0.94 ns at tt, VDDH droops 0.23 V (tt), 0.28 V (sf_cold), 0.18 V (ss_hot); edge_ns 1.05 to 1.48 ns; pulse_v hardly moves (it is the stack's own step at X); reason in ip/lira_bias.spice | the choosing sweep's runs (schematic stack): droop 0.301, 0.287, 0.266, 0.232 V at tt for factors 1, 0.5, 0.25, 0.125 of the old widths; sf_cold 0.297, 0.276, 0.277 V at 0.25, 0.125, 0.0625; signoff sim modulate at tt on the drawn stack: vddh_droop_v 0.229 V, edge_ns 1.049 ns; docs/bias-edge.md |
 | R7 row 6 fails at ss_cold | closed: the ron bench's 1 GHz probe drove X against the board's ground, so its Z took the 0.1 nH ground bond in series, which resonates near 1 GHz with the chip's capacitance from VSS (strongest at the slow corners); the probe now returns at VSS, the stack's bottom source and the four-wire reading's other Kelvin point (docs/design-notes.md) | scratch .ac of the ron deck at ss_cold: Z against the board's ground 1.324 + j0.745 ohm at 1 GHz, between X and VSS 0.987 - j0.030 ohm; `signoff sim signoff/lira.toml ron` after the fix: ron_err_a_pct 3.34 (tt), 2.74 (ss_cold), 5.00 (ss_hot), 2.83 (sf_cold), 4.36 (ff_hot) |
