@@ -292,7 +292,7 @@ and at VDDH 3.6 V, the driver supply's top (row stress: at most 3.6 V; the 3.3 V
 
 These tables and the row stress read the held off state alone; in it the worst device is the drawn
 stack's device 1 (|Vgd|, at X) wherever the stacks' column is the largest, and a tap's stage-2 PMOS
-(P2F, |Vgs|) where the taps' column is. In normal modulation the off-edges exceed 3.6 V:
+(P2F or P2S, |Vgs|) where the taps' column is. In normal modulation the off-edges exceed 3.6 V:
 at each one lira_bias steps pad B from VSS to VDDH, X rings above VDDH with the carrier on it while
 the stack's inner nodes still sit near 0 V, where the on state left them, and a stack's device 1 and
 the taps' X-side NMOS (N1F) see an |Vds| over 3.6 V for a fraction of a nanosecond, by how much
